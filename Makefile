@@ -1,0 +1,36 @@
+PYTHON ?= python3
+KLAYOUT ?= klayout
+PDK_ROOT ?= /opt/pdk
+export PDK_ROOT
+
+BLOCKS = rx_amp
+KIT_KLAYOUT = $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
+
+.PHONY: all cells layout signoff pytest test clean
+
+all: cells layout signoff
+
+# SCHEMATICS FROM THE DESIGN POINTS
+cells:
+	@for block in $(BLOCKS); do $(PYTHON) -m fatcasc netlist $$block || exit 1; done
+
+# LAYOUTS WITH THE SG13_dev PCELLS
+layout:
+	@mkdir -p build/gds
+	@for block in $(BLOCKS); do \
+	  KLAYOUT_PATH=$(KIT_KLAYOUT) $(KLAYOUT) -zz -r layout/$$block.py \
+	    -rd design=designs/$$block.toml -rd output=build/gds/$$block.gds || exit 1; \
+	  test -s build/gds/$$block.gds || { echo "layout: no build/gds/$$block.gds"; exit 1; }; \
+	done
+
+signoff: cells layout
+	@for block in $(BLOCKS); do signoff run signoff/$$block.toml || exit 1; done
+
+pytest:
+	$(PYTHON) -m pytest -q
+
+test: cells layout pytest signoff
+	@echo "signoff/pending:"; cat signoff/pending
+
+clean:
+	rm -rf build

@@ -1,0 +1,151 @@
+* rx_amp junction stress and current per emitter at the largest input
+.param vdd=3.3
+.param held=0 sine=0 fsine=1e9 edge=0
+
+* SUPPLY AND DUT
+Vcc vcc 0 {vdd}
+Xdut vcc 0 inp inn outp outn rx_amp
+Clp outp 0 50f
+Cln outn 0 50f
+
+* FLOATING DIFFERENTIAL SOURCE, 50 OHM PER SIDE
+* It is centred on the pins' own common mode, so it passes DC as a long run of equal bits does
+* through large DC blocks. Its EMF is twice the 400 mV peak-to-peak wanted at the matched pins.
+Vheld dheld 0 dc {held}
+Vsine dsine dheld dc 0 sin(0 {sine} {fsine})
+Vedge drive dsine dc 0 pwl(0 0 100p {edge} 30n {edge} 30.02n {-edge})
+Bhp hp 0 V = (v(inp)+v(inn))/2 + v(drive)/2
+Bhn hn 0 V = (v(inp)+v(inn))/2 - v(drive)/2
+Rhp hp inp 50
+Rhn hn inn 50
+
+.control
+set peak = 0.4
+set vce_top = -10
+set vcb_top = -10
+set veb_top = -10
+set vce_edge = -10
+set vcb_edge = -10
+set veb_edge = -10
+set ic_q1p = 0
+set ic_q1n = 0
+set ic_q2p = 0
+set ic_q2n = 0
+set ic_qd = 0
+
+* HELD AS DC: NO SIGNAL, THEN BOTH SIGNS
+foreach level 0 $peak -$peak
+  alterparam held = $level
+  reset
+  op
+  let vce = vector(5)
+  let vce[0] = v(xdut.xp)-v(xdut.tail)
+  let vce[1] = v(xdut.xn)-v(xdut.tail)
+  let vce[2] = v(outn)-v(xdut.xp)
+  let vce[3] = v(outp)-v(xdut.xn)
+  let vce[4] = v(xdut.vb2)-v(xdut.vde)
+  let vcb = vector(4)
+  let vcb[0] = v(xdut.xp)-v(inp)
+  let vcb[1] = v(xdut.xn)-v(inn)
+  let vcb[2] = v(outn)-v(xdut.b2p)
+  let vcb[3] = v(outp)-v(xdut.b2n)
+  let veb = vector(5)
+  let veb[0] = v(xdut.tail)-v(inp)
+  let veb[1] = v(xdut.tail)-v(inn)
+  let veb[2] = v(xdut.xp)-v(xdut.b2p)
+  let veb[3] = v(xdut.xn)-v(xdut.b2n)
+  let veb[4] = v(xdut.vde)-v(xdut.vb2)
+  let top = max(vecmax(vce), $vce_top)
+  set vce_top = "$&top"
+  let top = max(vecmax(vcb), $vcb_top)
+  set vcb_top = "$&top"
+  let top = max(vecmax(veb), $veb_top)
+  set veb_top = "$&top"
+  let top = max(@q.xdut.xq1p.qnpn13g2[ic]*1e3, $ic_q1p)
+  set ic_q1p = "$&top"
+  let top = max(@q.xdut.xq1n.qnpn13g2[ic]*1e3, $ic_q1n)
+  set ic_q1n = "$&top"
+  let top = max(@q.xdut.xq2p.qnpn13g2[ic]*1e3, $ic_q2p)
+  set ic_q2p = "$&top"
+  let top = max(@q.xdut.xq2n.qnpn13g2[ic]*1e3, $ic_q2n)
+  set ic_q2n = "$&top"
+  let top = max(@q.xdut.xqd.qnpn13g2[ic]*1e3, $ic_qd)
+  set ic_qd = "$&top"
+end
+alterparam held = 0
+
+* MOVING INPUT: SINES AT 1 GHZ AND 10 GHZ, THEN A LONG RUN AND THE OPPOSITE BIT IN BOTH SIGNS
+foreach case 1 2 3 4
+  if $case = 1
+    alterparam sine = $peak
+    alterparam fsine = 1e9
+    reset
+    tran 2p 10n 3n
+  end
+  if $case = 2
+    alterparam fsine = 10e9
+    reset
+    tran 0.5p 3n 1n
+  end
+  if $case = 3
+    alterparam sine = 0
+    alterparam edge = $peak
+    reset
+    tran 2p 35n
+  end
+  if $case = 4
+    alterparam edge = -$peak
+    reset
+    tran 2p 35n
+  end
+  let vce = vector(5)
+  let vce[0] = vecmax(v(xdut.xp)-v(xdut.tail))
+  let vce[1] = vecmax(v(xdut.xn)-v(xdut.tail))
+  let vce[2] = vecmax(v(outn)-v(xdut.xp))
+  let vce[3] = vecmax(v(outp)-v(xdut.xn))
+  let vce[4] = vecmax(v(xdut.vb2)-v(xdut.vde))
+  let vcb = vector(4)
+  let vcb[0] = vecmax(v(xdut.xp)-v(inp))
+  let vcb[1] = vecmax(v(xdut.xn)-v(inn))
+  let vcb[2] = vecmax(v(outn)-v(xdut.b2p))
+  let vcb[3] = vecmax(v(outp)-v(xdut.b2n))
+  let veb = vector(5)
+  let veb[0] = vecmax(v(xdut.tail)-v(inp))
+  let veb[1] = vecmax(v(xdut.tail)-v(inn))
+  let veb[2] = vecmax(v(xdut.xp)-v(xdut.b2p))
+  let veb[3] = vecmax(v(xdut.xn)-v(xdut.b2n))
+  let veb[4] = vecmax(v(xdut.vde)-v(xdut.vb2))
+  if $case < 3
+    let top = max(vecmax(vce), $vce_top)
+    set vce_top = "$&top"
+    let top = max(vecmax(vcb), $vcb_top)
+    set vcb_top = "$&top"
+    let top = max(vecmax(veb), $veb_top)
+    set veb_top = "$&top"
+  else
+    let top = max(vecmax(vce), $vce_edge)
+    set vce_edge = "$&top"
+    let top = max(vecmax(vcb), $vcb_edge)
+    set vcb_edge = "$&top"
+    let top = max(vecmax(veb), $veb_edge)
+    set veb_edge = "$&top"
+  end
+end
+
+* FIGURES
+* The collector currents go to the post script, which divides each by its Nx.
+let vce_max_v = $vce_top
+let vcb_max_v = $vcb_top
+let veb_max_v = $veb_top
+let vce_edge_v = $vce_edge
+let vcb_edge_v = $vcb_edge
+let veb_edge_v = $veb_edge
+let ic_q1p_ma = $ic_q1p
+let ic_q1n_ma = $ic_q1n
+let ic_q2p_ma = $ic_q2p
+let ic_q2n_ma = $ic_q2n
+let ic_qd_ma = $ic_qd
+print vce_max_v vcb_max_v veb_max_v vce_edge_v vcb_edge_v veb_edge_v
+print ic_q1p_ma ic_q1n_ma ic_q2p_ma ic_q2n_ma ic_qd_ma
+.endc
+.end

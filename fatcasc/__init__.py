@@ -1,0 +1,1 @@
+"""Sizing of IHP SG13G2 broadband receiver front ends."""

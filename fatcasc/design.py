@@ -1,0 +1,55 @@
+"""Design points: reading and checking designs/NAME.toml."""
+
+import tomllib
+from pathlib import Path
+
+from . import kit
+
+
+class DesignError(Exception):
+    pass
+
+
+def load(path, fields):
+    """Read a design point and check that every group carries exactly the fields given.
+
+    fields maps a group name to (field, type, least, greatest) tuples.
+    """
+    path = Path(path)
+    if not path.is_file():
+        raise DesignError(f"{path}: no such design point")
+    try:
+        with open(path, "rb") as handle:
+            table = tomllib.load(handle)
+    except tomllib.TOMLDecodeError as error:
+        raise DesignError(f"{path}: not valid TOML ({error})") from None
+
+    try:
+        kit.check_kit(table.get("kit", ""))
+    except kit.KitError as error:
+        raise DesignError(f"{path}: {error}") from None
+
+    known = {"cell", "kit"} | set(fields)
+    unknown = sorted(set(table) - known)
+    if unknown:
+        raise DesignError(f"{path}: unknown group(s) {', '.join(unknown)}")
+
+    for group, specs in fields.items():
+        if group not in table or not isinstance(table[group], dict):
+            raise DesignError(f"{path}: group [{group}] is missing")
+        entries = table[group]
+        names = {spec[0] for spec in specs}
+        extra = sorted(set(entries) - names)
+        if extra:
+            raise DesignError(f"{path}: [{group}] has unknown field(s) {', '.join(extra)}")
+        for name, kind, least, greatest in specs:
+            if name not in entries:
+                raise DesignError(f"{path}: [{group}] is missing the field '{name}'")
+            value = entries[name]
+            if kind is int and (isinstance(value, bool) or not isinstance(value, int)):
+                raise DesignError(f"{path}: [{group}] {name} = {value!r} must be a whole number")
+            if kind is float and (isinstance(value, bool) or not isinstance(value, (int, float))):
+                raise DesignError(f"{path}: [{group}] {name} = {value!r} must be a number")
+            if not least <= value <= greatest:
+                raise DesignError(f"{path}: [{group}] {name} = {value} lies outside {least} to {greatest}")
+    return table

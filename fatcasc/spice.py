@@ -1,0 +1,134 @@
+"""Batch ngspice: run folders, decks at a corner, and figure parsing."""
+
+import math
+import os
+import re
+import subprocess
+import tempfile
+from concurrent.futures import ProcessPoolExecutor
+from dataclasses import dataclass, field
+from pathlib import Path
+
+from . import kit
+
+NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
+_VALUE = re.compile(rf"^\s*([A-Za-z_]\w*)\s*=\s*({NUMBER}|nan|inf|-inf)\b(.*)$", re.I)
+_FAILED = re.compile(r"^\s*(?:error: measure\s+(\S+)|\.?meas(?:ure)?\s+\w+\s+(\S+).*failed!)", re.I)
+_ERROR = re.compile(r"^\s*((Error|ERROR|Fatal|FATAL)\b(?!\s*=)|error:)|simulation\(s\) aborted|"
+                    r"Timestep too small|no such command|Unable to open input file|^Undefined parameter|"
+                    r"^Too (few|many) parameters for subcircuit|could not find a valid modelname")
+_KIT_LINE = re.compile(r"^\s*\.(lib|include|inc)\b.*(libs\.tech|corner\w+\.lib)", re.I)
+
+
+class SpiceError(Exception):
+    pass
+
+
+@dataclass
+class Result:
+    figures: dict
+    log: str
+    folder: Path
+    errors: list = field(default_factory=list)
+
+
+def figures(text):
+    """{name: value} of the 'name = number' lines a run printed. A failed measure, NaN or inf is an error."""
+    found, failed = {}, []
+    for line in text.splitlines():
+        failure = _FAILED.match(line)
+        if failure:
+            failed.append((failure[1] or failure[2]).lower())
+            continue
+        match = _VALUE.match(line)
+        if not match or match[3].strip().startswith("bytes"):
+            continue
+        value = float(match[2])
+        if not math.isfinite(value):
+            raise SpiceError(f"{match[1]} is {match[2]}")
+        found[match[1].lower()] = value
+    if failed:
+        raise SpiceError(f"measure(s) failed: {', '.join(sorted(set(failed)))}")
+    return found
+
+
+def errors(text):
+    return [line.strip() for line in text.splitlines() if _ERROR.search(line) and not _FAILED.match(line)]
+
+
+def spiceinit():
+    lines = ["set num_threads=1", "set ng_nomodcheck", "set norefvalue", "set numdgt=10"]
+    lines += [f"osdi {path}" for path in kit.osdi_files()]
+    lines += [f"setcs sourcepath = ( $sourcepath '{kit.ROOT}' )"]
+    return "\n".join(lines) + "\n"
+
+
+def deck_body(path):
+    """A bench deck less its title, its .end and any line loading the kit's models."""
+    text = Path(path).read_text().replace("$ROOT", str(kit.ROOT))
+    lines = text.splitlines()
+    if not lines:
+        raise SpiceError(f"{path} is empty")
+    kept = []
+    for line in lines[1:]:
+        if _KIT_LINE.match(line) or line.strip().lower() == ".end":
+            continue
+        kept.append(line)
+    return "\n".join(kept)
+
+
+def deck(corner, body, cells, seed=None, params=None):
+    lines = [f"* fatcasc run at {corner.name}"]
+    lines += corner.model_lines(seed is not None)
+    lines += [f".option seed={seed or 1}", f".temp {corner.temp}", f".param vdd={corner.vdd}"]
+    lines += [f".include {Path(cell).resolve()}" for cell in cells]
+    lines += [body]
+    lines += [f".param vdd={corner.vdd}"]
+    lines += [f".param {name}={value}" for name, value in (params or {}).items()]
+    lines += [".end", ""]
+    return "\n".join(lines)
+
+
+def run(corner, body, cells, folder=None, seed=None, params=None, limit=600):
+    """Run one deck at a corner in a folder of its own. limit is ngspice's time-out in seconds."""
+    folder = Path(folder or tempfile.mkdtemp(prefix="fatcasc-"))
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / ".spiceinit").write_text(spiceinit())
+    (folder / "run.sp").write_text(deck(corner, body, cells, seed, params))
+    environment = dict(os.environ, PDK="ihp-sg13g2", SPICE_USERINIT_DIR=str(folder), OMP_NUM_THREADS="1")
+    try:
+        done = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, env=environment, capture_output=True,
+                              text=True, timeout=limit)
+    except FileNotFoundError:
+        raise SpiceError("ngspice is not installed") from None
+    except subprocess.TimeoutExpired:
+        raise SpiceError(f"ngspice timed out after {limit} s in {folder}") from None
+    log = done.stdout + done.stderr
+    (folder / "run.log").write_text(log)
+    found = errors(log)
+    if done.returncode != 0 and not found:
+        found = [f"ngspice exit code {done.returncode}"]
+    if found:
+        raise SpiceError(f"ngspice failed at {corner.name}: {found[0]} (see {folder}/run.log)")
+    return Result(figures(log), log, folder)
+
+
+def workers():
+    return max(1, len(os.sched_getaffinity(0)))
+
+
+def _job(arguments):
+    corner, body, cells, folder, seed, params = arguments
+    try:
+        return run(corner, body, cells, folder, seed, params)
+    except SpiceError as error:
+        return error
+
+
+def run_many(jobs, top):
+    """Run (corner, body, cells, seed, params) jobs in parallel, each in top/jobN. Returns Results or SpiceErrors."""
+    top = Path(top)
+    work = [(corner, body, cells, top / f"job{index}", seed, params)
+            for index, (corner, body, cells, seed, params) in enumerate(jobs)]
+    with ProcessPoolExecutor(max_workers=min(workers(), len(work) or 1)) as pool:
+        return list(pool.map(_job, work))
