@@ -23,6 +23,7 @@ Rhn hn inn 50
 set peak = 0.4
 set vce_top = -10
 set vcb_top = -10
+set vcb_low = 10
 set veb_top = -10
 set vce_edge = -10
 set vcb_edge = -10
@@ -59,6 +60,8 @@ foreach level 0 $peak -$peak
   set vce_top = "$&top"
   let top = max(vecmax(vcb), $vcb_top)
   set vcb_top = "$&top"
+  let low = min(vecmin(vcb), $vcb_low)
+  set vcb_low = "$&low"
   let top = max(vecmax(veb), $veb_top)
   set veb_top = "$&top"
   let top = max(@q.xdut.xq1p.qnpn13g2[ic]*1e3, $ic_q1p)
@@ -109,6 +112,11 @@ foreach case 1 2 3 4
   let vcb[1] = vecmax(v(xdut.xn)-v(inn))
   let vcb[2] = vecmax(v(outn)-v(xdut.b2p))
   let vcb[3] = vecmax(v(outp)-v(xdut.b2n))
+  let vcb_low_case = vector(4)
+  let vcb_low_case[0] = vecmin(v(xdut.xp)-v(inp))
+  let vcb_low_case[1] = vecmin(v(xdut.xn)-v(inn))
+  let vcb_low_case[2] = vecmin(v(outn)-v(xdut.b2p))
+  let vcb_low_case[3] = vecmin(v(outp)-v(xdut.b2n))
   let veb = vector(5)
   let veb[0] = vecmax(v(xdut.tail)-v(inp))
   let veb[1] = vecmax(v(xdut.tail)-v(inn))
@@ -120,6 +128,8 @@ foreach case 1 2 3 4
     set vce_top = "$&top"
     let top = max(vecmax(vcb), $vcb_top)
     set vcb_top = "$&top"
+    let low = min(vecmin(vcb_low_case), $vcb_low)
+    set vcb_low = "$&low"
     let top = max(vecmax(veb), $veb_top)
     set veb_top = "$&top"
   else
@@ -133,9 +143,11 @@ foreach case 1 2 3 4
 end
 
 * FIGURES
-* The collector currents go to the post script, which divides each by its Nx.
+* vcb_min_v is the most forward collector-base bias, for the stack budget. The collector
+* currents go to the post script, which divides each by its Nx.
 let vce_max_v = $vce_top
 let vcb_max_v = $vcb_top
+let vcb_min_v = $vcb_low
 let veb_max_v = $veb_top
 let vce_edge_v = $vce_edge
 let vcb_edge_v = $vcb_edge
@@ -145,7 +157,7 @@ let ic_q1n_ma = $ic_q1n
 let ic_q2p_ma = $ic_q2p
 let ic_q2n_ma = $ic_q2n
 let ic_qd_ma = $ic_qd
-print vce_max_v vcb_max_v veb_max_v vce_edge_v vcb_edge_v veb_edge_v
+print vce_max_v vcb_max_v vcb_min_v veb_max_v vce_edge_v vcb_edge_v veb_edge_v
 print ic_q1p_ma ic_q1n_ma ic_q2p_ma ic_q2n_ma ic_qd_ma
 .endc
 .end
