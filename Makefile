@@ -6,9 +6,22 @@ export PDK_ROOT
 BLOCKS = rx_amp
 KIT_KLAYOUT = $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 
-.PHONY: all cells layout signoff pytest test clean
+.PHONY: all setup tools cells layout signoff pytest test clean
 
-all: cells layout signoff
+all: setup cells layout signoff
+
+# SET-UP
+# The EDA tools, the kit and signoff come with the machine image, so they are only looked for.
+setup: tools
+	@command -v patch >/dev/null && command -v stdbuf >/dev/null || \
+	  { apt-get update -qq && apt-get install -y -qq patch coreutils; }
+	$(PYTHON) -m pip install --no-cache-dir -q -e '.[test]'
+
+tools:
+	@for tool in ngspice klayout magic netgen signoff; do \
+	  command -v $$tool >/dev/null || { echo "setup: $$tool is not on PATH"; exit 1; }; \
+	done
+	@test -d $(PDK_ROOT)/ihp-sg13g2 || { echo "setup: no ihp-sg13g2 under $(PDK_ROOT)"; exit 1; }
 
 # SCHEMATICS FROM THE DESIGN POINTS
 cells:
@@ -29,7 +42,7 @@ signoff: cells layout
 pytest:
 	$(PYTHON) -m pytest -q
 
-test: cells layout pytest signoff
+test: setup cells layout pytest signoff
 	@echo "signoff/pending:"; cat signoff/pending
 
 clean:

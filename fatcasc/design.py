@@ -21,7 +21,7 @@ def load(path, fields):
     try:
         with open(path, "rb") as handle:
             table = tomllib.load(handle)
-    except tomllib.TOMLDecodeError as error:
+    except (tomllib.TOMLDecodeError, UnicodeDecodeError) as error:
         raise DesignError(f"{path}: not valid TOML ({error})") from None
 
     try:

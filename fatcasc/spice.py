@@ -11,8 +11,7 @@ from pathlib import Path
 
 from . import kit
 
-NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
-_VALUE = re.compile(rf"^\s*([A-Za-z_]\w*)\s*=\s*({NUMBER}|nan|inf|-inf)\b(.*)$", re.I)
+_VALUE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*([-+.\d]\S*|nan\S*|inf\S*)(.*)$", re.I)
 _FAILED = re.compile(r"^\s*(?:error: measure\s+(\S+)|\.?meas(?:ure)?\s+\w+\s+(\S+).*failed!)", re.I)
 _ERROR = re.compile(r"^\s*((Error|ERROR|Fatal|FATAL)\b(?!\s*=)|error:)|simulation\(s\) aborted|"
                     r"Timestep too small|no such command|Unable to open input file|^Undefined parameter|"
@@ -43,7 +42,10 @@ def figures(text):
         match = _VALUE.match(line)
         if not match or match[3].strip().startswith("bytes"):
             continue
-        value = float(match[2])
+        try:
+            value = float(match[2])
+        except ValueError:
+            raise SpiceError(f"{match[1]} has no number: {line.strip()!r}") from None
         if not math.isfinite(value):
             raise SpiceError(f"{match[1]} is {match[2]}")
         found[match[1].lower()] = value

@@ -1,0 +1,141 @@
+Design review findings
+======================
+
+The plan was reviewed twice before the first layout. Every finding below came with a failing case. The
+table gives our fix, the test or run that covers it, and whether that test exists in this repository
+yet. A finding whose test does not exist is listed in ``signoff/pending``.
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 26 22 10
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+     - Exists
+   * - 1
+     - Equation (3) of the gm-boosted cascode paper (Section II) misses ngspice at the amplifier's own
+       operating point (0.613 gm2 at 1 MHz with R = 10 kohm, 0.84 to 1.73 gm2 at 10 GHz), so a dropped 2
+       fits better than the true equation.
+     - high
+     - Test equation (3) on a fixture inside its assumptions (Nx = 2, 3.5 mA, R = 200 ohm, C = 5 pF) at
+       5 %, and hold an extended form with base loading to ngspice at the design point.
+     - equation (3) test, extended-form test, fault ``equation3_sign``
+     - no
+   * - 2
+     - The boost row is at risk with a matched input and 50 fF per side (+3.6 % to +13 %), and C/10 may
+       still give nearly the full boost, so ``coupling_tenth`` may go uncaught.
+     - high
+     - Gain and bandwidth from the source. Boost study at tt and slow_hot before the optimiser is
+       trusted, C kept at 21 fF or more and costed for area. The C = 0 cell is never weakened.
+     - boost sweep, boost row, fault ``coupling_tenth``
+     - no
+   * - 3
+     - ``stress.veb_max_v`` is about -0.8 V and ``ac.peaking_db`` about -1e-5 dB on a healthy circuit,
+       and a lone maximum that is met only by being negative fails in signoff.
+     - high
+     - Both figures are listed in ``as_printed``. The AC sweep starts at exactly 100 MHz.
+     - ``signoff run`` with the stress and ac benches at every corner, bench fixture tests
+     - yes
+   * - 4
+     - A fault patch to the design point alone leaves the schematic and GDS that signoff reads unchanged.
+     - medium
+     - signoff reads ``build/cells`` and ``build/gds``. Every design fault has
+       ``build = "make cells layout"``, and ``cells/`` is checked by ``[[rebuilt]]``.
+     - fault ``single_emitter`` in ``signoff run``
+     - yes
+   * - 5
+     - Q2 passes BVCEO at the peak of the largest input (1.54 V at fast_cold against 1.20 V at DC).
+     - high
+     - Stack budgeted at the signal peak. QD makes VB2 track VCMI plus one VBE, VB2 and VCMI hang from
+       VCC, and the tail takes the supply and VBE changes. slow_cold and slow_cold_high are locked
+       corners.
+     - stress bench at five corners; the equations' stack against an operating point
+     - bench yes, equations no
+   * - 6
+     - The tail rises 24 % at fast_cold and a long run puts all of it on one side, 4.35 mA per emitter
+       with Nx = 2, above ICMAX.
+     - medium
+     - Row ``ic_density`` on the held input. Q2 has Nx = 3 (2.8 mA per emitter at fast_cold).
+     - stress bench, fault ``single_emitter``
+     - yes
+   * - 7
+     - A symmetric schematic has PSRR near 290 dB, so the optimiser cannot see the row.
+     - medium
+     - The optimiser and ``amp.py`` judge PSRR on a fixed 3-sigma skew of one side.
+     - parser test against inf and nan, skewed figure against signoff's 30 samples
+     - no
+   * - 8
+     - Slow-corner gain and bandwidth squeeze the supply current (10.27 dB and 20.9 GHz at slow_hot, and
+       8 fF of wiring uses up the bandwidth row).
+     - high
+     - 10 fF wiring allowance per signal net while sizing, supply current checked at fast_cold, Q1 with
+       Nx = 8 so that RL stays near 61 ohm.
+     - ac and op benches at every corner after extraction; crossings run
+     - benches yes, crossings no
+   * - 9
+     - The sampler's overstress row was judged at a third of its real swing.
+     - medium
+     - Sampler benches use the amplifier's largest output, and overstress counts gate to bulk.
+     - rx_th stress bench
+     - no
+   * - 10
+     - A single-ended switch gives 0.8 to 1.6 mV of pedestal sigma from L mismatch alone.
+     - medium
+     - Bottom-plate sampling.
+     - pedestal bench with 30 samples
+     - no
+   * - 11
+     - The noise figure floor (9.4 dB at tt with Nx = 2) is above the 7 dB stretch row.
+     - medium
+     - Q1's Nx is a search variable. The row stays printed as unmet if 7 dB is out of reach.
+     - noise bench, ``amp.py`` noise figure against ``.noise``
+     - no
+
+Second review
+-------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 26 22 10
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+     - Exists
+   * - 1
+     - After a long run of equal bits the on side's base settles lower by the base current of the whole
+       tail through R, and the first opposite bit then turns that side off with the full coupled dip.
+       A schematic run during sizing (R = 4.9 kohm, C = 51 fF) read 1.29 V in the sine and held cases
+       but 1.49 V at this edge at slow_cold_high, above the 1.4 V of BVCEO.
+     - high
+     - The stress bench holds the largest input for 30 ns and then switches to the other sign in 20 ps,
+       in both signs, and prints ``vce_edge_v``. The project's own row ``vce_edge`` holds it to 1.4 V.
+       R went down to 2.6 kohm, C to 38 fF, and VB2 moved up to 0.15 V below VCC.
+     - stress bench and row ``vce_edge`` at five corners; the stack equations must carry the same case
+     - bench yes, equations no
+   * - 2
+     - The sampler's coupling capacitor and bias resistor (200 fF, 10 kohm) forget a long run within a
+       few 2 ns time constants, so the next opposite bit swings each input 0.7 V from common mode. This
+       holds by arithmetic and was not simulated, because rx_th is not built.
+     - medium
+     - When rx_th is built, each side gets a level-shifted DC path beside its coupling capacitor, and the
+       sampler benches drive a long run followed by the opposite bit.
+     - rx_th benches (not built)
+     - no
+   * - 3
+     - A switch body tied to its source couples a moving input into the held sample through the
+       junction at the far end (2 fF into 30 fF and 0.7 V gives about 44 mV) and can forward-bias that
+       junction. This holds by arithmetic and was not simulated, because rx_th is not built.
+     - medium
+     - When rx_th is built, the body is tied to the source only while tracking and to VSS in hold, and
+       droop is measured with the input moving from one peak to the other during hold.
+     - rx_th droop bench (not built)
+     - no

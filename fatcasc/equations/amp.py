@@ -1,0 +1,27 @@
+"""Hand equations for rx_amp: resistor values and the supply current."""
+
+from .. import kit
+
+# Hand estimates at 27 C, from the kit's typical models at the design's current densities
+VGS_HV_NMOS = 1.05   # V, sg13_hv_nmos diode near 25 uA per um of width at l = 0.5 um
+VBE_NPN = 0.85       # V, npn13G2 near 0.4 mA per emitter
+
+
+def rppd_ohm(w_um, l_um, sheet=kit.RPPD_SHEET_OHM):
+    """rppd with b = 0: body over the effective width plus the two heads (resistors_mod.lib)."""
+    if w_um <= 0 or l_um <= 0:
+        raise ValueError(f"rppd needs a positive size, not w = {w_um} um, l = {l_um} um")
+    head = 35.0 / w_um
+    return sheet * l_um / (w_um + 0.006) + 2 * head
+
+
+def mirror_ratio(point):
+    return point["mt"]["w_um"] / point["mr"]["w_um"]
+
+
+def supply_current_ma(point, vcc=3.3, vgs=VGS_HV_NMOS, vbe=VBE_NPN):
+    """Current from VCC with no signal: reference, tail and bias string."""
+    reference = (vcc - vgs) / rppd_ohm(**point["rref"])
+    tail = mirror_ratio(point) * reference
+    string = (vcc - vbe) / sum(rppd_ohm(**point[name]) for name in ("rs1", "rs2", "rs3"))
+    return 1e3 * (reference + tail + string)

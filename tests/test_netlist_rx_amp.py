@@ -1,0 +1,123 @@
+import re
+from dataclasses import dataclass
+
+import pytest
+
+from fatcasc.netlist import rx_amp
+
+KIT_DEVICES = {"npn13G2", "rppd", "cap_cmim", "sg13_hv_nmos"}
+SCALE = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9}
+
+# DEVICE PLAN: NAME, KIT CELL, DESIGN GROUP
+PLAN = {
+    "Q1P": ("npn13G2", "q1"), "Q1N": ("npn13G2", "q1"),
+    "Q2P": ("npn13G2", "q2"), "Q2N": ("npn13G2", "q2"),
+    "QD": ("npn13G2", "qd"),
+    "CCP": ("cap_cmim", "cc"), "CCN": ("cap_cmim", "cc"),
+    "RBP": ("rppd", "rb"), "RBN": ("rppd", "rb"),
+    "RLP": ("rppd", "rl"), "RLN": ("rppd", "rl"),
+    "RTP": ("rppd", "rt"), "RTN": ("rppd", "rt"),
+    "RREF": ("rppd", "rref"),
+    "RS1": ("rppd", "rs1"), "RS2": ("rppd", "rs2"), "RS3": ("rppd", "rs3"),
+    "MT": ("sg13_hv_nmos", "mt"), "MR": ("sg13_hv_nmos", "mr"),
+    "CB2": ("cap_cmim", "cb2"), "CCM": ("cap_cmim", "ccm"),
+}
+
+
+@dataclass
+class Device:
+    name: str
+    nodes: list
+    cell: str
+    params: dict
+
+
+def value(text):
+    match = re.fullmatch(r"([-+]?[\d.]+(?:e[-+]?\d+)?)(meg|[fpnumkg])?", text.lower())
+    return float(match[1]) * SCALE.get(match[2], 1.0)
+
+
+def devices(lines):
+    found = []
+    for line in lines:
+        if not line.upper().startswith("X"):
+            continue
+        words = line.split()
+        plain = [word for word in words[1:] if "=" not in word]
+        params = dict(word.lower().split("=", 1) for word in words if "=" in word)
+        found.append(Device(words[0][1:], plain[:-1], plain[-1], params))
+    return found
+
+
+def by_name(point, coupling=True):
+    return {device.name: device for device in devices(rx_amp.cards(point, coupling))}
+
+
+def expected_sizes(point, name):
+    cell, group = PLAN[name]
+    entries = point[group]
+    if cell == "npn13G2":
+        return {"nx": entries["nx"]}
+    sizes = {"w": entries["w_um"], "l": entries["l_um"]}
+    if cell == "sg13_hv_nmos":
+        sizes["ng"] = entries["ng"]
+    if "count" in entries:
+        sizes["m"] = entries["count"]
+    return sizes
+
+
+def drawn_sizes(device, keys):
+    drawn = {}
+    for key in keys:
+        text = device.params[key]
+        drawn[key] = int(text) if key in ("nx", "ng", "m") else value(text) * 1e6
+    return drawn
+
+
+# PORTS AND DEVICES
+def test_ports_in_order(point):
+    header = rx_amp.subcircuit(point).splitlines()[0].split()
+    assert header == [".subckt", "rx_amp", "VCC", "VSS", "INP", "INN", "OUTP", "OUTN"]
+
+
+def test_every_planned_device_once(point):
+    names = [device.name for device in devices(rx_amp.cards(point))]
+    assert sorted(names) == sorted(PLAN)
+
+
+@pytest.mark.parametrize("name", sorted(PLAN))
+def test_device_cell(point, name):
+    assert by_name(point)[name].cell == PLAN[name][0]
+
+
+@pytest.mark.parametrize("name", sorted(PLAN))
+def test_device_sizes_follow_design(point, name):
+    expected = expected_sizes(point, name)
+    assert drawn_sizes(by_name(point)[name], expected) == pytest.approx(expected)
+
+
+# CROSS-COUPLING
+@pytest.mark.parametrize("cap, top, bottom, cascode, input_device", [
+    ("CCP", "B2N", "XP", "Q2N", "Q1P"),
+    ("CCN", "B2P", "XN", "Q2P", "Q1N"),
+])
+def test_coupling_goes_across_with_top_plate_on_base(point, cap, top, bottom, cascode, input_device):
+    found = by_name(point)
+    assert found[cap].nodes == [top, bottom] == [found[cascode].nodes[1], found[input_device].nodes[0]]
+
+
+def test_coupling_off_drops_exactly_the_two_caps(point):
+    coupled = [line for line in rx_amp.cards(point) if not line.startswith("*")]
+    uncoupled = [line for line in rx_amp.cards(point, coupling=False) if not line.startswith("*")]
+    assert uncoupled == [line for line in coupled if line.split()[0] not in ("XCCP", "XCCN")]
+
+
+# KIT DEVICES ONLY
+def test_multiplier_only_on_kit_devices(point):
+    multiplied = {device.cell for device in devices(rx_amp.subcircuit(point).splitlines()) if "m" in device.params}
+    assert multiplied <= KIT_DEVICES
+
+
+def test_no_ideal_elements(point):
+    ideal = [line for line in rx_amp.subcircuit(point).splitlines() if line and line[0].upper() in "RCLVIEGB"]
+    assert ideal == []

@@ -1,0 +1,82 @@
+import importlib.util
+
+import pytest
+
+from fatcasc import kit, spice
+from fatcasc.netlist import rx_amp
+
+
+def load_post():
+    spec = importlib.util.spec_from_file_location("stress_post", kit.ROOT / "benches" / "stress_post.py")
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+post = load_post()
+
+
+def stress_log(q1p, q1n, q2p, q2n, qd):
+    figures = {"q1p": q1p, "q1n": q1n, "q2p": q2p, "q2n": q2n, "qd": qd}
+    lines = ["vce_max_v = 1.1392200000e+00", "vcb_max_v = 3.7638400000e-01"]
+    lines += [f"ic_{name}_ma = {value:.10e}" for name, value in figures.items()]
+    return "\n".join(lines) + "\n"
+
+
+def schematic(point, q1, q2):
+    point["q1"]["nx"], point["q2"]["nx"] = q1, q2
+    return rx_amp.subcircuit(point)
+
+
+def run_main(monkeypatch, tmp_path, log, netlist):
+    (tmp_path / "run.log").write_text(log)
+    (tmp_path / "rx_amp.spice").write_text(netlist)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("STRESS_SCHEMATIC", str(tmp_path / "rx_amp.spice"))
+    return post.main()
+
+
+# WORST PICK
+# Nx differs between the pairs, so the device with the largest current is never the worst per emitter.
+@pytest.mark.parametrize("q1, q2, currents, device, worst", [
+    (2, 6, (5.0, 4.0, 9.0, 8.0, 0.4), "q1p", 2.5),
+    (8, 3, (6.6, 6.4, 6.2, 6.0, 0.4), "q2p", 6.2 / 3),
+])
+def test_worst_pick(point, q1, q2, currents, device, worst):
+    value, found = post.per_emitter(stress_log(*currents), schematic(point, q1, q2))
+    assert (found, value) == (device, pytest.approx(worst))
+
+
+def test_figure_just_past_limit_is_printed(monkeypatch, tmp_path, capsys, point):
+    log = stress_log(6.6, 6.4, 10.5003, 6.0, 0.4)
+    code = run_main(monkeypatch, tmp_path, log, schematic(point, 8, 3))
+    assert (code, spice.figures(capsys.readouterr().out)) == (0, {"ic_per_nx_ma": pytest.approx(3.5001)})
+
+
+# BAD RUNS
+GOOD = stress_log(6.6, 6.4, 6.2, 6.0, 0.4)
+NO_HBT = ".subckt rx_amp VCC VSS INP INN OUTP OUTN\nXRLP VCC OUTP VSS rppd w=8u l=1.6u b=0 m=1\n.ends rx_amp\n"
+
+BAD_RUNS = {
+    "missing_current": (GOOD.replace("ic_qd_ma", "ic_qd_v"), None),
+    "extra_current": (GOOD + "ic_q3p_ma = 1.0e+00\n", None),
+    "empty_log": ("", None),
+    "garbled_number": (GOOD.replace("6.2000000000e+00", "6.2.0e+00"), None),
+    "nan": (GOOD.replace("6.2000000000e+00", "nan"), None),
+    "negative_nan": (GOOD.replace("6.2000000000e+00", "-nan"), None),
+    "no_npn13G2": (GOOD, NO_HBT),
+}
+
+
+@pytest.mark.parametrize("case", sorted(BAD_RUNS))
+def test_bad_run_raises(point, case):
+    log, netlist = BAD_RUNS[case]
+    with pytest.raises(post.PostError):
+        post.per_emitter(log, netlist or schematic(point, 8, 3))
+
+
+@pytest.mark.parametrize("case", sorted(BAD_RUNS))
+def test_bad_run_prints_no_figure(monkeypatch, tmp_path, capsys, point, case):
+    log, netlist = BAD_RUNS[case]
+    code = run_main(monkeypatch, tmp_path, log, netlist or schematic(point, 8, 3))
+    assert (code != 0, "ic_per_nx_ma" in capsys.readouterr().out) == (True, False)

@@ -1,0 +1,44 @@
+# fatcasc
+
+fatcasc sizes broadband receiver front-end blocks on IHP SG13G2. It is a Python package on numpy, scipy and optuna that drives ngspice in batch mode, with hand equations fed by its own device tables, a netlister for each block and an optimiser that re-checks every candidate in ngspice at the corners of the block's specification.
+
+The first block is `rx_amp`, a differential npn13G2 cascode with capacitive cross-coupling between the common-base emitters (the gm-boosted cascode paper, Section II). Its datasheet and hand calculation are in `doc/rx_amp.md`, and the design review findings with their cases are in `doc/design_review.rst`.
+
+## Set-up and use
+
+On a fresh machine of the project's kind, these two commands do all the set-up and the work:
+
+```
+make          # main job: install, build every netlist and layout from the design points, run signoff
+make test     # the tests: the same build, pytest, signoff on what was just built, then the pending list
+```
+
+Both install the Python package and its test dependencies (`pip install -e '.[test]'`) and the few Debian packages they need. CI runs `.ci/run`, which calls `make test`.
+
+| target | what it does |
+|---|---|
+| `make cells` | writes `build/cells/NAME.spice` from `designs/NAME.toml` (`fatcasc netlist NAME`) |
+| `make layout` | runs `layout/NAME.py` in `klayout -zz -r` with the SG13_dev PCells and writes `build/gds/NAME.gds` |
+| `make signoff` | `signoff run signoff/NAME.toml` on what was just built |
+| `make pytest` | the unit and comparison tests |
+
+## Tools the project needs
+
+The machine image provides ngspice 45, KLayout, Magic, Netgen, the IHP SG13G2 kit under `PDK_ROOT` and the sign-off command `signoff`. `make setup` looks for each and stops if one is missing.
+
+`signoff` is the project's sign-off. It runs the kit's DRC and LVS, extracts the layout, runs the benches in `benches/` on the extracted netlist at every corner of `signoff/NAME.limits.toml` and plants the faults of `tests/faults/`. Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`, which `make test` prints.
+
+## Layout of the repository
+
+| folder | contents |
+|---|---|
+| `fatcasc/` | the package: kit data, batch ngspice, netlisters, hand equations |
+| `designs/` | design points (TOML) |
+| `cells/` | generated schematics, committed for review and checked against the built ones |
+| `benches/` | ngspice decks shared by the tool and signoff |
+| `layout/` | KLayout scripts, one for each block |
+| `signoff/` | sign-off configurations, copies of the locked limits, the pending list |
+| `doc/` | datasheets and the design review table |
+| `tests/` | pytest, `cases/` (own inputs), `fixtures/` (files from elsewhere), `faults/` (planted bugs) |
+
+The limits files in `signoff/` are copies of the locked specification and are never edited here.
