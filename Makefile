@@ -6,7 +6,7 @@ export PDK_ROOT
 BLOCKS = rx_amp
 KIT_KLAYOUT = $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 
-.PHONY: all setup tools cells layout signoff pytest test clean
+.PHONY: all setup tools cells layout views signoff pytest test clean
 
 all: setup cells layout signoff
 
@@ -34,6 +34,13 @@ layout:
 	  KLAYOUT_PATH=$(KIT_KLAYOUT) $(KLAYOUT) -zz -r layout/$$block.py \
 	    -rd design=designs/$$block.toml -rd output=build/gds/$$block.gds || exit 1; \
 	  test -s build/gds/$$block.gds || { echo "layout: no build/gds/$$block.gds"; exit 1; }; \
+	done
+
+# PICTURES FOR THE DATASHEETS
+views: layout
+	@for block in $(BLOCKS); do \
+	  $(KLAYOUT) -zz -r layout/png.py -rd gds=build/gds/$$block.gds -rd png=doc/$$block.png \
+	    -rd lyp=$(KIT_KLAYOUT)/tech/sg13g2.lyp -rd width=1200 -rd height=800 || exit 1; \
 	done
 
 signoff: cells layout

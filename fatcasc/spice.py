@@ -15,7 +15,7 @@ _VALUE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*([-+.\d]\S*|nan\S*|inf\S*)(.*)$",
 _FAILED = re.compile(r"^\s*(?:error: measure\s+(\S+)|\.?meas(?:ure)?\s+\w+\s+(\S+).*failed!)", re.I)
 _ERROR = re.compile(r"^\s*((Error|ERROR|Fatal|FATAL)\b(?!\s*=)|error:)|simulation\(s\) aborted|"
                     r"Timestep too small|no such command|Unable to open input file|^Undefined parameter|"
-                    r"^Too (few|many) parameters for subcircuit|could not find a valid modelname")
+                    r"^Too (few|many) parameters for subcircuit|could not find a valid modelname|is not available")
 _KIT_LINE = re.compile(r"^\s*\.(lib|include|inc)\b.*(libs\.tech|corner\w+\.lib)", re.I)
 
 

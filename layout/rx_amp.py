@@ -1,0 +1,431 @@
+import math
+import tomllib
+
+import pya
+
+# LAYERS
+ACTIV, GATPOLY, CONT, PSD, THICKGATEOX = (1, 0), (5, 0), (6, 0), (14, 0), (44, 0)
+METAL = {1: (8, 0), 2: (10, 0), 3: (30, 0), 4: (50, 0), 5: (67, 0), 6: (126, 0)}
+VIA = {1: (19, 0), 2: (29, 0), 3: (49, 0), 4: (66, 0), 5: (125, 0)}
+PIN = {1: (8, 2), 2: (10, 2), 3: (30, 2)}
+TEXT = {1: (8, 25), 2: (10, 25), 3: (30, 25)}
+
+# RULES
+VIA_SIZE = {1: 0.19, 2: 0.19, 3: 0.19, 4: 0.19, 5: 0.42}
+VIA_SPACE = {1: 0.26, 2: 0.26, 3: 0.26, 4: 0.26, 5: 0.5}
+VIA_ENCLOSURE = {1: 0.06, 2: 0.06, 3: 0.06, 4: 0.06, 5: 0.45}  # TopVia1 needs 0.42 of TopMetal1
+ARRAY_SPACE = 0.3
+TOP_METAL_WIDTH = 1.64
+MIM_TO_M5 = 0.6
+
+# NPN13G2 PCELL GEOMETRY, FROM THE EMITTER-ROW ORIGIN
+EMITTER_PITCH = 1.85
+NPN_EDGE_X, NPN_BOTTOM, NPN_TOP = 3.35, -3.33, 3.78
+EMITTER_BAR_Y = (-0.785, 0.77)
+COLLECTOR_BAR_Y = (1.02, 1.25)
+BASE_BAR_Y = (-1.26, -1.02)
+
+# HV NMOS PCELL GEOMETRY
+MOS_PITCH, MOS_STRIP = 0.88, 0.16
+
+# RPPD PCELL GEOMETRY: pads from the body's ends
+PAD_NEAR, PAD_FAR = 0.13, 0.43
+
+
+def snap(value):
+    return round(value / 0.005) * 0.005
+
+
+class Canvas:
+    def __init__(self, name):
+        self.layout = pya.Layout()
+        self.layout.dbu = 0.001
+        self.layout.technology_name = "sg13g2"
+        self.top = self.layout.create_cell(name)
+        self.layers = {}
+
+    def layer(self, spec):
+        if spec not in self.layers:
+            self.layers[spec] = self.layout.layer(*spec)
+        return self.layers[spec]
+
+    def box(self, spec, x1, y1, x2, y2):
+        x1, x2 = sorted((snap(x1), snap(x2)))
+        y1, y2 = sorted((snap(y1), snap(y2)))
+        self.top.shapes(self.layer(spec)).insert(pya.DBox(x1, y1, x2, y2))
+        return (x1, y1, x2, y2)
+
+    def pcell(self, name, params, x, y, rotation=0):
+        cell = self.layout.create_cell(name, "SG13_dev", {key: str(value) for key, value in params.items()})
+        if cell is None:
+            raise RuntimeError(f"SG13_dev has no PCell {name}")
+        trans = pya.DCplxTrans(1.0, rotation, False, pya.DVector(snap(x), snap(y)))
+        self.top.insert(pya.DCellInstArray(cell.cell_index(), trans))
+        return cell
+
+    def vias(self, level, x1, y1, x2, y2):
+        size, space, enclosure = VIA_SIZE[level], VIA_SPACE[level], VIA_ENCLOSURE[level]
+        counts = [math.floor((high - low - 2 * enclosure + space + 1e-6) / (size + space))
+                  for low, high in ((x1, x2), (y1, y2))]
+        if level < 5 and min(counts) > 3:
+            space = ARRAY_SPACE  # V*.b1 for arrays of more than three rows and columns
+        spans = []
+        for low, high in ((x1, x2), (y1, y2)):
+            room = high - low - 2 * enclosure
+            count = math.floor((room + space + 1e-6) / (size + space))
+            if count < 1:
+                raise RuntimeError(f"no room for via level {level} in ({x1}, {y1}; {x2}, {y2})")
+            start = (low + high) / 2 - (count * size + (count - 1) * space) / 2
+            spans.append([snap(start + index * (size + space)) for index in range(count)])
+        for vx in spans[0]:
+            for vy in spans[1]:
+                self.box(VIA[level], vx, vy, vx + size, vy + size)
+
+    def stack(self, low, high, x1, y1, x2, y2):
+        """Metal on every level from low to high over the box, joined by via arrays."""
+        for level in range(low, high + 1):
+            self.box(METAL[level], x1, y1, x2, y2)
+        for level in range(low, high):
+            self.vias(level, x1, y1, x2, y2)
+
+    def label(self, level, text, x1, y1, x2, y2):
+        self.box(PIN[level], x1, y1, x2, y2)
+        self.top.shapes(self.layer(TEXT[level])).insert(
+            pya.DText(text, pya.DTrans(pya.DVector(snap((x1 + x2) / 2), snap((y1 + y2) / 2)))))
+
+
+class Side:
+    """Mirror for the P side: geometry is written for the N side (x > 0) and reflected."""
+
+    def __init__(self, canvas, sign):
+        self.canvas, self.sign = canvas, sign
+
+    def box(self, spec, x1, y1, x2, y2):
+        return self.canvas.box(spec, self.sign * x1, y1, self.sign * x2, y2)
+
+    def stack(self, low, high, x1, y1, x2, y2):
+        x1, x2 = sorted((self.sign * x1, self.sign * x2))
+        self.canvas.stack(low, high, x1, y1, x2, y2)
+
+    def label(self, level, text, x1, y1, x2, y2):
+        x1, x2 = sorted((self.sign * x1, self.sign * x2))
+        self.canvas.label(level, text, x1, y1, x2, y2)
+
+    def npn(self, nx, centre, y):
+        """An npn13G2 with its emitter row centred on x = centre (N-side coordinates)."""
+        origin = self.sign * centre - (nx - 1) * EMITTER_PITCH / 2
+        self.canvas.pcell("npn13G2", {"Nx": nx, "Ny": 1, "le": "0.9u", "we": "0.07u"}, origin, y)
+
+    def rppd(self, group, left, bottom):
+        """An rppd whose body spans x from left to left + w (N-side) and y from bottom to bottom + l."""
+        width = group["w_um"]
+        x = self.sign * left if self.sign > 0 else -left - width
+        self.canvas.pcell("rppd", {"w": um(width), "l": um(group["l_um"]), "b": "0"}, x, bottom)
+
+
+def um(value):
+    return f"{value:g}u"
+
+
+def npn_half(nx):
+    return (nx - 1) * EMITTER_PITCH / 2 + NPN_EDGE_X
+
+
+def emitter_span(nx, centre):
+    half = (nx - 1) * EMITTER_PITCH / 2 + 0.925
+    return centre - half, centre + half
+
+
+def pads(group, bottom):
+    """(lower pad y1, y2), (upper pad y1, y2) of an rppd whose body starts at bottom."""
+    top = bottom + group["l_um"]
+    return (bottom - PAD_FAR, bottom - PAD_NEAR), (top + PAD_NEAR, top + PAD_FAR)
+
+
+def build(point, name, coupling):
+    canvas = Canvas(name)
+    q1, q2, qd = point["q1"]["nx"], point["q2"]["nx"], point["qd"]["nx"]
+    cc, rb, rl, rt = point["cc"], point["rb"], point["rl"], point["rt"]
+    rref, rs1, rs2, rs3 = point["rref"], point["rs1"], point["rs2"], point["rs3"]
+    mt, mr = point["mt"], point["mr"]
+
+    # FLOORPLAN
+    cap_half = max(cc["w_um"], cc["l_um"]) / 2 + MIM_TO_M5 + 0.3 + TOP_METAL_WIDTH + 0.6
+    centre = snap(cap_half + 2.0 + max(npn_half(q1), npn_half(q2) + 2.5))
+    y_q1 = 15.5
+    y_q2 = snap(y_q1 + NPN_TOP + 1.2 - NPN_BOTTOM)
+    finger = mt["w_um"] / mt["ng"]
+    y_mos = 3.0
+    y_gate = y_mos + finger
+
+    q1_outer, q2_outer = centre + npn_half(q1), centre + npn_half(q2)
+    rt_left, rb_left = q1_outer + 1.0, q2_outer + 1.0
+    column_right = max(rt_left + rt["w_um"], rb_left + rb["w_um"], centre + rl["w_um"] / 2)
+
+    # Y LEVELS ABOVE THE CASCODE
+    y_vb2 = snap(y_q2 + NPN_TOP + 0.9)            # VB2 bus centre
+    y_rl = snap(y_vb2 + 1.6)                        # RL body bottom
+    y_vcc = snap(max(y_rl + rl["l_um"] + 1.5, y_vb2 + rs1["l_um"] + 2.5) + 1.0)
+    vcc_rail = (y_vcc - 1.0, y_vcc + 1.0)
+    y_vcmi = snap(y_q1 - 1.14 - 0.28 - rt["l_um"] - 0.43)  # VCMI bus on the RT's lower pads
+
+    sides = {+1: Side(canvas, +1), -1: Side(canvas, -1)}
+    nets = {+1: dict(out="OUTP", inp="INN", x="XN", b2="B2N"), -1: dict(out="OUTN", inp="INP", x="XP", b2="B2P")}
+
+    # CORE COLUMNS: the N side is drawn at x > 0, the P side mirrored
+    for sign, side in sides.items():
+        side.npn(q1, centre, y_q1)
+        side.npn(q2, centre, y_q2)
+        q1_left, q1_right = emitter_span(q1, centre)
+        q2_left, q2_right = emitter_span(q2, centre)
+
+        # collector bars widened upward, base bars widened downward
+        for left, right, y in ((q1_left, q1_right, y_q1), (q2_left, q2_right, y_q2)):
+            side.box(METAL[1], left, y + COLLECTOR_BAR_Y[0], right, y + 1.7)
+            side.box(METAL[1], left - 0.05, y - 1.7, right + 0.05, y + BASE_BAR_Y[1])
+
+        # X: Q1 collector to Q2 emitter
+        side.stack(1, 2, q2_left, y_q1 + 1.15, q2_right, y_q1 + 1.7)
+        side.box(METAL[2], q2_left, y_q1 + 1.15, q2_right, y_q2 + EMITTER_BAR_Y[0] + 0.1)
+
+        # OUT: Q2 collector to RL
+        (rl_low, rl_high) = pads(rl, y_rl)
+        rl_left = centre - rl["w_um"] / 2
+        side.rppd(rl, rl_left, y_rl)
+        side.stack(1, 2, q2_left, y_q2 + 1.15, q2_right, y_q2 + 1.7)
+        side.box(METAL[2], q2_left, y_q2 + 1.15, q2_right, rl_low[1])
+        side.stack(1, 2, max(q2_left, rl_left + 0.1), rl_low[0] - 0.15, min(q2_right, rl_left + rl["w_um"] - 0.1),
+                   rl_low[1])
+        side.label(2, nets[sign]["out"], q2_left, y_vb2 + 0.6, q2_right, rl_low[0] - 0.2)
+
+        # RL to VCC
+        side.box(METAL[1], rl_left + 0.02, rl_high[0], rl_left + rl["w_um"] - 0.02, vcc_rail[1])
+        side.stack(1, 3, rl_left + 0.1, vcc_rail[0] + 0.2, rl_left + rl["w_um"] - 0.1, vcc_rail[1] - 0.2)
+
+        # TAIL: Q1 emitters down to the mirror drains
+        tail_left, tail_right = centre - 2.5, centre + 2.5
+        side.box(METAL[2], tail_left, y_gate - 1.55, tail_right, y_q1 + EMITTER_BAR_Y[0] + 0.1)
+
+        # INPUT: base bar out to the termination
+        base_y = (y_q1 - 1.29, y_q1 - 0.99)
+        side.box(METAL[1], q1_right, base_y[0], rt_left + 0.1, base_y[1])
+        rt_bottom = snap(y_q1 - 1.14 - 0.28 - rt["l_um"])
+        rt_low, _ = pads(rt, rt_bottom)
+        side.rppd(rt, rt_left, rt_bottom)
+        side.label(1, nets[sign]["inp"], rt_left + 0.1, base_y[0], rt_left + rt["w_um"] - 0.1, base_y[1])
+        side.stack(1, 4, rt_left + 0.1, rt_low[0] - 0.3, rt_left + rt["w_um"] - 0.1, rt_low[1])
+
+        # B2: base bar out to RB, RB up to the VB2 bus
+        b2_y = (y_q2 - 1.29, y_q2 - 0.99)
+        side.box(METAL[1], q2_right, b2_y[0], rb_left + rb["w_um"], b2_y[1])
+        rb_bottom = snap(y_q2 - 1.14 + 0.28)
+        _, rb_high = pads(rb, rb_bottom)
+        side.rppd(rb, rb_left, rb_bottom)
+        side.box(METAL[1], rb_left + 0.02, rb_high[0], rb_left + rb["w_um"] - 0.02, y_vb2 + 0.3)
+        side.stack(1, 3, rb_left - 0.1, y_vb2 - 0.3, rb_left + rb["w_um"] + 0.1, y_vb2 + 0.3)
+
+    # CROSS-COUPLING ON THE AXIS
+    # CCP sits above CCN. Each capacitor takes its bottom plate (X) from one side and its top plate (B2) from
+    # the other, so no wires cross and both sides see one M3 run and one M4 run of equal length.
+    if coupling:
+        cap_w, cap_l = cc["w_um"], cc["l_um"]
+        x_wire = {+1: snap(y_q1 + 2.0), -1: snap(y_q2 - 2.8)}
+        y_upper = snap(x_wire[-1] - 0.3 - 0.3 + cap_l / 2 + MIM_TO_M5)
+        y_lower = snap(y_upper - cap_l - 2 * 0.02 - 1.8)
+        placements = {"upper": (y_upper, -1), "lower": (y_lower, +1)}
+        for which, (y_cap, bottom_side) in placements.items():
+            canvas.pcell("cmim", {"w": um(cap_w), "l": um(cap_l)}, -cap_w / 2, y_cap - cap_l / 2)
+        for sign, side in sides.items():
+            q2_left, _ = emitter_span(q2, centre)
+
+            # X on M3 to the bottom plate of the capacitor on its side's row
+            y_cap = y_upper if sign < 0 else y_lower
+            wire = (x_wire[sign] - 0.3, x_wire[sign] + 0.3)
+            side.stack(2, 3, q2_left + 0.3, wire[0], q2_left + 1.5, wire[1])
+            side.box(METAL[3], cap_w / 2 + MIM_TO_M5 - 0.1, wire[0], q2_left + 1.5, wire[1])
+            side.stack(3, 5, cap_w / 2 + MIM_TO_M5 - 0.1, wire[0], cap_w / 2 + MIM_TO_M5 + 0.8, wire[1])
+            side.box(METAL[5], 0, wire[0], cap_w / 2 + MIM_TO_M5 + 0.8, wire[1])
+
+            # B2 on M4 to the top plate of the other row's capacitor
+            y_top = y_lower if sign < 0 else y_upper
+            b2_y = (y_q2 - 1.29, y_q2 - 0.99)
+            stack_x = (q2_left - 1.9, q2_left - 1.2)
+            side.box(METAL[1], stack_x[0], b2_y[0], q2_left, b2_y[1])
+            side.stack(1, 4, stack_x[0], b2_y[0] - 0.15, stack_x[1], b2_y[1] + 0.15)
+            pad_y = (y_top - 0.8, y_top + 0.8) if sign > 0 else (y_top - 1.2, y_top + 0.4)
+            pad_x = (cap_w / 2 + MIM_TO_M5 + 0.4, cap_w / 2 + MIM_TO_M5 + 0.4 + 1.4)
+            jog = stack_x[0] - 0.2
+            side.box(METAL[4], pad_x[0], pad_y[0], jog + 0.5, pad_y[0] + 0.5)
+            side.box(METAL[4], jog, min(pad_y[0], b2_y[0] - 0.15), jog + 0.5, max(pad_y[0] + 0.5, b2_y[1] + 0.15))
+            side.box(METAL[4], jog, b2_y[0] - 0.15, stack_x[1], b2_y[1] + 0.15)
+            side.stack(4, 5, pad_x[0], pad_y[0], pad_x[1], pad_y[1])
+            via_x = sorted((sign * pad_x[0], sign * pad_x[1]))
+            canvas.vias(5, via_x[0], pad_y[0], via_x[1], pad_y[1])
+            side.box(METAL[6], 0, pad_y[0] - 0.2, pad_x[1] + 0.3, pad_y[1] + 0.2)
+
+    # TAIL MIRROR
+    mt_width = mt["ng"] * MOS_PITCH + 0.3
+    mr_width = mr["ng"] * MOS_PITCH + 0.3
+    mt_x = -mt_width / 2
+    mr_x = snap(mt_x + mt_width + 1.5)
+    canvas.pcell("nmosHV", {"w": um(mt["w_um"]), "l": um(mt["l_um"]), "ng": mt["ng"]}, mt_x, y_mos)
+    canvas.pcell("nmosHV", {"w": um(mr["w_um"]), "l": um(mr["l_um"]), "ng": mr["ng"]}, mr_x, y_mos)
+    gate_length = mt["l_um"]
+    for origin, count, drain_net in ((mt_x, mt["ng"], "tail"), (mr_x, mr["ng"], "gref")):
+        for index in range(count + 1):
+            x = origin + 0.07 + index * MOS_PITCH
+            if index % 2 == 0:
+                canvas.box(METAL[1], x, 0.0, x + MOS_STRIP, y_mos + 0.5)
+            elif drain_net == "tail":
+                canvas.box(METAL[1], x - 0.075, y_gate - 1.6, x + MOS_STRIP + 0.075, y_gate - 0.1)
+                canvas.vias(1, x - 0.075, y_gate - 1.6, x + MOS_STRIP + 0.075, y_gate - 0.1)
+            else:
+                canvas.box(METAL[1], x, y_gate - 0.5, x + MOS_STRIP, y_gate + 0.51)
+    canvas.box(METAL[2], mt_x, y_gate - 1.65, mt_x + mt_width, y_gate - 0.05)
+    gate_left, gate_right = mt_x + 0.34, mr_x + mr_width - 0.34
+    canvas.box(GATPOLY, gate_left, y_gate + 0.1, gate_right, y_gate + 0.6)
+    for index in range(int((gate_right - gate_left - 0.3) // 0.5) + 1):
+        x = gate_left + 0.15 + index * 0.5
+        canvas.box(CONT, x, y_gate + 0.27, x + 0.16, y_gate + 0.43)
+    canvas.box(THICKGATEOX, mt_x - 0.3, y_mos - 0.55, mr_x + mr_width + 0.3, y_gate + 0.9)
+
+    # RREF ON THE RIGHT
+    rref_left = snap(column_right + 2.0)
+    rref_bottom = snap(y_gate + 0.38 + 0.28)
+    canvas.pcell("rppd", {"w": um(rref["w_um"]), "l": um(rref["l_um"]), "b": "0"}, rref_left, rref_bottom)
+    rref_low, rref_high = pads(rref, rref_bottom)
+    canvas.box(METAL[1], gate_left, y_gate + 0.22, rref_left + rref["w_um"] - 0.02, y_gate + 0.51)
+    canvas.box(METAL[1], rref_left + 0.02, vcc_rail[0], rref_left + rref["w_um"] - 0.02, rref_high[1])
+
+    # BIAS COLUMN ON THE LEFT: RS1, QD, RS2, RS3
+    bias_x = snap(-(column_right + 2.0 + npn_half(qd)))
+    bias_left = bias_x - rs1["w_um"] / 2
+    rs1_bottom = snap(y_vb2 + 0.55)
+    canvas.pcell("rppd", {"w": um(rs1["w_um"]), "l": um(rs1["l_um"]), "b": "0"}, bias_left, rs1_bottom)
+    _, rs1_high = pads(rs1, rs1_bottom)
+    canvas.box(METAL[1], bias_left + 0.02, rs1_high[0], bias_left + rs1["w_um"] - 0.02, vcc_rail[1])
+    y_qd = snap(y_vb2 - 0.6 - NPN_TOP)
+    qd_origin = bias_x - (qd - 1) * EMITTER_PITCH / 2
+    canvas.pcell("npn13G2", {"Nx": qd, "Ny": 1, "le": "0.9u", "we": "0.07u"}, qd_origin, y_qd)
+    qd_left, qd_right = emitter_span(qd, bias_x)
+    canvas.box(METAL[1], qd_left, y_qd + COLLECTOR_BAR_Y[0], qd_right, y_vb2 + 0.3)
+    canvas.box(METAL[1], qd_left - 0.6, y_qd - 1.26, qd_left - 0.3, y_qd + COLLECTOR_BAR_Y[1])
+    canvas.box(METAL[1], qd_left - 0.6, y_qd - 1.26, qd_left, y_qd + BASE_BAR_Y[1])
+    canvas.box(METAL[1], qd_left - 0.6, y_qd + COLLECTOR_BAR_Y[0], qd_left + 0.1, y_qd + COLLECTOR_BAR_Y[1])
+    rs2_top = snap(y_qd + NPN_BOTTOM - 0.6)
+    rs2_bottom = snap(rs2_top - rs2["l_um"])
+    canvas.pcell("rppd", {"w": um(rs2["w_um"]), "l": um(rs2["l_um"]), "b": "0"}, bias_x - rs2["w_um"] / 2,
+                 rs2_bottom)
+    rs2_low, rs2_high = pads(rs2, rs2_bottom)
+    rs2_left, rs2_right = bias_x - rs2["w_um"] / 2, bias_x + rs2["w_um"] / 2
+    canvas.stack(1, 2, rs2_left + 0.02, rs2_high[0], rs2_right - 0.02, rs2_high[1] + 0.3)
+    canvas.box(METAL[2], rs2_left + 0.02, rs2_high[0], rs2_right - 0.02, y_qd)
+    canvas.stack(1, 4, rs2_left + 0.02, rs2_low[0] - 0.3, rs2_right - 0.02, rs2_low[1])
+
+    # RS3 sits beside RS2 so that the string current never flows along the VCMI bus between the terminations.
+    rs3_left = snap(bias_x - npn_half(qd) - 2.0 - rs3["w_um"])
+    rs3_bottom = snap(y_vcmi + 0.28)
+    canvas.pcell("rppd", {"w": um(rs3["w_um"]), "l": um(rs3["l_um"]), "b": "0"}, rs3_left, rs3_bottom)
+    rs3_low, rs3_high = pads(rs3, rs3_bottom)
+    canvas.stack(1, 4, rs3_left + 0.02, rs3_low[0] - 0.3, rs3_left + rs3["w_um"] - 0.02, rs3_low[1])
+
+    # BUSES
+    left_edge = snap(rs3_left - 2.5)
+    right_edge = snap(rref_left + rref["w_um"] + 1.0)
+    canvas.box(METAL[3], left_edge, y_vb2 - 0.6, right_edge, y_vb2 + 0.6)
+    canvas.stack(1, 3, qd_left, y_vb2 - 0.3, qd_right, y_vb2 + 0.3)
+    canvas.box(METAL[3], left_edge, y_vcmi - 1.0, column_right, y_vcmi + 1.0)
+    canvas.box(METAL[4], left_edge, y_vcmi - 1.0, column_right, y_vcmi + 1.0)
+    for x in (-20.0, -10.0, -2.0, 2.0, 10.0, 20.0):
+        canvas.vias(3, x - 1.0, y_vcmi - 0.8, x + 1.0, y_vcmi + 0.8)
+    vcmi_drop = (left_edge, left_edge + 1.0)
+    canvas.box(METAL[4], vcmi_drop[0], y_vcmi - 0.35, vcmi_drop[1], rs2_low[1])
+    canvas.box(METAL[4], vcmi_drop[0], rs2_low[0] - 0.3, rs2_right - 0.02, rs2_low[1])
+    canvas.box(METAL[3], left_edge, vcc_rail[0], right_edge, vcc_rail[1])
+    canvas.label(3, "VCC", -2.0, vcc_rail[0], 2.0, vcc_rail[1])
+    for x in (bias_left, rref_left):
+        canvas.stack(1, 3, x + 0.02, vcc_rail[0] + 0.2, x + 0.98, vcc_rail[1] - 0.2)
+
+    # DECOUPLING ROW: CCM, CCM, CB2, CB2 from the left
+    bank_w, bank_l = point["ccm"]["w_um"], point["ccm"]["l_um"]
+    gap = 2.0
+    count_ccm, count_cb2 = point["ccm"]["count"], point["cb2"]["count"]
+    pitch = bank_w + gap
+    row_width = (count_ccm + count_cb2) * pitch - gap
+    row_bottom = vcc_rail[1] + 1.5
+    row_left = -row_width / 2
+    for index in range(count_ccm + count_cb2):
+        group = point["ccm"] if index < count_ccm else point["cb2"]
+        canvas.pcell("cmim", {"w": um(group["w_um"]), "l": um(group["l_um"])}, row_left + index * pitch,
+                     row_bottom)
+    row_top = row_bottom + bank_l
+    canvas.box(METAL[5], row_left - MIM_TO_M5, vcc_rail[0], row_left + row_width + MIM_TO_M5,
+               row_top + MIM_TO_M5)
+    for x in (-0.4 * row_width, -0.15 * row_width, 0.15 * row_width, 0.4 * row_width):
+        canvas.stack(3, 5, x - 1.5, vcc_rail[0] + 0.2, x + 1.5, vcc_rail[1] - 0.2)
+
+    # top plates joined in pairs, and each bank dropped on M4 to its bus
+    for first, count, drop_x, bus_y in ((0, count_ccm, vcmi_drop, y_vcmi),
+                                        (count_ccm, count_cb2, None, y_vb2)):
+        left = row_left + first * pitch
+        right = left + count * pitch - gap
+        canvas.box(METAL[6], left, row_top - 3.0, right, row_top + 0.02)
+        if drop_x is None:
+            drop_x = (right - pitch / 2 - 0.5, right - pitch / 2 + 0.5)
+        pad = (drop_x[0] - 0.3, row_top + MIM_TO_M5 + 0.5, drop_x[0] + 1.3, row_top + MIM_TO_M5 + 2.1)
+        canvas.box(METAL[6], min(pad[0] - 0.3, left), row_top - 1.0, max(pad[2] + 0.3, left + 2.0), pad[3] + 0.3)
+        canvas.stack(4, 5, *pad)
+        canvas.vias(5, *pad)
+        canvas.box(METAL[4], drop_x[0], bus_y - 0.3, drop_x[1], pad[3])
+        if bus_y == y_vb2:
+            canvas.stack(3, 4, drop_x[0], bus_y - 0.3, drop_x[1], bus_y + 0.3)
+    cell_top = row_top + MIM_TO_M5 + 2.1 + 2.0
+
+    # SUBSTRATE RING
+    ring_left, ring_right = left_edge - 1.5, max(right_edge, row_left + row_width + MIM_TO_M5) + 1.5
+    ring_left = min(ring_left, row_left - MIM_TO_M5 - 1.5)
+    ring_right, ring_left = max(ring_right, -ring_left), min(ring_left, -ring_right)
+    ring(canvas, ring_left, 0.0, ring_right, cell_top)
+    canvas.box(METAL[1], mt_x, 0.0, mr_x + mr_width, 1.0)
+    canvas.box(METAL[1], ring_left, rs3_high[0], rs3_left + rs3["w_um"] - 0.02, rs3_high[1])
+    canvas.label(1, "VSS", -2.0, 0.0, 2.0, 1.0)
+    return canvas
+
+
+def ring(canvas, left, bottom, right, top, width=1.0):
+    for x1, y1, x2, y2 in ((left, bottom, right, bottom + width), (left, top - width, right, top),
+                           (left, bottom + width, left + width, top - width),
+                           (right - width, bottom + width, right, top - width)):
+        canvas.box(ACTIV, x1, y1, x2, y2)
+        canvas.box(METAL[1], x1, y1, x2, y2)
+    canvas.box(PSD, left - 0.1, bottom - 0.1, right + 0.1, bottom + width + 0.1)
+    canvas.box(PSD, left - 0.1, top - width - 0.1, right + 0.1, top + 0.1)
+    canvas.box(PSD, left - 0.1, bottom - 0.1, left + width + 0.1, top + 0.1)
+    canvas.box(PSD, right - width - 0.1, bottom - 0.1, right + 0.1, top + 0.1)
+    for x1, y1, x2, y2 in ((left, bottom, right, bottom + width), (left, top - width, right, top),
+                           (left, bottom + width, left + width, top - width),
+                           (right - width, bottom + width, right, top - width)):
+        contacts(canvas, x1 + 0.1, y1 + 0.1, x2 - 0.1, y2 - 0.1)
+
+
+def contacts(canvas, x1, y1, x2, y2, size=0.16, space=0.2):
+    columns = max(1, int((x2 - x1 + space) // (size + space)))
+    rows = max(1, int((y2 - y1 + space) // (size + space)))
+    x0 = (x1 + x2) / 2 - (columns * size + (columns - 1) * space) / 2
+    y0 = (y1 + y2) / 2 - (rows * size + (rows - 1) * space) / 2
+    for column in range(columns):
+        for row in range(rows):
+            x, y = x0 + column * (size + space), y0 + row * (size + space)
+            canvas.box(CONT, x, y, x + size, y + size)
+
+
+def main():
+    with open(design, "rb") as handle:  # noqa: F821 (set by klayout -rd)
+        point = tomllib.load(handle)
+    coupling = globals().get("coupling", "1") != "0"
+    name = globals().get("cell", point["cell"] if coupling else point["cell"] + "_c0")
+    canvas = build(point, name, coupling)
+    canvas.layout.write(output)  # noqa: F821 (set by klayout -rd)
+
+
+main()

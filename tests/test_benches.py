@@ -1,0 +1,199 @@
+import math
+import re
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from fatcasc import kit, spice
+
+pytestmark = pytest.mark.slow
+
+CASES = Path(__file__).resolve().parent / "cases"
+BENCHES = kit.ROOT / "benches"
+
+# BENCH SOURCE AND REFERENCE
+R_SOURCE = 50.0  # Rsp and Rsn
+V_SOURCE = 1.0  # differential, Vsp and Vsn of 0.5 V in antiphase
+F_REFERENCE = 100e6  # gain_db and the offset gain are taken here
+F_DELAY = (1e9, 20e9)  # group-delay window
+
+SCALE = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9}
+NUMBER = re.compile(r"([-+]?\d*\.?\d+(?:e[-+]?\d+)?)(meg|[fpnumkg])?", re.I)
+
+
+def value(case, element):
+    """The value of one element of a stand-in, in SI units."""
+    for line in (CASES / f"{case}.spice").read_text().splitlines():
+        fields = line.split()
+        if fields and fields[0].lower() == element.lower():
+            number, suffix = NUMBER.fullmatch(fields[-1]).groups()
+            return float(number) * SCALE.get((suffix or "").lower(), 1.0)
+    raise KeyError(f"{element} is not in {case}")
+
+
+def run(folder, corner, bench, case):
+    return spice.run(corner, spice.deck_body(BENCHES / f"{bench}.sp"), [CASES / f"{case}.spice"], folder).figures
+
+
+def pin_share(case):
+    return value(case, "RTP") / (value(case, "RTP") + R_SOURCE)
+
+
+def rc_time_s():
+    return value("rc_amp", "RX") * value("rc_amp", "CX")
+
+
+def single_pole_delay_s(frequency):
+    tau = rc_time_s()
+    return tau / (1 + (2 * math.pi * frequency * tau) ** 2)
+
+
+def second_order():
+    """Natural frequency and Q of the series RLC in peak_amp."""
+    resistance, inductance, capacitance = (value("peak_amp", name) for name in ("RS", "LS", "CS"))
+    return 1 / (2 * math.pi * math.sqrt(inductance * capacitance)), math.sqrt(inductance / capacitance) / resistance
+
+
+def dip_gain(frequency):
+    """Differential gain of dip_amp from the pins."""
+    s = 2j * np.pi * frequency
+    low = value("dip_amp", "GL") * value("dip_amp", "RL") / (1 + s * value("dip_amp", "RL") * value("dip_amp", "CL"))
+    time = value("dip_amp", "CH") * value("dip_amp", "RY")
+    high = value("dip_amp", "EH") * s * time / (1 + s * time)
+    total = value("dip_amp", "GSL") * low + value("dip_amp", "GSY") * high
+    summed = value("dip_amp", "RS") * total / (1 + s * value("dip_amp", "RS") * value("dip_amp", "CS"))
+    return summed * (value("dip_amp", "EP") - value("dip_amp", "EN"))
+
+
+# RUNS
+@pytest.fixture(scope="module")
+def ac_rc(tmp_path_factory, tt):
+    return run(tmp_path_factory.mktemp("ac_rc"), tt, "ac", "rc_amp")
+
+
+@pytest.fixture(scope="module")
+def ac_peak(tmp_path_factory, tt):
+    return run(tmp_path_factory.mktemp("ac_peak"), tt, "ac", "peak_amp")
+
+
+@pytest.fixture(scope="module")
+def ac_dip(tmp_path_factory, tt):
+    return run(tmp_path_factory.mktemp("ac_dip"), tt, "ac", "dip_amp")
+
+
+@pytest.fixture(scope="module")
+def op_rc(tmp_path_factory, tt):
+    return run(tmp_path_factory.mktemp("op_rc"), tt, "op", "rc_amp")
+
+
+# AC ON ONE POLE
+def test_ac_rc_gain_is_differential_gain_over_half_the_source(ac_rc):
+    differential = value("rc_amp", "GM") * value("rc_amp", "RX") * (value("rc_amp", "EP") - value("rc_amp", "EN"))
+    output = differential * V_SOURCE * pin_share("rc_amp")
+    roll_off_db = 10 * math.log10(1 + (2 * math.pi * F_REFERENCE * rc_time_s()) ** 2)
+    assert differential == pytest.approx(4)
+    assert ac_rc["gain_db"] == pytest.approx(20 * math.log10(output / (V_SOURCE / 2)) - roll_off_db, abs=1e-3)
+
+
+def test_ac_rc_bandwidth_is_the_pole_within_2_percent(ac_rc):
+    assert ac_rc["bw_ghz"] == pytest.approx(1 / (2 * math.pi * rc_time_s()) / 1e9, rel=0.02)
+
+
+def test_ac_rc_has_no_peaking(ac_rc):
+    assert ac_rc["peaking_db"] == pytest.approx(0, abs=0.01)
+
+
+def test_ac_rc_gd_ripple_is_the_single_pole_spread(ac_rc):
+    spread_ps = (single_pole_delay_s(F_DELAY[0]) - single_pole_delay_s(F_DELAY[1])) * 1e12
+    assert ac_rc["gd_ripple_ps"] == pytest.approx(spread_ps, rel=0.01)
+
+
+def test_ac_rc_delay_is_positive_and_largest_at_1ghz(ac_rc):
+    assert ac_rc["delay_max"] == pytest.approx(single_pole_delay_s(F_DELAY[0]), rel=0.01)
+    assert ac_rc["delay_min"] == pytest.approx(single_pole_delay_s(F_DELAY[1]), rel=0.01)
+
+
+# AC ON SECOND ORDER
+def test_ac_peak_peaking_is_the_second_order_closed_form(ac_peak):
+    natural_hz, quality = second_order()
+    x = F_REFERENCE / natural_hz
+    reference_db = -20 * np.log10(abs(1 - x ** 2 + 1j * x / quality))
+    top_db = 20 * np.log10(quality / np.sqrt(1 - 1 / (4 * quality ** 2)))
+    assert quality == pytest.approx(1)
+    assert ac_peak["peaking_db"] == pytest.approx(top_db - reference_db, abs=0.01)
+
+
+def test_ac_peak_bandwidth_is_the_second_order_3db_point(ac_peak):
+    natural_hz, quality = second_order()
+    x = F_REFERENCE / natural_hz
+    reference = abs(1 / (1 - x ** 2 + 1j * x / quality))
+
+    # |H|^-2 = (1 - u)^2 + u/Q^2 with u = (f/fn)^2, set 3 dB below the reference
+    roots = np.roots([1, 1 / quality ** 2 - 2, 1 - 10 ** 0.3 / reference ** 2])
+    u = roots[(abs(roots.imag) < 1e-12) & (roots.real > 0)].real
+    assert len(u) == 1
+    assert ac_peak["bw_ghz"] == pytest.approx(natural_hz * math.sqrt(u[0]) / 1e9, rel=0.02)
+
+
+# AC ON A DIP THAT RECOVERS
+def test_ac_dip_bandwidth_is_the_first_falling_crossing(ac_dip):
+    frequency = np.logspace(8, 11, 200001)
+    gain_db = 20 * np.log10(abs(dip_gain(frequency)))
+    above = gain_db > gain_db[0] - 3
+    steps = np.flatnonzero(np.diff(above.astype(int)))
+    senses = np.diff(above.astype(int))[steps]
+    crossings_ghz = frequency[steps] / 1e9
+
+    # The stand-in must dip less than 1 dB past the edge and recover before its last fall.
+    dip_db = gain_db[steps[0]:steps[1] + 1].min() - gain_db[0]
+    assert list(senses) == [-1, 1, -1]
+    assert -4 < dip_db < -3
+    assert ac_dip["bw_ghz"] == pytest.approx(crossings_ghz[0], rel=0.02)
+
+
+def test_ac_flat_has_no_crossing_and_raises(tmp_path, tt):
+    with pytest.raises(spice.SpiceError, match="bw_hz"):
+        run(tmp_path, tt, "ac", "flat_amp")
+
+
+# OP ON ONE POLE
+def test_op_rc_supply_current_is_vcc_over_3k3(op_rc, tt):
+    assert op_rc["icc_ma"] == pytest.approx(tt.vdd / value("rc_amp", "RCC") * 1e3, rel=1e-4)
+
+
+def test_op_rc_supply_follows_the_corner_vdd(tmp_path, tt):
+    corner = kit.corner("rx_amp", "slow_hot")
+    assert corner.vdd != tt.vdd
+    figures = run(tmp_path, corner, "op", "rc_amp")
+    assert figures["icc_ma"] == pytest.approx(corner.vdd / value("rc_amp", "RCC") * 1e3, rel=1e-4)
+
+
+def test_op_rc_offset_on_inp_reads_positive_with_outp_above_outn(op_rc):
+    # The bench divides by the gain magnitude at 100 MHz, which the pole lowers by a hair.
+    lift = math.sqrt(1 + (2 * math.pi * F_REFERENCE * rc_time_s()) ** 2)
+    assert op_rc["offset_mv"] == pytest.approx(value("rc_amp", "VOS") * 1e3 * lift, rel=1e-4)
+
+
+# BROKEN INPUTS
+def test_missing_cell_raises(tmp_path, tt):
+    body = spice.deck_body(BENCHES / "ac.sp")
+    with pytest.raises(spice.SpiceError, match="rx_amp_missing.spice"):
+        spice.run(tt, body, [tmp_path / "rx_amp_missing.spice"], tmp_path / "run")
+
+
+@pytest.mark.parametrize("bench, old, new", [
+    pytest.param("ac", "find gain at=100e6", "find v(nowhere) at=100e6", id="measure_node"),
+    pytest.param("ac", "db((v(outp)-v(outn))/0.5)", "db((v(outq)-v(outn))/0.5)", id="expression_node"),
+    pytest.param("op", "let output_dc = v(outp)-v(outn)", "let output_dc = v(outq)-v(outn)", id="op_node"),
+    pytest.param("ac", "outn rx_amp", "outn rx_amq", id="subcircuit_name"),
+    pytest.param("ac", "outp outn rx_amp", "outp rx_amp", id="port_count"),
+    pytest.param("ac", "print bw_ghz", "print bw_gigahertz", id="printed_vector"),
+])
+def test_garbled_bench_raises(tmp_path, tt, bench, old, new):
+    text = (BENCHES / f"{bench}.sp").read_text()
+    assert old in text
+    garbled = tmp_path / f"{bench}.sp"
+    garbled.write_text(text.replace(old, new))
+    with pytest.raises(spice.SpiceError):
+        spice.run(tt, spice.deck_body(garbled), [CASES / "rc_amp.spice"], tmp_path / "run")
