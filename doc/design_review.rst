@@ -118,7 +118,7 @@ Second review
      - high
      - The stress bench holds the largest input for 30 ns and then switches to the other sign in 20 ps,
        in both signs, and prints ``vce_edge_v``. The project's own row ``vce_edge`` holds it to 1.4 V.
-       R went down to 2.6 kohm, C to 38 fF, and VB2 moved up to 0.15 V below VCC.
+       R went down to 2.6 kohm, C to 38 fF, and VB2 moved up to 0.15 to 0.18 V below VCC.
      - stress bench and row ``vce_edge`` at five corners; the stack equations must carry the same case
      - bench yes, equations no
    * - 2

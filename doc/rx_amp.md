@@ -1,0 +1,113 @@
+# rx_amp
+
+rx_amp is a differential npn13G2 cascode with capacitive cross-coupling between the common-base emitters (gm-boosted cascode paper, Section II). Q1P and Q1N form the input pair on the tail mirror MT. Q2P and Q2N are the cascode, and CCP and CCN couple each cascode emitter (XP, XN) to the opposite cascode base (B2N, B2P), which hangs from VB2 through RB. The loads RL pull the outputs towards VCC. VB2 and the input common mode VCMI are taken from one string referred to VCC, in which the diode QD sets VB2 - VCMI to one VBE plus an IR drop, and both taps are decoupled to VCC on MIM banks.
+
+## Ports
+
+| port | direction | description |
+|---|---|---|
+| VCC | supply | 3.135 V to 3.465 V |
+| VSS | supply | ground and substrate |
+| INP, INN | input | AC-coupled differential input, 50 ohm to VCMI on each side |
+| OUTP, OUTN | output | differential output, DC level about 0.2 V below VCC |
+
+## Design point
+
+The design point is `designs/rx_amp.toml`. `fatcasc netlist rx_amp` writes it to `build/cells/rx_amp.spice`, and the committed copy is `cells/rx_amp.spice`. Resistances are the tt values from ngspice.
+
+| device | kit cell | size | value |
+|---|---|---|---|
+| Q1P, Q1N | npn13G2 | Nx = 8 | |
+| Q2P, Q2N | npn13G2 | Nx = 3 | |
+| QD | npn13G2 | Nx = 1 | |
+| CCP, CCN | cap_cmim | 5 um x 5 um | 38 fF |
+| RBP, RBN | rppd | w = 0.5 um, l = 4.7 um | 2.56 kohm |
+| RLP, RLN | rppd | w = 8 um, l = 1.6 um | 60.7 ohm |
+| RTP, RTN | rppd | w = 8 um, l = 1.27 um | 50.0 ohm |
+| RREF | rppd | w = 1 um, l = 26 um | 6.8 kohm |
+| RS1, RS2, RS3 | rppd | w = 1 um, l = 1.2, 0.7 and 19.5 um | 0.38, 0.25 and 5.1 kohm |
+| MT | sg13_hv_nmos | w = 280 um, l = 0.5 um, 40 fingers | |
+| MR | sg13_hv_nmos | w = 14 um, l = 0.5 um, 2 fingers | mirror ratio 20 |
+| CB2, CCM | cap_cmim | two 20 um x 20 um units each | 1.2 pF each |
+
+## Hand calculation
+
+The operating points quoted below come from ngspice on the schematic (`op`, one run at each corner).
+
+| corner | tail | VCC - VB2 | VBE2 | RL |
+|---|---|---|---|---|
+| tt | 6.82 mA | 0.170 V | 0.852 V | 60.7 ohm |
+| slow_hot | 5.48 mA | 0.171 V | 0.779 V | 66.2 ohm |
+| fast_cold | 8.47 mA | 0.178 V | 0.897 V | 55.6 ohm |
+| slow_cold | 5.57 mA | 0.153 V | 0.900 V | 65.9 ohm |
+| slow_cold_high | 6.58 mA | 0.176 V | 0.904 V | 65.9 ohm |
+
+### Gain and bandwidth at slow_hot (review finding 8)
+
+With 50 fF per side the output node dominates, so RL sets the bandwidth and must stay near 60 ohm. The gain then has to come from the transconductance of Q1. For one side at slow_hot (Ic = 2.74 mA, VT = 34.3 mV) we take the high-injection knee of npn13G2 as IKF = 9 mA x Nx/4 and the emitter resistance as 7.13 ohm x 4/Nx:
+
+- 1/Gm = VT/Ic x (1 + Ic/IKF) + re = 12.5 x 1.15 + 3.6 = 18.0 ohm with Nx = 8;
+- gain = Gm x RL = 66.2/18.0 = 3.67, which is 11.3 dB (ngspice 11.1 dB on the schematic).
+
+With Nx = 2 the same current gives 1/Gm = 12.5 x 1.61 + 14.3 = 34.4 ohm and only 5.7 dB, which is why Q1 is large. Summing the open-circuit time constants of one side gives the bandwidth:
+
+- input node: (25 ohm of source and termination + 10 ohm of base resistance) x (44 fF of base-emitter capacitance + 2 x 12 fF of base-collector capacitance) = 2.4 ps;
+- cascode emitter: 27 ohm x 45 fF = 1.2 ps, before any help from the cross-coupling;
+- output: 66 ohm x (50 fF load + 7 fF of Q2 + 5 fF of wiring) = 4.1 ps.
+
+The capacitances are ngspice's operating-point values of the VBIC model at slow_hot. The sum is 7.7 ps, or 20.7 GHz. ngspice gives 24.3 GHz on the schematic and 23.3 GHz after extraction, because a sum of time constants is pessimistic for poles this far apart. Ten femtofarads more on each output would cost about 2 GHz, so the wiring on OUTP and OUTN is kept short.
+
+### Current per emitter (review finding 6)
+
+A long run of equal bits puts the whole tail on one side. At fast_cold the tail is 8.47 mA, so each emitter of Q2 carries 8.47/3 = 2.82 mA and each emitter of Q1 carries 1.06 mA, against 3.5 mA of ICMAX. The stress bench reads 2.81 mA after extraction. With one emitter in Q1 (the fault `single_emitter`) the same case gives 8.5 mA.
+
+### Stack at the signal peak (review finding 5, second review case 1)
+
+Q2 of the side that turns off sees the largest collector-emitter voltage. Its collector rises to VCC while its emitter node XP or XN stays near the level that it had with the whole tail flowing, and the coupling capacitor pulls its base down by the coupled swing. After a long run the on side's base has also settled lower by the base current of the whole tail through RB. At slow_cold_high:
+
+| term | value |
+|---|---|
+| VCC - VB2 | 0.176 V |
+| base current of the tail through RB (10 uA x 2.56 kohm) | 0.03 V |
+| coupled dip of the base | 0.14 V |
+| VBE2 with the whole tail | 0.95 V |
+| VCE2 at the first opposite bit | 1.29 V |
+
+The stress bench reads 1.34 V on the schematic and 1.26 V after extraction at that corner, against 1.4 V of BVCEO. The earlier sizing (R = 4.9 kohm, C = 51 fF) read 1.49 V at this edge while the sine and held cases stayed at 1.29 V. RB went down to 2.56 kohm, C to 38 fF and VB2 up to 0.15 to 0.18 V below VCC. The held and sine cases alone never show this peak, so it has its own row, `vce_edge`, in `signoff/rx_amp.toml`.
+
+## Layout
+
+![rx_amp layout](rx_amp.png)
+
+`layout/rx_amp.py` draws the cell from the design point with the SG13_dev PCells (npn13G2, rppd, cmim, nmosHV) and plain shapes for the wiring and the substrate ring. The picture is written by `make views`. The cell measures 104 um x 62 um.
+
+- The two halves of the core (Q1, Q2, RL, RB and RT) are mirror images about the vertical axis, P side on the left.
+- CCP sits above CCN on the axis. Each capacitor takes its bottom plate (X, on Metal3) from one side and its top plate (B2, on Metal4 and TopMetal1) from the other, so no wires cross and both sides see the same run of each layer.
+- MT spans the axis under the pair, with MR at its right end and RREF beside it. The VB2 string (RS1, QD, RS2, RS3) stands in a column on the left. RS3 sits beside RS2 so that the string current never flows along the VCMI bus between the terminations, because a first draw with RS3 on the far right put 3.7 mV of systematic offset on the input.
+- The VCMI bus between RTP and RTN is 2 um of Metal3 and Metal4. It still adds about 1.7 ohm to each termination after extraction.
+- The decoupling banks fill the top. A ptap ring on Metal1 surrounds the cell and carries VSS.
+- Ports are labelled in the top cell (VCC on Metal3, VSS on Metal1, INP and INN on Metal1, OUTP and OUTN on Metal2).
+
+## Results
+
+The first full sign-off of the layout was `signoff run signoff/rx_amp.toml` (signoff 1.6c) on the layout committed as "rx_amp layout with SG13_dev PCells". DRC, LVS and extraction passed, the fault `single_emitter` was caught, and the verdict was SIGNOFF OPEN. Every figure below is from the extracted netlist (207 fF of wiring in all).
+
+| row | limit | tt | slow_hot | fast_cold | slow_cold | slow_cold_high |
+|---|---|---|---|---|---|---|
+| gain | at least 10 dB | 13.94 | 11.51 | 16.08 | 14.45 | 15.22 |
+| bandwidth | at least 20 GHz | 27.72 | 23.34 | 32.20 | 25.32 | 25.19 |
+| peaking | at most 1 dB | 0.058 | 0.023 | 0.109 | 0.056 | 0.061 |
+| supply_current | at most 10 mA | 7.52 | 6.09 | 9.27 | 6.16 | 7.25 |
+| vce | at most 1.4 V | 1.075 | 0.966 | 1.153 | 1.114 | 1.138 |
+| vce_edge (own row) | at most 1.4 V | 1.178 | 1.124 | 1.226 | 1.218 | 1.262 |
+| vcb | at most 3.8 V | 0.384 | 0.377 | 0.393 | 0.390 | 0.404 |
+| veb | at most 1.0 V | -0.665 | -0.580 | -0.719 | -0.711 | -0.719 |
+| ic_density | at most 3.5 mA | 2.26 | 1.80 | 2.81 | 1.85 | 2.19 |
+| gd_ripple (stretch) | at most 3 ps | 1.81 | 2.06 | 1.73 | 2.16 | 2.22 |
+
+Open items:
+
+- `boost` has no bench yet. The boost bench and the cell rx_amp_c0 come with the boost study.
+- `psrr` has no bench yet.
+- The stretch row `offset` is missed. With 30 mismatch samples at tt, signoff reports 20.6 mV against 5 mV. The kit gives every npn13G2 instance the same area spread (agauss(1, 0.1)) whatever its Nx, so a larger Q1 does not reduce it. That alone is 3.5 mV of sigma at the input, or 10.5 mV at 3 sigma, and the rest has not been broken down yet. Drawing Q1 as parallel unit devices would average the spread and is left to the optimiser's study.
+- The stretch rows `input_noise`, `cm_psr` and `s11` have no bench yet and are only printed.
