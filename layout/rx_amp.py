@@ -1,7 +1,13 @@
 import math
-import tomllib
+import sys
+from pathlib import Path
 
 import pya
+
+# KLayout's own Python runs this script, so the package is found from the work tree.
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+from fatcasc import design as design_point  # noqa: E402
+from fatcasc.netlist import rx_amp  # noqa: E402
 
 # LAYERS
 ACTIV, GATPOLY, CONT, PSD, THICKGATEOX = (1, 0), (5, 0), (6, 0), (14, 0), (44, 0)
@@ -420,10 +426,14 @@ def contacts(canvas, x1, y1, x2, y2, size=0.16, space=0.2):
 
 
 def main():
-    with open(design, "rb") as handle:  # noqa: F821 (set by klayout -rd)
-        point = tomllib.load(handle)
+    try:
+        point = rx_amp.read(design)  # noqa: F821 (set by klayout -rd)
+    except design_point.DesignError as error:
+        # KLayout exits with 0 on sys.exit(message), so the message is printed and the code given apart.
+        print(f"layout: {error}", file=sys.stderr)
+        sys.exit(2)
     coupling = globals().get("coupling", "1") != "0"
-    name = globals().get("cell", point["cell"] if coupling else point["cell"] + "_c0")
+    name = point["cell"] if coupling else point["cell"] + "_c0"
     canvas = build(point, name, coupling)
     canvas.layout.write(output)  # noqa: F821 (set by klayout -rd)
 

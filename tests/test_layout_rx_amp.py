@@ -1,0 +1,120 @@
+import os
+import re
+import subprocess
+
+import klayout.db as db
+import pytest
+
+from test_cli_design_errors import toml_text
+
+pytestmark = pytest.mark.slow
+
+PORTS = ("VCC", "VSS", "INP", "INN", "OUTP", "OUTN")
+TEXT_LAYERS = {(8, 25): (8, 0), (10, 25): (10, 0), (30, 25): (30, 0)}
+
+
+def draw(root, design, output, *extra):
+    kit_klayout = os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2", "libs.tech", "klayout")
+    command = ["klayout", "-zz", "-r", str(root / "layout" / "rx_amp.py"), "-rd", f"design={design}",
+               "-rd", f"output={output}", *extra]
+    environment = dict(os.environ, KLAYOUT_PATH=kit_klayout)
+    return subprocess.run(command, cwd=root, env=environment, capture_output=True, text=True, timeout=300)
+
+
+def read(path):
+    layout = db.Layout()
+    layout.read(str(path))
+    return layout, layout.top_cell()
+
+
+def instances(layout, top, prefix):
+    """(x1, y1, x2, y2) of every instance of a cell whose name starts with prefix, in um."""
+    found = []
+    for instance in top.each_inst():
+        if instance.cell.name.startswith(prefix):
+            box = instance.dbbox()
+            found.append((round(box.left, 3), round(box.bottom, 3), round(box.right, 3), round(box.top, 3)))
+    return sorted(found)
+
+
+@pytest.fixture(scope="module")
+def drawn(root, tmp_path_factory):
+    output = tmp_path_factory.mktemp("layout") / "rx_amp.gds"
+    done = draw(root, root / "designs" / "rx_amp.toml", output)
+    assert done.returncode == 0, done.stderr
+    return read(output)
+
+
+# THE COMMITTED DESIGN POINT
+def test_top_cell_is_rx_amp(drawn):
+    layout, top = drawn
+    assert top.name == "rx_amp"
+
+
+def test_every_port_labelled_on_metal_in_top_cell(drawn):
+    layout, top = drawn
+    labelled = {}
+    for text_layer, metal_layer in TEXT_LAYERS.items():
+        texts = top.shapes(layout.layer(*text_layer))
+        metal = db.Region(top.begin_shapes_rec(layout.layer(*metal_layer)))
+        for shape in texts.each():
+            if shape.is_text():
+                point = shape.text.trans.disp
+                on_metal = not metal.interacting(db.Region(db.Box(point, point).enlarged(1, 1))).is_empty()
+                labelled[shape.text.string] = on_metal
+    assert labelled == {port: True for port in PORTS}
+
+
+def test_pairs_mirror_about_the_axis(drawn, committed_point):
+    layout, top = drawn
+    npn = instances(layout, top, "npn13G2")
+    mirrored = sorted((-x2, y1, -x1, y2) for x1, y1, x2, y2 in npn)
+    pairs = [box for box in npn if box in mirrored]
+    assert len(npn) == 5 and len(pairs) == 4
+
+
+def test_coupling_capacitors_straddle_the_axis(drawn, committed_point):
+    layout, top = drawn
+    width = committed_point["cc"]["w_um"]
+    caps = [box for box in instances(layout, top, "cmim") if box[2] - box[0] < width + 2]
+    assert len(caps) == 2 and all(abs(x1 + x2) < 0.01 for x1, _, x2, _ in caps)
+
+
+# OTHER DESIGN POINTS
+def test_baseline_cell_leaves_out_only_the_coupling(root, tmp_path, drawn):
+    output = tmp_path / "rx_amp_c0.gds"
+    done = draw(root, root / "designs" / "rx_amp.toml", output, "-rd", "coupling=0")
+    layout, top = read(output)
+    full_layout, full_top = drawn
+    assert (done.returncode, top.name) == (0, "rx_amp_c0")
+    assert len(instances(layout, top, "cmim")) == len(instances(full_layout, full_top, "cmim")) - 2
+    assert instances(layout, top, "npn13G2") == instances(full_layout, full_top, "npn13G2")
+
+
+def test_single_emitter_point_still_draws(root, tmp_path, point):
+    point["q1"]["nx"] = 1
+    design, output = tmp_path / "rx_amp.toml", tmp_path / "rx_amp.gds"
+    design.write_text(toml_text(point))
+    done = draw(root, design, output)
+    assert done.returncode == 0, done.stderr
+    assert len(instances(*read(output), "npn13G2")) == 5
+
+
+@pytest.mark.parametrize("change, message", [
+    (lambda point: point.pop("rb"), r"group \[rb\] is missing"),
+    (lambda point: point.update(kit="nokit"), r"unknown kit 'nokit'"),
+    (lambda point: point["q2"].pop("nx"), r"missing the field 'nx'"),
+])
+def test_bad_design_point_draws_nothing(root, tmp_path, point, change, message):
+    change(point)
+    design, output = tmp_path / "rx_amp.toml", tmp_path / "rx_amp.gds"
+    design.write_text(toml_text(point))
+    done = draw(root, design, output)
+    assert (done.returncode != 0, output.exists()) == (True, False)
+    assert re.search(message, done.stderr)
+
+
+def test_missing_design_point_draws_nothing(root, tmp_path):
+    output = tmp_path / "rx_amp.gds"
+    done = draw(root, tmp_path / "absent.toml", output)
+    assert (done.returncode != 0, output.exists(), "no such design point" in done.stderr) == (True, False, True)
