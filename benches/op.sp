@@ -15,17 +15,24 @@ Cbn sn1 inn 1u
 Clp outp 0 50f
 Cln outn 0 50f
 
+* DC TEST CURRENT INTO INP AND OUT OF INN, ZERO FOR THE OPERATING POINT
+Itest inn inp dc 0
+
 .control
 op
 let icc_ma = -i(vcc)*1e3
 print icc_ma
 let output_dc = v(outp)-v(outn)
+let input_dc = v(inp)-v(inn)
 set output_v = $&output_dc
+set input_v = $&input_dc
 
-* Differential gain from the pins at 100 MHz, for the offset
-ac lin 1 100Meg 100Meg
-let pin_gain = mag((v(outp)-v(outn))/(v(inp)-v(inn)))
-let offset_mv = $output_v/pin_gain*1e3
+* The offset is referred through the signed DC gain of a second operating point. The AC gain is not used,
+* because with the kit's self-heating it differs from the DC gain by about 10 %.
+alter itest dc = 10u
+op
+let dc_gain = ((v(outp)-v(outn)) - $output_v)/((v(inp)-v(inn)) - $input_v)
+let offset_mv = $output_v/dc_gain*1e3
 print offset_mv
 .endc
 .end

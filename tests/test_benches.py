@@ -15,7 +15,7 @@ BENCHES = kit.ROOT / "benches"
 # BENCH SOURCE AND REFERENCE
 R_SOURCE = 50.0  # Rsp and Rsn
 V_SOURCE = 1.0  # differential, Vsp and Vsn of 0.5 V in antiphase
-F_REFERENCE = 100e6  # gain_db and the offset gain are taken here
+F_REFERENCE = 100e6  # gain_db is taken here
 F_DELAY = (1e9, 20e9)  # group-delay window
 
 SCALE = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9}
@@ -170,9 +170,7 @@ def test_op_rc_supply_follows_the_corner_vdd(tmp_path, tt):
 
 
 def test_op_rc_offset_on_inp_reads_positive_with_outp_above_outn(op_rc):
-    # The bench divides by the gain magnitude at 100 MHz, which the pole lowers by a hair.
-    lift = math.sqrt(1 + (2 * math.pi * F_REFERENCE * rc_time_s()) ** 2)
-    assert op_rc["offset_mv"] == pytest.approx(value("rc_amp", "VOS") * 1e3 * lift, rel=1e-4)
+    assert op_rc["offset_mv"] == pytest.approx(value("rc_amp", "VOS") * 1e3, rel=1e-4)
 
 
 # BROKEN INPUTS

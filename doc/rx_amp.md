@@ -90,7 +90,7 @@ The stress bench reads 1.34 V on the schematic and 1.26 V after extraction at th
 
 ## Results
 
-The first full sign-off of the layout was `signoff run signoff/rx_amp.toml` (signoff 1.6c) on the layout committed as "rx_amp layout with SG13_dev PCells". DRC, LVS and extraction passed, the fault `single_emitter` was caught, and the verdict was SIGNOFF OPEN. Every figure below is from the extracted netlist (207 fF of wiring in all).
+The figures below are from `signoff run signoff/rx_amp.toml` (signoff 1.6c) on the commit that brings this datasheet. DRC, LVS and extraction passed, the fault `single_emitter` was caught, and the verdict was SIGNOFF OPEN. Every figure is from the extracted netlist (207 fF of wiring in all).
 
 | row | limit | tt | slow_hot | fast_cold | slow_cold | slow_cold_high |
 |---|---|---|---|---|---|---|
@@ -105,9 +105,27 @@ The first full sign-off of the layout was `signoff run signoff/rx_amp.toml` (sig
 | ic_density | at most 3.5 mA | 2.26 | 1.80 | 2.81 | 1.85 | 2.19 |
 | gd_ripple (stretch) | at most 3 ps | 1.81 | 2.06 | 1.73 | 2.16 | 2.22 |
 
-Open items:
+With 30 mismatch samples at tt the input-referred offset spreads from -16.0 mV to +18.4 mV (mean plus and minus 3 sigma), against 5 mV for the stretch rows `offset` and `offset_low`. The own row `offset_low` bounds the lower end, which the specification's row leaves open.
+
+## Offset
+
+The offset is missed, and the input pair is the whole of it. A schematic study at tt with 30 seeds, switching the kit's mismatch off device by device (`mm_ok=0`), gave these spreads:
+
+| devices with mismatch | sigma |
+|---|---|
+| all | 5.71 mV |
+| Q1P and Q1N only | 5.71 mV |
+| the ten rppd only | 0.26 mV |
+| Q2P and Q2N only | 0.05 mV |
+| MT, MR, QD and the capacitors | none |
+
+The kit gives every npn13G2 instance the same spread of its area factor (10 % sigma) whatever its Nx, and the area factor divides the emitter resistance as well as scaling the saturation current. The offset per unit of ln(area ratio) is therefore VT + Ic x re = 25.9 mV + 3.41 mA x 3.57 ohm = 38 mV, and the study fitted 39 mV. With sqrt(2) x 10 % this gives 5.5 mV of sigma. A larger Nx does not help, but parallel unit devices do: Q1P and Q1N drawn as eight Nx = 1 devices each gave 7.7 mV at 3 sigma and cost 0.5 GHz of bandwidth on the schematic, because eight small HBTs carry more collector-substrate capacitance than one large one. About sixteen units a side would be needed for 5 mV, which we leave to the optimiser together with the wiring it costs.
+
+`op.sp` refers the offset through the signed DC gain of a second operating point with 10 uA pushed into INP and out of INN. A first version divided by the AC gain at 100 MHz and read 11 % high, because with the kit's self-heating ngspice gives 4.40 for the AC gain at 1 Hz, 4.78 at 100 MHz and 5.31 at DC (4.87 everywhere with `selft=0`). The AC gain at low frequency should equal the DC gain, so this looks like a fault in ngspice's small-signal treatment of VBIC self-heating, which we have not pursued further.
+
+## Open items
 
 - `boost` has no bench yet. The boost bench and the cell rx_amp_c0 come with the boost study.
 - `psrr` has no bench yet.
-- The stretch row `offset` is missed. With 30 mismatch samples at tt, signoff reports 20.6 mV against 5 mV. The kit gives every npn13G2 instance the same area spread (agauss(1, 0.1)) whatever its Nx, so a larger Q1 does not reduce it. That alone is 3.5 mV of sigma at the input, or 10.5 mV at 3 sigma, and the rest has not been broken down yet. Drawing Q1 as parallel unit devices would average the spread and is left to the optimiser's study.
+- The stretch rows `offset` and `offset_low` are missed, as above.
 - The stretch rows `input_noise`, `cm_psr` and `s11` have no bench yet and are only printed.
