@@ -228,7 +228,7 @@ def build(point, name, coupling):
         _, rb_high = pads(rb, rb_bottom)
         side.rppd(rb, rb_left, rb_bottom)
         side.box(METAL[1], rb_left + 0.02, rb_high[0], rb_left + rb["w_um"] - 0.02, y_vb2 + 0.3)
-        side.stack(1, 3, rb_left - 0.1, y_vb2 - 0.3, rb_left + rb["w_um"] + 0.1, y_vb2 + 0.3)
+        side.stack(1, 3, rb_left - 0.4, y_vb2 - 0.55, rb_left + rb["w_um"] + 0.4, y_vb2 + 0.55)
 
     # CROSS-COUPLING ON THE AXIS
     # CCP sits above CCN. Each capacitor takes its bottom plate (X) from one side and its top plate (B2) from
