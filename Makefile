@@ -6,7 +6,7 @@ export PDK_ROOT
 BLOCKS = rx_amp
 KIT_KLAYOUT = $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 
-.PHONY: all setup tools cells layout views signoff pytest test clean
+.PHONY: all setup tools cells layout views studies signoff pytest test clean
 
 all: setup cells layout signoff
 
@@ -42,6 +42,11 @@ views: layout
 	  $(KLAYOUT) -zz -r layout/png.py -rd gds=build/gds/$$block.gds -rd png=doc/$$block.png \
 	    -rd lyp=$(KIT_KLAYOUT)/tech/sg13g2.lyp -rd width=1200 -rd height=800 || exit 1; \
 	done
+
+# STUDIES OUTSIDE CI
+studies: cells
+	$(PYTHON) studies/op_points_rx_amp.py
+	$(PYTHON) studies/offset_rx_amp.py
 
 signoff: cells layout
 	@for block in $(BLOCKS); do signoff run signoff/$$block.toml || exit 1; done

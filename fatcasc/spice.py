@@ -82,7 +82,7 @@ def deck_body(path):
 def deck(corner, body, cells, seed=None, params=None):
     lines = [f"* fatcasc run at {corner.name}"]
     lines += corner.model_lines(seed is not None)
-    lines += [f".option seed={seed or 1}", f".temp {corner.temp}", f".param vdd={corner.vdd}"]
+    lines += [f".option seed={1 if seed is None else seed}", f".temp {corner.temp}", f".param vdd={corner.vdd}"]
     lines += [f".include {Path(cell).resolve()}" for cell in cells]
     lines += [body]
     lines += [f".param vdd={corner.vdd}"]

@@ -32,7 +32,7 @@ The design point is `designs/rx_amp.toml`. `fatcasc netlist rx_amp` writes it to
 
 ## Hand calculation
 
-The operating points quoted below come from ngspice on the schematic (`op`, one run at each corner).
+The operating points and device capacitances quoted below are printed by `studies/op_points_rx_amp.py` (`make studies`), one ngspice `op` of the schematic at each corner.
 
 | corner | tail | VCC - VB2 | VBE2 | RL |
 |---|---|---|---|---|
@@ -59,7 +59,7 @@ The capacitances are ngspice's operating-point values of the VBIC model at slow_
 
 ### Current per emitter (review finding 6)
 
-A long run of equal bits puts the whole tail on one side. At fast_cold the tail is 8.47 mA, so each emitter of Q2 carries 8.47/3 = 2.82 mA and each emitter of Q1 carries 1.06 mA, against 3.5 mA of ICMAX. The stress bench reads 2.81 mA after extraction. With one emitter in Q1 (the fault `single_emitter`) the same case gives 8.5 mA.
+A long run of equal bits puts the whole tail on one side. At fast_cold the tail is 8.47 mA, so each emitter of Q2 carries 8.47/3 = 2.82 mA and each emitter of Q1 carries 1.06 mA, against 3.5 mA of ICMAX. The stress bench reads 2.81 mA after extraction. With one emitter in Q1 (the fault `single_emitter`) the same case gives about 8 mA, because the tail falls a little with the higher VBE.
 
 ### Stack at the signal peak (review finding 5, second review case 1)
 
@@ -92,38 +92,38 @@ The collector-base junctions of the on side are forward biased at the signal pea
 
 ## Results
 
-The figures below are from `signoff run signoff/rx_amp.toml` (signoff 1.6c) on the commit that brings this datasheet. DRC, LVS and extraction passed, the fault `single_emitter` was caught, and the verdict was SIGNOFF OPEN. Every figure is from the extracted netlist (207 fF of wiring in all).
+The figures below are from `signoff run signoff/rx_amp.toml` (signoff 1.6c) on the commit that brings this datasheet. DRC, LVS and extraction passed, the fault `single_emitter` was caught (7.9 mA per emitter at fast_cold), and the verdict was SIGNOFF OPEN. Every figure is from the extracted netlist (208 fF of wiring in all).
 
 | row | limit | tt | slow_hot | fast_cold | slow_cold | slow_cold_high |
 |---|---|---|---|---|---|---|
 | gain | at least 10 dB | 13.94 | 11.51 | 16.08 | 14.45 | 15.22 |
-| bandwidth | at least 20 GHz | 27.72 | 23.34 | 32.20 | 25.32 | 25.19 |
-| peaking | at most 1 dB | 0.058 | 0.023 | 0.109 | 0.056 | 0.061 |
-| supply_current | at most 10 mA | 7.52 | 6.09 | 9.27 | 6.16 | 7.25 |
-| vce | at most 1.4 V | 1.075 | 0.966 | 1.153 | 1.114 | 1.138 |
-| vce_edge (own row) | at most 1.4 V | 1.178 | 1.124 | 1.226 | 1.218 | 1.262 |
-| vcb | at most 3.8 V | 0.384 | 0.377 | 0.393 | 0.390 | 0.404 |
+| bandwidth | at least 20 GHz | 27.72 | 23.33 | 32.19 | 25.31 | 25.19 |
+| peaking | at most 1 dB | 0.058 | 0.022 | 0.108 | 0.056 | 0.061 |
+| supply_current | at most 10 mA | 7.52 | 6.09 | 9.28 | 6.16 | 7.26 |
+| vce | at most 1.4 V | 1.069 | 0.960 | 1.146 | 1.108 | 1.132 |
+| vce_edge (own row) | at most 1.4 V | 1.171 | 1.118 | 1.219 | 1.213 | 1.256 |
+| vcb | at most 3.8 V | 0.377 | 0.371 | 0.386 | 0.385 | 0.398 |
 | veb | at most 1.0 V | -0.665 | -0.580 | -0.719 | -0.711 | -0.719 |
 | ic_density | at most 3.5 mA | 2.26 | 1.80 | 2.81 | 1.85 | 2.19 |
-| gd_ripple (stretch) | at most 3 ps | 1.81 | 2.06 | 1.73 | 2.16 | 2.22 |
+| gd_ripple (stretch) | at most 3 ps | 1.81 | 2.06 | 1.72 | 2.16 | 2.22 |
 
-With 30 mismatch samples at tt the input-referred offset spreads from -16.0 mV to +18.4 mV (mean plus and minus 3 sigma), against 5 mV for the stretch rows `offset` and `offset_low`. The own row `offset_low` bounds the lower end, which the specification's row leaves open.
+With 30 mismatch samples at tt the input-referred offset spreads from -16.1 mV to +18.3 mV (mean plus and minus 3 sigma), against 5 mV for the stretch rows `offset` and `offset_low`. The own row `offset_low` bounds the lower end, which the specification's row leaves open.
 
 ## Offset
 
-The offset is missed, and the input pair is the whole of it. A schematic study at tt with 30 seeds, switching the kit's mismatch off device by device (`mm_ok=0`), gave these spreads:
+The offset is missed, and the input pair is the whole of it. `make studies` runs `studies/offset_rx_amp.py`, which switches the kit's mismatch off device by device (`mm_ok=0`) on the schematic at tt and writes `doc/rx_amp_offset.csv`. Its run of 709 ngspice decks gave these spreads over seeds 1 to 30:
 
 | devices with mismatch | sigma |
 |---|---|
-| all | 5.71 mV |
-| Q1P and Q1N only | 5.71 mV |
-| the ten rppd only | 0.26 mV |
+| all | 5.11 mV |
+| Q1P and Q1N only | 5.11 mV |
+| the ten rppd only | 0.23 mV |
 | Q2P and Q2N only | 0.05 mV |
 | MT, MR, QD and the capacitors | none |
 
-The kit gives every npn13G2 instance the same spread of its area factor (10 % sigma) whatever its Nx, and the area factor divides the emitter resistance as well as scaling the saturation current. The offset per unit of ln(area ratio) is therefore VT + Ic x re = 25.9 mV + 3.41 mA x 3.57 ohm = 38 mV, and the study fitted 39 mV. With sqrt(2) x 10 % this gives 5.5 mV of sigma. A larger Nx does not help, but parallel unit devices do: Q1P and Q1N drawn as eight Nx = 1 devices each gave 7.7 mV at 3 sigma and cost 0.5 GHz of bandwidth on the schematic, because eight small HBTs carry more collector-substrate capacitance than one large one. About sixteen units a side would be needed for 5 mV, which we leave to the optimiser together with the wiring it costs.
+The kit gives every npn13G2 instance the same spread of its area factor (10 % sigma) whatever its Nx, and the area factor divides the emitter resistance as well as scaling the saturation current. The offset per unit of ln(area ratio) is therefore VT + Ic x re = 25.9 mV + 3.41 mA x 3.57 ohm = 38 mV, and the study fitted 38.6 mV. With sqrt(2) x 10 % this gives 5.4 mV of sigma. A larger Nx does not help, but parallel unit devices do. Q1P and Q1N drawn as eight Nx = 1 devices each gave 6.0 mV at 3 sigma over 200 seeds and cost 0.5 GHz of bandwidth on the schematic, because eight small HBTs carry more collector-substrate capacitance than one large one. About twelve units a side would be needed for 5 mV, which we leave to the optimiser together with the wiring it costs.
 
-`op.sp` refers the offset through the signed DC gain of a second operating point with 10 uA pushed into INP and out of INN. A first version divided by the AC gain at 100 MHz and read 11 % high, because with the kit's self-heating ngspice gives 4.40 for the AC gain at 1 Hz, 4.78 at 100 MHz and 5.31 at DC (4.87 everywhere with `selft=0`). The AC gain at low frequency should equal the DC gain, so this looks like a fault in ngspice's small-signal treatment of VBIC self-heating, which we have not pursued further.
+`op.sp` refers the offset through the signed DC gain of a second operating point with 10 uA pushed into INP and out of INN. The offset includes the base currents of the pair flowing through the terminations, which is the right reference for an AC-coupled input. A first version divided by the AC gain at 100 MHz and read 11 % high, because with the kit's self-heating ngspice gives 5.33 for the DC gain but 4.40 for the AC gain at 1 Hz (4.87 for both with `selft=0`). The AC gain at low frequency should equal the DC gain, so this looks like a fault in ngspice's small-signal treatment of VBIC self-heating, which we have not pursued further.
 
 ## Open items
 
