@@ -1,7 +1,7 @@
 Design review findings
 ======================
 
-The plan was reviewed twice before the first layout. Every finding below came with a failing case. The
+The plan (fatcasc architecture) was reviewed twice before the first layout. Every finding below came with a failing case. The
 table gives our fix, the test or run that covers it, and whether that test exists in this repository
 yet. A finding whose test does not exist is listed in ``signoff/pending``.
 

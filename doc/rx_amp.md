@@ -73,9 +73,9 @@ Q2 of the side that turns off sees the largest collector-emitter voltage. Its co
 | VBE2 with the whole tail | 0.95 V |
 | VCE2 at the first opposite bit | 1.29 V |
 
-The stress bench reads 1.34 V on the schematic and 1.26 V after extraction at that corner, against 1.4 V of BVCEO. The earlier sizing (R = 4.9 kohm, C = 51 fF) read 1.49 V at this edge while the sine and held cases stayed at 1.29 V. RB went down to 2.56 kohm, C to 38 fF and VB2 up to 0.15 to 0.18 V below VCC. The held and sine cases alone never show this peak, so it has its own row, `vce_edge`, in `signoff/rx_amp.toml`.
+The stress bench reads 1.34 V on the schematic and 1.26 V after extraction at that corner, against 1.4 V of BVCEO. The first design point (R = 4.9 kohm, C = 51 fF, in the project's first commit) reads 1.49 V at this edge and 1.29 V in the sine and held cases, from `benches/stress.sp` on its schematic at slow_cold_high. RB went down to 2.56 kohm, C to 38 fF and VB2 up to 0.15 to 0.18 V below VCC. The held and sine cases alone never show this peak, so it has its own row, `vce_edge`, in `signoff/rx_amp.toml`.
 
-The collector-base junctions of the on side are forward biased at the signal peak. The stress bench reads -0.27 V at slow_cold after extraction, inside the -0.3 V that the plan allows there, but -0.31 V at slow_cold_high and -0.35 V at fast_cold. At -40 degC such a junction does not conduct until about 0.8 V, so we have left it, and the figure is printed by the stress bench (`vcb_min_v`) without a row.
+The collector-base junctions of the on side are forward biased at the signal peak. The stress bench reads -0.27 V at slow_cold after extraction, inside the -0.3 V that fatcasc architecture (section "Bias and voltage stack") allows there, but -0.31 V at slow_cold_high and -0.35 V at fast_cold. At -40 degC such a junction does not conduct until about 0.8 V, so we have left it, and the figure is printed by the stress bench (`vcb_min_v`) without a row.
 
 ## Layout
 
