@@ -1,9 +1,12 @@
 Design review findings
 ======================
 
-The plan (fatcasc architecture) was reviewed twice before the first layout. Every finding below came with a failing case. The
+The plan (fatcasc architecture) was reviewed twice before the first layout. The first review showed each
+finding with a failing case, by hand or in ngspice. The second review found its cases by reading. Case 1 was
+then shown failing in ngspice here, and cases 2 and 3 hold by arithmetic only, because rx_th is not built. The
 table gives our fix, the test or run that covers it, and whether that test exists in this repository
-yet. A finding whose test does not exist is listed in ``signoff/pending``.
+yet. A finding whose test does not exist is listed in ``signoff/pending``, except the noise bench of finding
+11, whose row is a stretch row and is only printed as not measured until the bench exists.
 
 First review
 ------------

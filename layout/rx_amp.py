@@ -7,6 +7,7 @@ import pya
 # KLayout's own Python runs this script, so the package is found from the work tree.
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from fatcasc import design as design_point  # noqa: E402
+from fatcasc import kit  # noqa: E402
 from fatcasc.netlist import rx_amp  # noqa: E402
 
 # LAYERS
@@ -69,6 +70,15 @@ class Canvas:
         self.top.insert(pya.DCellInstArray(cell.cell_index(), trans))
         return cell
 
+    def npn(self, nx, centre, y):
+        """An npn13G2 with its emitter row centred on x = centre."""
+        params = {"Nx": nx, "Ny": 1, "le": kit.NPN_LE, "we": kit.NPN_WE}
+        self.pcell("npn13G2", params, centre - (nx - 1) * EMITTER_PITCH / 2, y)
+
+    def rppd(self, group, left, bottom):
+        """An rppd whose body spans x from left to left + w and y from bottom to bottom + l."""
+        self.pcell("rppd", {"w": um(group["w_um"]), "l": um(group["l_um"]), "b": "0"}, left, bottom)
+
     def vias(self, level, x1, y1, x2, y2):
         size, space, enclosure = VIA_SIZE[level], VIA_SPACE[level], VIA_ENCLOSURE[level]
         counts = [math.floor((high - low - 2 * enclosure + space + 1e-6) / (size + space))
@@ -118,15 +128,10 @@ class Side:
         self.canvas.label(level, text, x1, y1, x2, y2)
 
     def npn(self, nx, centre, y):
-        """An npn13G2 with its emitter row centred on x = centre (N-side coordinates)."""
-        origin = self.sign * centre - (nx - 1) * EMITTER_PITCH / 2
-        self.canvas.pcell("npn13G2", {"Nx": nx, "Ny": 1, "le": "0.9u", "we": "0.07u"}, origin, y)
+        self.canvas.npn(nx, self.sign * centre, y)
 
     def rppd(self, group, left, bottom):
-        """An rppd whose body spans x from left to left + w (N-side) and y from bottom to bottom + l."""
-        width = group["w_um"]
-        x = self.sign * left if self.sign > 0 else -left - width
-        self.canvas.pcell("rppd", {"w": um(width), "l": um(group["l_um"]), "b": "0"}, x, bottom)
+        self.canvas.rppd(group, left if self.sign > 0 else -left - group["w_um"], bottom)
 
 
 def um(value):
@@ -298,7 +303,7 @@ def build(point, name, coupling):
     # RREF ON THE RIGHT
     rref_left = snap(column_right + 2.0)
     rref_bottom = snap(y_gate + 0.38 + 0.28)
-    canvas.pcell("rppd", {"w": um(rref["w_um"]), "l": um(rref["l_um"]), "b": "0"}, rref_left, rref_bottom)
+    canvas.rppd(rref, rref_left, rref_bottom)
     rref_low, rref_high = pads(rref, rref_bottom)
     canvas.box(METAL[1], gate_left, y_gate + 0.22, rref_left + rref["w_um"] - 0.02, y_gate + 0.51)
     canvas.box(METAL[1], rref_left + 0.02, vcc_rail[0], rref_left + rref["w_um"] - 0.02, rref_high[1])
@@ -307,12 +312,11 @@ def build(point, name, coupling):
     bias_x = snap(-(column_right + 2.0 + npn_half(qd)))
     bias_left = bias_x - rs1["w_um"] / 2
     rs1_bottom = snap(y_vb2 + 0.55)
-    canvas.pcell("rppd", {"w": um(rs1["w_um"]), "l": um(rs1["l_um"]), "b": "0"}, bias_left, rs1_bottom)
+    canvas.rppd(rs1, bias_left, rs1_bottom)
     _, rs1_high = pads(rs1, rs1_bottom)
     canvas.box(METAL[1], bias_left + 0.02, rs1_high[0], bias_left + rs1["w_um"] - 0.02, vcc_rail[1])
     y_qd = snap(y_vb2 - 0.6 - NPN_TOP)
-    qd_origin = bias_x - (qd - 1) * EMITTER_PITCH / 2
-    canvas.pcell("npn13G2", {"Nx": qd, "Ny": 1, "le": "0.9u", "we": "0.07u"}, qd_origin, y_qd)
+    canvas.npn(qd, bias_x, y_qd)
     qd_left, qd_right = emitter_span(qd, bias_x)
     canvas.box(METAL[1], qd_left, y_qd + COLLECTOR_BAR_Y[0], qd_right, y_vb2 + 0.3)
     canvas.box(METAL[1], qd_left - 0.6, y_qd - 1.26, qd_left - 0.3, y_qd + COLLECTOR_BAR_Y[1])
@@ -320,8 +324,7 @@ def build(point, name, coupling):
     canvas.box(METAL[1], qd_left - 0.6, y_qd + COLLECTOR_BAR_Y[0], qd_left + 0.1, y_qd + COLLECTOR_BAR_Y[1])
     rs2_top = snap(y_qd + NPN_BOTTOM - 0.6)
     rs2_bottom = snap(rs2_top - rs2["l_um"])
-    canvas.pcell("rppd", {"w": um(rs2["w_um"]), "l": um(rs2["l_um"]), "b": "0"}, bias_x - rs2["w_um"] / 2,
-                 rs2_bottom)
+    canvas.rppd(rs2, bias_x - rs2["w_um"] / 2, rs2_bottom)
     rs2_low, rs2_high = pads(rs2, rs2_bottom)
     rs2_left, rs2_right = bias_x - rs2["w_um"] / 2, bias_x + rs2["w_um"] / 2
     canvas.stack(1, 2, rs2_left + 0.02, rs2_high[0], rs2_right - 0.02, rs2_high[1] + 0.3)
@@ -331,7 +334,7 @@ def build(point, name, coupling):
     # RS3 sits beside RS2 so that the string current never flows along the VCMI bus between the terminations.
     rs3_left = snap(bias_x - npn_half(qd) - 2.0 - rs3["w_um"])
     rs3_bottom = snap(y_vcmi + 0.28)
-    canvas.pcell("rppd", {"w": um(rs3["w_um"]), "l": um(rs3["l_um"]), "b": "0"}, rs3_left, rs3_bottom)
+    canvas.rppd(rs3, rs3_left, rs3_bottom)
     rs3_low, rs3_high = pads(rs3, rs3_bottom)
     canvas.stack(1, 4, rs3_left + 0.02, rs3_low[0] - 0.3, rs3_left + rs3["w_um"] - 0.02, rs3_low[1])
 

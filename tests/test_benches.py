@@ -68,23 +68,25 @@ def dip_gain(frequency):
 
 # RUNS
 @pytest.fixture(scope="module")
-def ac_rc(tmp_path_factory, tt):
-    return run(tmp_path_factory.mktemp("ac_rc"), tt, "ac", "rc_amp")
+def ran(tmp_path_factory, tt):
+    """Figures of one bench on one stand-in, run once for the module."""
+    found = {}
+
+    def figures(bench, case):
+        if (bench, case) not in found:
+            found[bench, case] = run(tmp_path_factory.mktemp(f"{bench}_{case}"), tt, bench, case)
+        return found[bench, case]
+    return figures
 
 
-@pytest.fixture(scope="module")
-def ac_peak(tmp_path_factory, tt):
-    return run(tmp_path_factory.mktemp("ac_peak"), tt, "ac", "peak_amp")
+def stand_in(name, bench, case):
+    return pytest.fixture(name=name)(lambda ran: ran(bench, case))
 
 
-@pytest.fixture(scope="module")
-def ac_dip(tmp_path_factory, tt):
-    return run(tmp_path_factory.mktemp("ac_dip"), tt, "ac", "dip_amp")
-
-
-@pytest.fixture(scope="module")
-def op_rc(tmp_path_factory, tt):
-    return run(tmp_path_factory.mktemp("op_rc"), tt, "op", "rc_amp")
+ac_rc = stand_in("ac_rc", "ac", "rc_amp")
+ac_peak = stand_in("ac_peak", "ac", "peak_amp")
+ac_dip = stand_in("ac_dip", "ac", "dip_amp")
+op_rc = stand_in("op_rc", "op", "rc_amp")
 
 
 # AC ON ONE POLE

@@ -57,6 +57,11 @@ def out_of_range(design, point):
     design.write_text(toml_text(point))
 
 
+def below_range(design, point):
+    point["rb"]["w_um"] = 0.49
+    design.write_text(toml_text(point))
+
+
 def unknown_field(design, point):
     point["mt"]["nf"] = 4
     design.write_text(toml_text(point))
@@ -79,6 +84,7 @@ def no_kit(design, point):
     (drop_field, r"\[rl\].*'l_um'"),
     (wrong_type, r"\[q1\] nx.*whole number"),
     (out_of_range, r"\[q1\] nx = 11.*outside"),
+    (below_range, r"\[rb\] w_um = 0.49.*outside"),
     (unknown_field, r"\[mt\].*unknown.*nf"),
     (unknown_group, r"unknown group.*q9"),
     (no_kit, r"unknown kit 'nokit'"),

@@ -2,6 +2,7 @@ import pytest
 
 from fatcasc import spice
 
+
 # ORDINARY LINES
 @pytest.mark.parametrize("line, name, value", [
     ("gain_db             =  1.204120e+01", "gain_db", 12.0412),

@@ -41,6 +41,8 @@ def run_main(monkeypatch, tmp_path, log, netlist):
 @pytest.mark.parametrize("q1, q2, currents, device, worst", [
     (2, 6, (5.0, 4.0, 9.0, 8.0, 0.4), "q1p", 2.5),
     (8, 3, (6.6, 6.4, 6.2, 6.0, 0.4), "q2p", 6.2 / 3),
+    (8, 3, (6.4, 6.6, 6.0, 6.2, 0.4), "q2n", 6.2 / 3),
+    (2, 6, (4.0, 5.0, 8.0, 9.0, 0.4), "q1n", 2.5),
 ])
 def test_worst_pick(point, q1, q2, currents, device, worst):
     value, found = post.per_emitter(stress_log(*currents), schematic(point, q1, q2))

@@ -40,7 +40,8 @@ The machine image provides ngspice 45, KLayout, Magic, Netgen, the IHP SG13G2 ki
 | `benches/` | ngspice decks shared by the tool and signoff |
 | `layout/` | KLayout scripts, one for each block |
 | `signoff/` | sign-off configurations, copies of the locked limits, the pending list |
-| `doc/` | datasheets and the design review table |
+| `studies/` | studies run outside CI, whose figures the datasheets quote |
+| `doc/` | datasheets, the design review table and the studies' tables |
 | `tests/` | pytest, `cases/` (own inputs), `fixtures/` (files from elsewhere), `faults/` (planted bugs) |
 
 The limits files in `signoff/` are copies of the locked specification and are never edited here.
