@@ -6,7 +6,9 @@ import sys
 from pathlib import Path
 
 FIGURE = re.compile(r"^\s*ic_(\w+)_ma\s*=\s*(\S+)\s*$", re.I)
-HBT = re.compile(r"^x(\w+)\s.*\bnpn13G2\b.*\bNx\s*=\s*(\d+)", re.I)
+HBT = re.compile(r"^x(\w+)\s.*\bnpn13G2\b", re.I)
+EMITTERS = re.compile(r"\bNx\s*=\s*(\S+)", re.I)
+WHOLE = re.compile(r"[0-9]+")
 
 
 class PostError(Exception):
@@ -24,6 +26,9 @@ def currents(log):
                 raise PostError(f"garbled current: {line.strip()}") from None
             if value != value or value in (float("inf"), float("-inf")):
                 raise PostError(f"current is not a number: {line.strip()}")
+            # A device that never conducted reads 0, because the bench starts every maximum at 0.
+            if value <= 0:
+                raise PostError(f"current is not above zero: {line.strip()}")
             found[match[1].lower()] = value
     if not found:
         raise PostError("the run printed no collector current")
@@ -34,8 +39,17 @@ def emitters(netlist):
     found = {}
     for line in netlist.splitlines():
         match = HBT.match(line.strip())
-        if match:
-            found[match[1].lower()] = int(match[2])
+        if not match:
+            continue
+        name = match[1].lower()
+        count = EMITTERS.search(line)
+        if not count:
+            raise PostError(f"x{name} has no Nx")
+        if not WHOLE.fullmatch(count[1]):
+            raise PostError(f"x{name} has Nx={count[1]}, which is not a whole number")
+        if int(count[1]) < 1:
+            raise PostError(f"x{name} has Nx={count[1]}, fewer than one emitter")
+        found[name] = int(count[1])
     if not found:
         raise PostError("the schematic holds no npn13G2")
     return found

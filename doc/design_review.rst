@@ -43,7 +43,10 @@ First review
        and a lone maximum that is met only by being negative fails in signoff.
      - high
      - Both figures are listed in ``as_printed``. The AC sweep starts at exactly 100 MHz.
-     - ``signoff run`` with the stress and ac benches at every corner, bench fixture tests
+     - ``signoff run`` with the stress and ac benches at every corner; bench fixture tests in
+       ``tests/test_benches.py`` on the ac stand-ins (peaking of a flat response within 0.01 dB of zero) and on
+       the stress stand-in, whose ``veb_max_v`` of -0.45 V and every other printed figure are held to their
+       set levels within 1 mV
      - yes
    * - 4
      - A fault patch to the design point alone leaves the schematic and GDS that signoff reads unchanged.

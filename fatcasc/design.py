@@ -1,5 +1,7 @@
 """Design points: reading and checking designs/NAME.toml."""
 
+import json
+import math
 import tomllib
 from pathlib import Path
 
@@ -53,3 +55,23 @@ def load(path, fields):
             if not least <= value <= greatest:
                 raise DesignError(f"{path}: [{group}] {name} = {value} lies outside {least} to {greatest}")
     return table
+
+
+def dumps(table):
+    """TOML text of a design point: the top-level keys, then one table a group."""
+    lines = [f"{key} = {_value(key, value)}" for key, value in table.items() if not isinstance(value, dict)]
+    for group, entries in table.items():
+        if isinstance(entries, dict):
+            lines += ["", f"[{group}]"]
+            lines += [f"{key} = {_value(f'[{group}] {key}', value)}" for key, value in entries.items()]
+    return "\n".join(lines) + "\n"
+
+
+def _value(name, value):
+    if isinstance(value, str):
+        return json.dumps(value)
+    if isinstance(value, bool):
+        return "true" if value else "false"
+    if isinstance(value, int) or (isinstance(value, float) and math.isfinite(value)):
+        return repr(value)
+    raise DesignError(f"{name} = {value!r} cannot be written to a design point")

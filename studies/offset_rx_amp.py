@@ -144,6 +144,15 @@ def column(runs, figure):
         raise StudyError(f"{figure}: {error}") from None
 
 
+def area_sensitivity(runs):
+    """Slope in mV per unit of ln(area_n/area_p) of Q1 and correlation of the offset, from runs {seed: figures}."""
+    offsets = column(runs, "offset_mv")
+    areas = list(zip(column(runs, "area_p"), column(runs, "area_n")))
+    if any(area <= 0 for pair in areas for area in pair):
+        raise StudyError("an area factor is not positive")
+    return line_fit([math.log(area_n / area_p) for area_p, area_n in areas], offsets)
+
+
 def summary(runs, confidence=CONFIDENCE):
     offsets = column(runs, "offset_mv")
     low, high = sigma_interval(offsets, confidence)
@@ -327,9 +336,7 @@ def main():
 
     # INPUT PAIR SENSITIVITY
     probe = sweep(corner, probe_body, cells["input_pair"], "probe_input_pair", SEEDS)
-    offsets = column(probe, "offset_mv")
-    ratios = [math.log(area_n / area_p) for area_p, area_n in zip(column(probe, "area_p"), column(probe, "area_n"))]
-    slope, correlation = line_fit(ratios, offsets)
+    slope, correlation = area_sensitivity(probe)
     area_sigma = sigma(column(probe, "area_p") + column(probe, "area_n"))
 
     # NOMINAL CELLS
@@ -347,7 +354,7 @@ def main():
 
     # TABLE ROWS
     rows = [{"configuration": name} | row for name, row in results.items()]
-    rows.append({"configuration": "sensitivity_input_pair", "samples": len(ratios), "slope_mv": slope,
+    rows.append({"configuration": "sensitivity_input_pair", "samples": len(probe), "slope_mv": slope,
                  "fit_r": correlation})
     for name, figures in cell_figures.items():
         rows.append({"configuration": f"nominal_{name}", "icc_mean_ma": figures["icc_ma"],

@@ -9,23 +9,37 @@ sys.path.insert(0, str(ROOT))
 from fatcasc import kit, spice  # noqa: E402
 from fatcasc.netlist import rx_amp  # noqa: E402
 
-COLUMNS = ("tail_ma", "vcc_vb2_v", "vbe2_v", "ic1_ma", "rl_ohm",
+SCHEMATIC = ROOT / "cells" / "rx_amp.spice"
+DECK = ROOT / "studies" / "op_points_rx_amp.sp"
+WORK = ROOT / "build" / "studies" / "op_points"
+COLUMNS = ("tail_ma", "vcc_vb2_v", "vbe2_v", "vbe2_held_v", "ic1_ma", "rl_ohm",
            "cbe1_ff", "cbc1_ff", "ccs1_ff", "cbe2_ff", "cbc2_ff", "ccs2_ff", "rb1_ohm")
+
+
+class StudyError(Exception):
+    pass
+
+
+def corner_figures(corner, point, folder):
+    """Figures of one operating point of the committed schematic. Every column must be printed."""
+    params = {"rl_w": f"{point['rl']['w_um']}u", "rl_l": f"{point['rl']['l_um']}u"}
+    figures = spice.run(corner, spice.deck_body(DECK), [SCHEMATIC], folder, params=params).figures
+    missing = [name for name in COLUMNS if name not in figures]
+    if missing:
+        raise StudyError(f"{corner.name} printed no {', '.join(missing)}")
+    return figures
 
 
 def main():
     point = rx_amp.read(ROOT / "designs" / "rx_amp.toml")
-    body = spice.deck_body(ROOT / "studies" / "op_points_rx_amp.sp")
-    params = {"rl_w": f"{point['rl']['w_um']}u", "rl_l": f"{point['rl']['l_um']}u"}
-    work = ROOT / "build" / "studies" / "op_points"
-    print("corner".ljust(16) + "".join(name.rjust(11) for name in COLUMNS))
+    print("corner".ljust(16) + "".join(name.rjust(13) for name in COLUMNS))
     for corner in kit.corners("rx_amp"):
-        figures = spice.run(corner, body, [ROOT / "cells" / "rx_amp.spice"], work / corner.name, params=params).figures
-        missing = [name for name in COLUMNS if name not in figures]
-        if missing:
-            sys.exit(f"op_points: {corner.name} printed no {', '.join(missing)}")
-        print(corner.name.ljust(16) + "".join(f"{figures[name]:11.4g}" for name in COLUMNS))
+        figures = corner_figures(corner, point, WORK / corner.name)
+        print(corner.name.ljust(16) + "".join(f"{figures[name]:13.4g}" for name in COLUMNS))
 
 
 if __name__ == "__main__":
-    main()
+    try:
+        main()
+    except (StudyError, spice.SpiceError, kit.KitError) as error:
+        sys.exit(f"op_points: {error}")

@@ -1,5 +1,8 @@
 import math
+import os
 import re
+import subprocess
+import sys
 from pathlib import Path
 
 import numpy as np
@@ -72,21 +75,23 @@ def ran(tmp_path_factory, tt):
     """Figures of one bench on one stand-in, run once for the module."""
     found = {}
 
-    def figures(bench, case):
+    def result(bench, case):
         if (bench, case) not in found:
-            found[bench, case] = run(tmp_path_factory.mktemp(f"{bench}_{case}"), tt, bench, case)
+            body = spice.deck_body(BENCHES / f"{bench}.sp")
+            found[bench, case] = spice.run(tt, body, [CASES / f"{case}.spice"], tmp_path_factory.mktemp(bench))
         return found[bench, case]
-    return figures
+    return result
 
 
 def stand_in(name, bench, case):
-    return pytest.fixture(name=name)(lambda ran: ran(bench, case))
+    return pytest.fixture(name=name)(lambda ran: ran(bench, case).figures)
 
 
 ac_rc = stand_in("ac_rc", "ac", "rc_amp")
 ac_peak = stand_in("ac_peak", "ac", "peak_amp")
 ac_dip = stand_in("ac_dip", "ac", "dip_amp")
 op_rc = stand_in("op_rc", "op", "rc_amp")
+stress = stand_in("stress", "stress", "stress_amp")
 
 
 # AC ON ONE POLE
@@ -173,6 +178,54 @@ def test_op_rc_supply_follows_the_corner_vdd(tmp_path, tt):
 
 def test_op_rc_offset_on_inp_reads_positive_with_outp_above_outn(op_rc):
     assert op_rc["offset_mv"] == pytest.approx(value("rc_amp", "VOS") * 1e3, rel=1e-4)
+
+
+# STRESS ON SET LEVELS
+# In stress_amp the pins sit at 2 V +/- u/2, and u is +/-0.2 V held or at the peaks of the sines and edges.
+# XP = 2.25 + u1/2, OUTN = 3 + u/2 and B2P = 2.87 + u2/2, with u1 and u2 the same u 1 ns and 25 ps late,
+# and the N side mirrored. A 1 ns delay is a whole number of periods of both sines, and 25 ps is a quarter
+# period at 10 GHz. So each edge figure and the least collector-base voltage come from the moving input alone.
+SWING = 0.2
+QUARTER = SWING / math.sqrt(2)  # (u - u2)/2 at 10 GHz
+STRESS_FIGURES = {
+    "vce_max_v": 2.25 + SWING / 2 - 1.45,  # Q1P held, XP - TAIL
+    "vce_edge_v": 3 - 2.25 + SWING,  # Q2 in the nanosecond after the edge, OUTN - XP with u - u1 = 0.4 V
+    "vcb_max_v": 3 - 2.87 + QUARTER,  # Q2 at 10 GHz, OUTN - B2P
+    "vcb_min_v": 3 - 2.87 - QUARTER,
+    "vcb_edge_v": 2.25 - 2 + SWING,  # Q1 in the nanosecond after the edge, XP - INP
+    "veb_max_v": 1.45 - 2 + SWING / 2,  # Q1 held, TAIL - INP
+    "veb_edge_v": 2.25 - 2.87 + SWING,  # Q2 between 25 ps and 1 ns after the edge, XP - B2P with u1 - u2 = 0.4 V
+    "ic_q1p_ma": 1.5 + 5 * SWING,  # IQ1P plus GQ1P at the held peaks
+    "ic_q1n_ma": 1.5 + 4 * SWING,
+    "ic_q2p_ma": 1.2 + 3 * SWING,
+    "ic_q2n_ma": 1.2 + 2 * SWING,
+    "ic_qd_ma": 0.4,
+}
+HELD_PARTNER = {"vce_edge_v": "vce_max_v", "vcb_edge_v": "vcb_max_v", "veb_edge_v": "veb_max_v"}
+
+
+@pytest.mark.parametrize("name", sorted(STRESS_FIGURES))
+def test_stress_figure_on_set_levels(stress, name):
+    assert stress[name] == pytest.approx(STRESS_FIGURES[name], abs=1e-3)
+
+
+@pytest.mark.parametrize("edge, held", sorted(HELD_PARTNER.items()))
+def test_stress_stand_in_separates_edges_from_held_cases(edge, held):
+    assert STRESS_FIGURES[edge] > STRESS_FIGURES[held] + 0.02
+
+
+def test_stress_stand_in_has_its_least_vcb_in_a_sine():
+    held_least = min(2.25 - 2, 3 - 2.87)
+    assert STRESS_FIGURES["vcb_min_v"] < held_least - 0.1
+
+
+def test_stress_post_on_the_stand_in(ran):
+    """The worst emitter is Q2P, 1.8 mA on one emitter against 2.5 mA on the two of Q1P."""
+    folder = ran("stress", "stress_amp").folder
+    environment = dict(os.environ, SIGNOFF_DIR=str(folder), STRESS_SCHEMATIC=str(CASES / "stress_amp.spice"))
+    done = subprocess.run([sys.executable, str(BENCHES / "stress_post.py")], env=environment, capture_output=True,
+                          text=True, timeout=60)
+    assert (done.returncode, spice.figures(done.stdout)) == (0, {"ic_per_nx_ma": pytest.approx(1.8, abs=1e-3)})
 
 
 # BROKEN INPUTS

@@ -5,7 +5,7 @@ import subprocess
 import klayout.db as db
 import pytest
 
-from test_cli_design_errors import toml_text
+from fatcasc.design import dumps
 
 pytestmark = pytest.mark.slow
 
@@ -94,7 +94,7 @@ def test_baseline_cell_leaves_out_only_the_coupling(root, tmp_path, drawn):
 def test_single_emitter_point_still_draws(root, tmp_path, point):
     point["q1"]["nx"] = 1
     design, output = tmp_path / "rx_amp.toml", tmp_path / "rx_amp.gds"
-    design.write_text(toml_text(point))
+    design.write_text(dumps(point))
     done = draw(root, design, output)
     assert done.returncode == 0, done.stderr
     assert len(instances(*read(output), "npn13G2")) == 5
@@ -108,7 +108,7 @@ def test_single_emitter_point_still_draws(root, tmp_path, point):
 def test_bad_design_point_draws_nothing(root, tmp_path, point, change, message):
     change(point)
     design, output = tmp_path / "rx_amp.toml", tmp_path / "rx_amp.gds"
-    design.write_text(toml_text(point))
+    design.write_text(dumps(point))
     done = draw(root, design, output)
     assert (done.returncode != 0, output.exists()) == (True, False)
     assert re.search(message, done.stderr)

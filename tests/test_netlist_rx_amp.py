@@ -1,10 +1,12 @@
 import re
 from dataclasses import dataclass
+from pathlib import Path
 
 import pytest
 
 from fatcasc.netlist import rx_amp
 
+DATASHEET = Path(__file__).resolve().parent.parent / "doc" / "rx_amp.md"
 KIT_DEVICES = {"npn13G2", "rppd", "cap_cmim", "sg13_hv_nmos"}
 SCALE = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9}
 
@@ -74,6 +76,29 @@ def drawn_sizes(device, keys):
     return drawn
 
 
+def connection_table(text):
+    """{device: (kit cell, nodes)} from the datasheet's Connections table."""
+    heading = "\n## Connections\n"
+    if heading not in text:
+        raise ValueError("the datasheet has no Connections section")
+    section = text.split(heading, 1)[1].split("\n## ", 1)[0]
+    rows = [line.strip() for line in section.splitlines() if line.strip().startswith("|")]
+    table = {}
+    for line in rows[2:]:
+        cells = [cell.strip() for cell in line.strip("|").split("|")]
+        if len(cells) != 3 or not all(cells) or cells[0] in table:
+            raise ValueError(f"connection row not understood: {line}")
+        table[cells[0]] = (cells[1], cells[2].split())
+    if rows[:1] != ["| device | kit cell | nodes |"] or not table:
+        raise ValueError("the Connections table has no header or no rows")
+    return table
+
+
+@pytest.fixture(scope="module")
+def connections():
+    return connection_table(DATASHEET.read_text())
+
+
 # PORTS AND DEVICES
 def test_ports_in_order(point):
     header = rx_amp.subcircuit(point).splitlines()[0].split()
@@ -94,6 +119,31 @@ def test_device_cell(point, name):
 def test_device_sizes_follow_design(point, name):
     expected = expected_sizes(point, name)
     assert drawn_sizes(by_name(point)[name], expected) == pytest.approx(expected)
+
+
+# WIRING AGAINST THE DATASHEET
+def test_datasheet_lists_every_device_once(connections):
+    assert sorted(connections) == sorted(PLAN)
+
+
+@pytest.mark.parametrize("name", sorted(PLAN))
+def test_device_nodes_follow_datasheet(point, connections, name):
+    device = by_name(point)[name]
+    assert (device.cell, device.nodes) == connections[name]
+
+
+@pytest.mark.parametrize("text", [
+    "# rx_amp\n\n## Ports\n",
+    "## Connections\n\n| device | kit cell | nodes |\n|---|---|---|\n\n## Design point\n",
+    "## Connections\n\n| device | kit cell | nodes |\n|---|---|---|\n| Q1P | npn13G2 |\n",
+    "## Connections\n\n| device | kit cell | nodes |\n|---|---|---|\n| Q1P | npn13G2 | XP INP TAIL VSS |\n"
+    "| Q1P | npn13G2 | XN INN TAIL VSS |\n",
+    "## Connections\n\n| Q1P | npn13G2 | XP INP TAIL VSS |\n| Q1N | npn13G2 | XN INN TAIL VSS |\n"
+    "| Q2P | npn13G2 | OUTN B2P XP VSS |\n",
+], ids=["no_section", "no_rows", "short_row", "device_twice", "no_header"])
+def test_garbled_connection_table_raises(text):
+    with pytest.raises(ValueError):
+        connection_table("\n" + text)
 
 
 # CROSS-COUPLING

@@ -18,6 +18,16 @@ StudyError = study.StudyError
 # 0.4844 and 11.143 (any table), so the 95 % interval of sigma is sqrt(10/11.143) to sqrt(10/0.4844).
 SAMPLES = [1.0, 2.0, 3.0, 4.0, 5.0]
 
+# Made-up probe runs on the committed table's slope of -38.59 mV per unit of ln(area_n/area_p). A larger Q1P
+# gives a positive offset.
+AREA_SLOPE_MV = -38.59
+AREA_RATIOS = [-0.2, -0.1, 0.05, 0.15, 0.3]
+
+
+def probe_runs(ratios=AREA_RATIOS, slope=AREA_SLOPE_MV):
+    return {seed: {"area_p": math.exp(-ratio / 2), "area_n": math.exp(ratio / 2), "offset_mv": slope * ratio + 0.4}
+            for seed, ratio in enumerate(ratios, 1)}
+
 
 def test_mean():
     assert study.mean(SAMPLES) == 3.0
@@ -53,6 +63,12 @@ def test_line_fit():
     assert correlation == pytest.approx(-1.0)
 
 
+def test_area_sensitivity():
+    slope, correlation = study.area_sensitivity(probe_runs())
+    assert slope == pytest.approx(AREA_SLOPE_MV)
+    assert correlation == pytest.approx(-1.0)
+
+
 def test_summary():
     runs = {seed: {"offset_mv": value, "icc_ma": 7.0 + value / 10} for seed, value in enumerate(SAMPLES, 1)}
     row = study.summary(runs)
@@ -77,6 +93,12 @@ def test_largest_either_order(sigmas):
 
 def test_sigma_interval_either_order():
     assert study.sigma_interval(SAMPLES) == pytest.approx(study.sigma_interval(SAMPLES[::-1]))
+
+
+def test_area_sensitivity_either_order():
+    runs = probe_runs()
+    backwards = dict(reversed(list(runs.items())))
+    assert study.area_sensitivity(backwards) == pytest.approx(study.area_sensitivity(runs))
 
 
 def test_column_is_in_seed_order():
@@ -134,6 +156,38 @@ def test_bad_fit_raises(abscissae, ordinates):
 def test_bad_runs_raise(runs):
     with pytest.raises(StudyError):
         study.summary(runs)
+
+
+def probe_case(seeds, figure, value=None):
+    """probe_runs with one figure left out (value None) or replaced in the given seeds."""
+    runs = probe_runs()
+    for seed in seeds:
+        if value is None:
+            del runs[seed][figure]
+        else:
+            runs[seed][figure] = value
+    return runs
+
+
+BAD_PROBE_RUNS = {
+    "no_runs": {},
+    "no_area_p": probe_case(range(1, 6), "area_p"),
+    "offsets_short": probe_case([2], "offset_mv"),
+    "areas_short": probe_case([3], "area_n"),
+    "area_nan": probe_case([4], "area_n", math.nan),
+    "offset_inf": probe_case([1], "offset_mv", math.inf),
+    "area_text": probe_case([5], "area_p", "1.0"),
+    "area_zero": probe_case([2], "area_n", 0.0),
+    "area_negative": probe_case([3], "area_p", -1.0),
+    "two_runs": probe_runs(AREA_RATIOS[:2]),
+    "one_ratio": probe_runs([0.1, 0.1, 0.1]),
+}
+
+
+@pytest.mark.parametrize("case", BAD_PROBE_RUNS)
+def test_bad_probe_runs_raise(case):
+    with pytest.raises(StudyError):
+        study.area_sensitivity(BAD_PROBE_RUNS[case])
 
 
 # CELL VARIANTS

@@ -1,4 +1,5 @@
 import importlib.util
+import re
 
 import pytest
 
@@ -29,8 +30,9 @@ def schematic(point, q1, q2):
 
 
 def run_main(monkeypatch, tmp_path, log, netlist):
-    (tmp_path / "run.log").write_text(log)
-    (tmp_path / "rx_amp.spice").write_text(netlist)
+    for name, text in (("run.log", log), ("rx_amp.spice", netlist)):
+        if text is not None:
+            (tmp_path / name).write_text(text)
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     monkeypatch.setenv("STRESS_SCHEMATIC", str(tmp_path / "rx_amp.spice"))
     return post.main()
@@ -60,25 +62,52 @@ GOOD = stress_log(6.6, 6.4, 6.2, 6.0, 0.4)
 NO_HBT = ".subckt rx_amp VCC VSS INP INN OUTP OUTN\nXRLP VCC OUTP VSS rppd w=8u l=1.6u b=0 m=1\n.ends rx_amp\n"
 
 BAD_RUNS = {
-    "missing_current": (GOOD.replace("ic_qd_ma", "ic_qd_v"), None),
-    "extra_current": (GOOD + "ic_q3p_ma = 1.0e+00\n", None),
-    "empty_log": ("", None),
-    "garbled_number": (GOOD.replace("6.2000000000e+00", "6.2.0e+00"), None),
-    "nan": (GOOD.replace("6.2000000000e+00", "nan"), None),
-    "negative_nan": (GOOD.replace("6.2000000000e+00", "-nan"), None),
-    "no_npn13G2": (GOOD, NO_HBT),
+    "missing_current": (GOOD.replace("ic_qd_ma", "ic_qd_v"), (8, 3), r"no current for \['qd'\]"),
+    "extra_current": (GOOD + "ic_q3p_ma = 1.0e+00\n", (8, 3), r"no device for \['q3p'\]"),
+    "empty_log": ("", (8, 3), "no collector current"),
+    "garbled_number": (GOOD.replace("6.2000000000e+00", "6.2.0e+00"), (8, 3), "garbled current: ic_q2p_ma"),
+    "nan": (GOOD.replace("6.2000000000e+00", "nan"), (8, 3), "not a number: ic_q2p_ma"),
+    "negative_nan": (GOOD.replace("6.2000000000e+00", "-nan"), (8, 3), "not a number: ic_q2p_ma"),
+    "all_currents_zero": (stress_log(0, 0, 0, 0, 0), (8, 3), "not above zero: ic_q1p_ma"),
+    "one_current_zero": (stress_log(6.6, 6.4, 6.2, 6.0, 0), (8, 3), "not above zero: ic_qd_ma"),
+    "negative_current": (stress_log(6.6, 6.4, 6.2, -6.0, 0.4), (8, 3), "not above zero: ic_q2n_ma"),
+    "no_npn13G2": (GOOD, None, "no npn13G2"),
+    "nx_suffix": (GOOD, ("8x", 3), "xq1p has Nx=8x, which is not a whole number"),
+    "nx_fraction": (GOOD, (8, 3.5), "xq2p has Nx=3.5, which is not a whole number"),
+    "nx_zero": (GOOD, (8, 0), "xq2p has Nx=0, fewer than one emitter"),
+    "nx_missing": (GOOD, (8, None), "xq2p has no Nx"),
 }
+
+
+def bad_schematic(point, counts):
+    if counts is None:
+        return NO_HBT
+    text = schematic(point, *counts)
+    return text.replace(" Nx=None", "")
 
 
 @pytest.mark.parametrize("case", sorted(BAD_RUNS))
 def test_bad_run_raises(point, case):
-    log, netlist = BAD_RUNS[case]
-    with pytest.raises(post.PostError):
-        post.per_emitter(log, netlist or schematic(point, 8, 3))
+    log, counts, message = BAD_RUNS[case]
+    with pytest.raises(post.PostError, match=message):
+        post.per_emitter(log, bad_schematic(point, counts))
 
 
 @pytest.mark.parametrize("case", sorted(BAD_RUNS))
 def test_bad_run_prints_no_figure(monkeypatch, tmp_path, capsys, point, case):
-    log, netlist = BAD_RUNS[case]
-    code = run_main(monkeypatch, tmp_path, log, netlist or schematic(point, 8, 3))
-    assert (code != 0, "ic_per_nx_ma" in capsys.readouterr().out) == (True, False)
+    log, counts, message = BAD_RUNS[case]
+    code = run_main(monkeypatch, tmp_path, log, bad_schematic(point, counts))
+    printed = capsys.readouterr()
+    assert (code, "ic_per_nx_ma" in printed.out) == (1, False)
+    assert re.search(rf"stress_post: error: .*{message}", printed.err)
+
+
+# MISSING FILES
+@pytest.mark.parametrize("missing", ["run.log", "rx_amp.spice"])
+def test_missing_file_prints_no_figure(monkeypatch, tmp_path, capsys, point, missing):
+    log = None if missing == "run.log" else GOOD
+    netlist = None if missing == "rx_amp.spice" else schematic(point, 8, 3)
+    code = run_main(monkeypatch, tmp_path, log, netlist)
+    printed = capsys.readouterr()
+    assert (code, printed.out) == (1, "")
+    assert re.search(rf"stress_post: error: .*{re.escape(missing)}", printed.err)

@@ -1,10 +1,12 @@
-"""Hand equations for rx_amp: resistor values and the supply current."""
+"""Hand equations for rx_amp: resistor values, bias currents and the supply current."""
 
 from .. import kit
 
 # Hand estimates at 27 C, from the kit's typical models at the design's current densities
 VGS_HV_NMOS = 1.05   # V, sg13_hv_nmos diode near 25 uA per um of width at l = 0.5 um
 VBE_NPN = 0.85       # V, npn13G2 near 0.4 mA per emitter
+
+STRING = ("rs1", "rs2", "rs3")
 
 
 def rppd_ohm(w_um, l_um, sheet=kit.RPPD_SHEET_OHM):
@@ -19,9 +21,20 @@ def mirror_ratio(point):
     return point["mt"]["w_um"] / point["mr"]["w_um"]
 
 
+def reference_ma(point, vcc=3.3, vgs=VGS_HV_NMOS):
+    """Current through RREF into the diode MR."""
+    return 1e3 * (vcc - vgs) / rppd_ohm(**point["rref"])
+
+
+def tail_ma(point, vcc=3.3, vgs=VGS_HV_NMOS):
+    return mirror_ratio(point) * reference_ma(point, vcc, vgs)
+
+
+def string_ma(point, vcc=3.3, vbe=VBE_NPN):
+    """Current down the bias string: RS1, the diode QD, RS2 and RS3."""
+    return 1e3 * (vcc - vbe) / sum(rppd_ohm(**point[name]) for name in STRING)
+
+
 def supply_current_ma(point, vcc=3.3, vgs=VGS_HV_NMOS, vbe=VBE_NPN):
     """Current from VCC with no signal: reference, tail and bias string."""
-    reference = (vcc - vgs) / rppd_ohm(**point["rref"])
-    tail = mirror_ratio(point) * reference
-    string = (vcc - vbe) / sum(rppd_ohm(**point[name]) for name in ("rs1", "rs2", "rs3"))
-    return 1e3 * (reference + tail + string)
+    return reference_ma(point, vcc, vgs) + tail_ma(point, vcc, vgs) + string_ma(point, vcc, vbe)

@@ -1,0 +1,52 @@
+import shutil
+
+import pytest
+
+from fatcasc import spice
+
+BODY = ".control\nprint 1\n.endc"
+SLEEP = shutil.which("sleep")  # before the fixture empties PATH
+
+
+@pytest.fixture
+def fake_ngspice(tmp_path, monkeypatch):
+    """Put a shell script named ngspice alone on PATH."""
+    folder = tmp_path / "bin"
+    folder.mkdir()
+    monkeypatch.setenv("PATH", str(folder))
+
+    def install(script):
+        path = folder / "ngspice"
+        path.write_text("#!/bin/sh\n" + script + "\n")
+        path.chmod(0o755)
+    return install
+
+
+# CONTROL
+def test_fake_run_gives_its_figure(fake_ngspice, tmp_path, tt):
+    fake_ngspice("echo 'gain_db = 1.25'")
+    assert spice.run(tt, BODY, [], tmp_path / "run").figures == {"gain_db": 1.25}
+
+
+# FAILURES
+def test_missing_ngspice_raises(fake_ngspice, tmp_path, tt):
+    with pytest.raises(spice.SpiceError, match="not installed"):
+        spice.run(tt, BODY, [], tmp_path / "run")
+
+
+def test_time_out_raises(fake_ngspice, tmp_path, tt):
+    fake_ngspice(f"exec {SLEEP} 30")
+    with pytest.raises(spice.SpiceError, match="timed out after 1 s"):
+        spice.run(tt, BODY, [], tmp_path / "run", limit=1)
+
+
+def test_exit_code_without_error_line_raises(fake_ngspice, tmp_path, tt):
+    fake_ngspice("echo 'gain_db = 1.25'\nexit 3")
+    with pytest.raises(spice.SpiceError, match="exit code 3"):
+        spice.run(tt, BODY, [], tmp_path / "run")
+
+
+def test_error_line_with_exit_zero_raises(fake_ngspice, tmp_path, tt):
+    fake_ngspice("echo 'gain_db = 1.25'\necho 'Error: no such vector outq'")
+    with pytest.raises(spice.SpiceError, match="no such vector outq"):
+        spice.run(tt, BODY, [], tmp_path / "run")

@@ -11,6 +11,34 @@ rx_amp is a differential npn13G2 cascode with capacitive cross-coupling between 
 | INP, INN | input | AC-coupled differential input, 50 ohm to VCMI on each side |
 | OUTP, OUTN | output | differential output, DC level about 0.2 V below VCC |
 
+## Connections
+
+Nodes are given in the kit cell's terminal order: collector, base, emitter and substrate for npn13G2, the two ends and the body for rppd, top and bottom plate for cap_cmim, and drain, gate, source and body for sg13_hv_nmos. The netlister's output is compared with this table in `tests/test_netlist_rx_amp.py`.
+
+| device | kit cell | nodes |
+|---|---|---|
+| Q1P | npn13G2 | XP INP TAIL VSS |
+| Q1N | npn13G2 | XN INN TAIL VSS |
+| Q2P | npn13G2 | OUTN B2P XP VSS |
+| Q2N | npn13G2 | OUTP B2N XN VSS |
+| CCP | cap_cmim | B2N XP |
+| CCN | cap_cmim | B2P XN |
+| RBP | rppd | VB2 B2P VSS |
+| RBN | rppd | VB2 B2N VSS |
+| RLP | rppd | VCC OUTP VSS |
+| RLN | rppd | VCC OUTN VSS |
+| MT | sg13_hv_nmos | TAIL GREF VSS VSS |
+| MR | sg13_hv_nmos | GREF GREF VSS VSS |
+| RREF | rppd | VCC GREF VSS |
+| RS1 | rppd | VCC VB2 VSS |
+| QD | npn13G2 | VB2 VB2 VDE VSS |
+| RS2 | rppd | VDE VCMI VSS |
+| RS3 | rppd | VCMI VSS VSS |
+| CB2 | cap_cmim | VB2 VCC |
+| CCM | cap_cmim | VCMI VCC |
+| RTP | rppd | INP VCMI VSS |
+| RTN | rppd | INN VCMI VSS |
+
 ## Design point
 
 The design point is `designs/rx_amp.toml`. `fatcasc netlist rx_amp` writes it to `build/cells/rx_amp.spice`, and the committed copy is `cells/rx_amp.spice`. Resistances are the tt values from ngspice.
@@ -32,15 +60,15 @@ The design point is `designs/rx_amp.toml`. `fatcasc netlist rx_amp` writes it to
 
 ## Hand calculation
 
-The operating points and device capacitances quoted below are printed by `studies/op_points_rx_amp.py` (`make studies`), one ngspice `op` of the schematic at each corner.
+The operating points and device capacitances quoted below are printed by `studies/op_points_rx_amp.py` (`make studies`), from two ngspice operating points of the schematic at each corner, one with no signal and one with the largest input held as DC (0.2 V across the pins, so that Q2P carries the whole tail). VBE2 is taken at the terminals of Q2P (B2P minus XP). The operating-point value of the inner VBIC transistor lies behind its emitter and base resistances and reads 30 to 45 mV lower, so it is not used for the stack.
 
-| corner | tail | VCC - VB2 | VBE2 | RL |
-|---|---|---|---|---|
-| tt | 6.82 mA | 0.170 V | 0.852 V | 60.7 ohm |
-| slow_hot | 5.48 mA | 0.171 V | 0.779 V | 66.2 ohm |
-| fast_cold | 8.47 mA | 0.178 V | 0.897 V | 55.6 ohm |
-| slow_cold | 5.57 mA | 0.153 V | 0.900 V | 65.9 ohm |
-| slow_cold_high | 6.58 mA | 0.176 V | 0.904 V | 65.9 ohm |
+| corner | tail | VCC - VB2 | VBE2 | VBE2, whole tail | RL |
+|---|---|---|---|---|---|
+| tt | 6.82 mA | 0.170 V | 0.884 V | 0.937 V | 60.7 ohm |
+| slow_hot | 5.48 mA | 0.171 V | 0.809 V | 0.866 V | 66.2 ohm |
+| fast_cold | 8.47 mA | 0.178 V | 0.929 V | 0.976 V | 55.6 ohm |
+| slow_cold | 5.57 mA | 0.153 V | 0.937 V | 0.988 V | 65.9 ohm |
+| slow_cold_high | 6.58 mA | 0.176 V | 0.947 V | 1.005 V | 65.9 ohm |
 
 ### Gain and bandwidth at slow_hot (review finding 8)
 
@@ -70,8 +98,8 @@ Q2 of the side that turns off sees the largest collector-emitter voltage. Its co
 | VCC - VB2 | 0.176 V |
 | base current of the tail through RB (10 uA x 2.56 kohm) | 0.03 V |
 | coupled dip of the base | 0.14 V |
-| VBE2 with the whole tail | 0.95 V |
-| VCE2 at the first opposite bit | 1.29 V |
+| VBE2 with the whole tail, at the terminals | 1.005 V |
+| VCE2 at the first opposite bit | 1.35 V |
 
 The stress bench reads 1.34 V on the schematic and 1.26 V after extraction at that corner, against 1.4 V of BVCEO. The first design point (R = 4.9 kohm, C = 51 fF, in the project's first commit) reads 1.49 V at this edge and 1.29 V in the sine and held cases, from `benches/stress.sp` on its schematic at slow_cold_high. RB went down to 2.56 kohm, C to 38 fF and VB2 up to 0.15 to 0.18 V below VCC. The held and sine cases alone never show this peak, so it has its own row, `vce_edge`, in `signoff/rx_amp.toml`.
 
@@ -121,7 +149,7 @@ The offset is missed, and the input pair is the whole of it. `make studies` runs
 | Q2P and Q2N only | 0.05 mV |
 | MT, MR, QD and the capacitors | none |
 
-The kit gives every npn13G2 instance the same spread of its area factor (10 % sigma) whatever its Nx, and the area factor divides the emitter resistance as well as scaling the saturation current. The offset per unit of ln(area ratio) is therefore VT + Ic x re = 25.9 mV + 3.41 mA x 3.57 ohm = 38 mV, and the study fitted 38.6 mV. With sqrt(2) x 10 % this gives 5.4 mV of sigma. A larger Nx does not help, but parallel unit devices do. Q1P and Q1N drawn as eight Nx = 1 devices each gave 6.0 mV at 3 sigma over 200 seeds and cost 0.5 GHz of bandwidth on the schematic, because eight small HBTs carry more collector-substrate capacitance than one large one. About twelve units a side would be needed for 5 mV, which we leave to the optimiser together with the wiring it costs.
+The kit gives every npn13G2 instance the same spread of its area factor (10 % sigma) whatever its Nx, and the area factor divides the emitter resistance as well as scaling the saturation current. The offset per unit of ln(area ratio) is therefore VT + Ic x re = 25.9 mV + 3.41 mA x 3.57 ohm = 38 mV. The study fitted -38.6 mV against ln(area_n/area_p), since a larger Q1P gives a positive offset. With sqrt(2) x 10 % this gives 5.4 mV of sigma. A larger Nx does not help, but parallel unit devices do. Q1P and Q1N drawn as eight Nx = 1 devices each gave 6.0 mV at 3 sigma over 200 seeds and cost 0.5 GHz of bandwidth on the schematic, because eight small HBTs carry more collector-substrate capacitance than one large one. About twelve units a side would be needed for 5 mV, which we leave to the optimiser together with the wiring it costs.
 
 `op.sp` refers the offset through the signed DC gain of a second operating point with 10 uA pushed into INP and out of INN. The offset includes the base currents of the pair flowing through the terminations, which is the right reference for an AC-coupled input. A first version divided by the AC gain at 100 MHz (4.77, the 13.56 dB of `ac.sp` at tt) and read 11 % high, because with the kit's self-heating ngspice gives 5.33 for the DC gain and 4.40 for the AC gain at 1 Hz (4.87 for both with `selft=0`). The AC gain at low frequency should equal the DC gain, so this looks like a fault in ngspice's small-signal treatment of VBIC self-heating, which we have not pursued further.
 
