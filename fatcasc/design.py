@@ -12,8 +12,8 @@ class DesignError(Exception):
     pass
 
 
-def load(path, fields):
-    """Read a design point and check that every group carries exactly the fields given.
+def load(path, fields, cell):
+    """Read a design point of the named cell and check that every group carries exactly the fields given.
 
     fields maps a group name to (field, type, least, greatest) tuples.
     """
@@ -30,6 +30,9 @@ def load(path, fields):
         kit.check_kit(table.get("kit", ""))
     except kit.KitError as error:
         raise DesignError(f"{path}: {error}") from None
+
+    if table.get("cell") != cell:
+        raise DesignError(f"{path}: cell = {table.get('cell')!r} where {cell!r} is expected")
 
     known = {"cell", "kit"} | set(fields)
     unknown = sorted(set(table) - known)

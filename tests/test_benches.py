@@ -204,6 +204,10 @@ STRESS_FIGURES = {
 HELD_PARTNER = {"vce_edge_v": "vce_max_v", "vcb_edge_v": "vcb_max_v", "veb_edge_v": "veb_max_v"}
 
 
+def test_stress_prints_exactly_the_held_figures(stress):
+    assert sorted(stress) == sorted(STRESS_FIGURES)
+
+
 @pytest.mark.parametrize("name", sorted(STRESS_FIGURES))
 def test_stress_figure_on_set_levels(stress, name):
     assert stress[name] == pytest.approx(STRESS_FIGURES[name], abs=1e-3)

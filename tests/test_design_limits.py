@@ -74,6 +74,19 @@ def test_wrong_type_is_refused(tmp_path, point, group, field, value, message):
         read_with(tmp_path, point, group, field, value)
 
 
+# CELL NAME
+@pytest.mark.parametrize("cell", ["rx_th", "rx_amp_c0", "", None])
+def test_other_cell_is_refused(tmp_path, point, cell):
+    if cell is None:
+        del point["cell"]
+    else:
+        point["cell"] = cell
+    path = tmp_path / "rx_amp.toml"
+    path.write_text(design.dumps(point))
+    with pytest.raises(design.DesignError, match="where 'rx_amp' is expected"):
+        rx_amp.read(path)
+
+
 # WRITING A DESIGN POINT
 def test_dumps_reads_back(tmp_path, point):
     path = tmp_path / "rx_amp.toml"

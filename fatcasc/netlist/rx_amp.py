@@ -31,7 +31,7 @@ FIELDS = {
 
 
 def read(path):
-    return design.load(path, FIELDS)
+    return design.load(path, FIELDS, "rx_amp")
 
 
 def _um(value):
