@@ -214,13 +214,13 @@ def test_stress_figure_on_set_levels(stress, name):
 
 
 @pytest.mark.parametrize("edge, held", sorted(HELD_PARTNER.items()))
-def test_stress_stand_in_separates_edges_from_held_cases(edge, held):
-    assert STRESS_FIGURES[edge] > STRESS_FIGURES[held] + 0.02
+def test_stress_edge_figure_lies_above_the_held_one(stress, edge, held):
+    assert stress[edge] > stress[held] + 0.02
 
 
-def test_stress_stand_in_has_its_least_vcb_in_a_sine():
-    held_least = min(2.25 - 2, 3 - 2.87)
-    assert STRESS_FIGURES["vcb_min_v"] < held_least - 0.1
+def test_stress_least_vcb_comes_from_a_sine(stress):
+    held_least = min(2.25 - 2, 3 - 2.87)  # XP - INP and OUTN - B2P with the input held
+    assert stress["vcb_min_v"] < held_least - 0.1
 
 
 def test_stress_post_on_the_stand_in(ran):
