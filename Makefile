@@ -47,6 +47,7 @@ views: layout
 studies: cells
 	$(PYTHON) studies/op_points_rx_amp.py
 	$(PYTHON) studies/offset_rx_amp.py
+	$(PYTHON) studies/self_heating_rx_amp.py
 
 signoff: cells layout
 	@for block in $(BLOCKS); do signoff run signoff/$$block.toml || exit 1; done

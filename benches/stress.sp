@@ -1,6 +1,6 @@
 * rx_amp junction stress and current per emitter at the largest input
 .param vdd=3.3
-.param held=0 sine=0 fsine=1e9 edge=0
+.param held=0 sine=0 fsine=1e9 edge=0 step=0
 
 * SUPPLY AND DUT
 Vcc vcc 0 {vdd}
@@ -13,7 +13,11 @@ Cln outn 0 50f
 * through large DC blocks. Its EMF is twice the 400 mV peak-to-peak wanted at the matched pins.
 Vheld dheld 0 dc {held}
 Vsine dsine dheld dc 0 sin(0 {sine} {fsine})
-Vedge drive dsine dc 0 pwl(0 0 100p {edge} 30n {edge} 30.02n {-edge})
+Vedge dedge dsine dc 0 pwl(0 0 100p {edge} 30n {edge} 30.02n {-edge})
+* After a run longer than the input coupling's time constant the pins sit at 0 V differential, and the first
+* opposite bit steps them by the whole peak-to-peak in one sign. The step starts from the operating point,
+* which is that run's limit, and the coupling's decay over the 1 ns bit is left out.
+Vstep drive dedge dc 0 pwl(0 0 1n 0 1.02n {step} 2n {step} 2.02n 0)
 Bhp hp 0 V = (v(inp)+v(inn))/2 + v(drive)/2
 Bhn hn 0 V = (v(inp)+v(inn))/2 - v(drive)/2
 Rhp hp inp 50
@@ -28,34 +32,51 @@ set veb_top = -10
 set vce_edge = -10
 set vcb_edge = -10
 set veb_edge = -10
-set ic_q1p = 0
-set ic_q1n = 0
-set ic_q2p = 0
-set ic_q2n = 0
-set ic_qd = 0
+* Every current maximum starts at -1000 mA, which the post script refuses as never read.
+set ic_q1p = -1000
+set ic_q1n = -1000
+set ic_q2p = -1000
+set ic_q2n = -1000
+set ic_qd = -1000
+set ic_qkp = -1000
+set ic_qkn = -1000
+set ic_dqd = -1000
+set ic_dq2p = -1000
+set ic_dq2n = -1000
+set ic_dqk = -1000
 
 * HELD AS DC: NO SIGNAL, THEN BOTH SIGNS
 foreach level 0 $peak -$peak
   alterparam held = $level
   reset
   op
-  let vce = vector(5)
+  let vce = vector(8)
   let vce[0] = v(xdut.xp)-v(xdut.tail)
   let vce[1] = v(xdut.xn)-v(xdut.tail)
   let vce[2] = v(outn)-v(xdut.xp)
   let vce[3] = v(outp)-v(xdut.xn)
   let vce[4] = v(xdut.vb2)-v(xdut.vde)
-  let vcb = vector(4)
+  let vce[5] = v(xdut.b2p)-v(xdut.xp)
+  let vce[6] = v(xdut.b2n)-v(xdut.xn)
+  let vce[7] = v(xdut.vk)-v(xdut.tail)
+  let vcb = vector(10)
   let vcb[0] = v(xdut.xp)-v(inp)
   let vcb[1] = v(xdut.xn)-v(inn)
   let vcb[2] = v(outn)-v(xdut.b2p)
   let vcb[3] = v(outp)-v(xdut.b2n)
-  let veb = vector(5)
+  let vcb[4] = v(xdut.xp)-v(xdut.vk)
+  let vcb[5] = v(xdut.xn)-v(xdut.vk)
+  let vcb[6] = v(xdut.vb2)-v(xdut.vde)
+  let vcb[7] = v(xdut.b2p)-v(xdut.xp)
+  let vcb[8] = v(xdut.b2n)-v(xdut.xn)
+  let vcb[9] = v(xdut.vk)-v(xdut.tail)
+  let veb = vector(6)
   let veb[0] = v(xdut.tail)-v(inp)
   let veb[1] = v(xdut.tail)-v(inn)
   let veb[2] = v(xdut.xp)-v(xdut.b2p)
   let veb[3] = v(xdut.xn)-v(xdut.b2n)
   let veb[4] = v(xdut.vde)-v(xdut.vb2)
+  let veb[5] = v(xdut.tail)-v(xdut.vk)
   let top = max(vecmax(vce), $vce_top)
   set vce_top = "$&top"
   let top = max(vecmax(vcb), $vcb_top)
@@ -74,11 +95,24 @@ foreach level 0 $peak -$peak
   set ic_q2n = "$&top"
   let top = max(@q.xdut.xqd.qnpn13g2[ic]*1e3, $ic_qd)
   set ic_qd = "$&top"
+  let top = max(@q.xdut.xqkp.qnpn13g2[ic]*1e3, $ic_qkp)
+  set ic_qkp = "$&top"
+  let top = max(@q.xdut.xqkn.qnpn13g2[ic]*1e3, $ic_qkn)
+  set ic_qkn = "$&top"
+  let top = max(@q.xdut.xdqd.qnpn13g2[ic]*1e3, $ic_dqd)
+  set ic_dqd = "$&top"
+  let top = max(@q.xdut.xdq2p.qnpn13g2[ic]*1e3, $ic_dq2p)
+  set ic_dq2p = "$&top"
+  let top = max(@q.xdut.xdq2n.qnpn13g2[ic]*1e3, $ic_dq2n)
+  set ic_dq2n = "$&top"
+  let top = max(@q.xdut.xdqk.qnpn13g2[ic]*1e3, $ic_dqk)
+  set ic_dqk = "$&top"
 end
 alterparam held = 0
 
-* MOVING INPUT: SINES AT 1 GHZ AND 10 GHZ, THEN A LONG RUN AND THE OPPOSITE BIT IN BOTH SIGNS
-foreach case 1 2 3 4
+* MOVING INPUT: SINES AT 1 GHZ AND 10 GHZ, A LONG RUN AND THE OPPOSITE BIT IN BOTH SIGNS, THEN THE FIRST
+* OPPOSITE BIT FROM AN UNCENTRED BASELINE IN BOTH SIGNS
+foreach case 1 2 3 4 5 6
   if $case = 1
     alterparam sine = $peak
     alterparam fsine = 1e9
@@ -101,28 +135,49 @@ foreach case 1 2 3 4
     reset
     tran 2p 35n
   end
-  let vce = vector(5)
+  if $case = 5
+    alterparam edge = 0
+    alterparam step = 2*$peak
+    reset
+    tran 1p 3n
+  end
+  if $case = 6
+    alterparam step = -2*$peak
+    reset
+    tran 1p 3n
+  end
+  let vce = vector(8)
   let vce[0] = vecmax(v(xdut.xp)-v(xdut.tail))
   let vce[1] = vecmax(v(xdut.xn)-v(xdut.tail))
   let vce[2] = vecmax(v(outn)-v(xdut.xp))
   let vce[3] = vecmax(v(outp)-v(xdut.xn))
   let vce[4] = vecmax(v(xdut.vb2)-v(xdut.vde))
-  let vcb = vector(4)
+  let vce[5] = vecmax(v(xdut.b2p)-v(xdut.xp))
+  let vce[6] = vecmax(v(xdut.b2n)-v(xdut.xn))
+  let vce[7] = vecmax(v(xdut.vk)-v(xdut.tail))
+  let vcb = vector(10)
   let vcb[0] = vecmax(v(xdut.xp)-v(inp))
   let vcb[1] = vecmax(v(xdut.xn)-v(inn))
   let vcb[2] = vecmax(v(outn)-v(xdut.b2p))
   let vcb[3] = vecmax(v(outp)-v(xdut.b2n))
+  let vcb[4] = vecmax(v(xdut.xp)-v(xdut.vk))
+  let vcb[5] = vecmax(v(xdut.xn)-v(xdut.vk))
+  let vcb[6] = vecmax(v(xdut.vb2)-v(xdut.vde))
+  let vcb[7] = vecmax(v(xdut.b2p)-v(xdut.xp))
+  let vcb[8] = vecmax(v(xdut.b2n)-v(xdut.xn))
+  let vcb[9] = vecmax(v(xdut.vk)-v(xdut.tail))
   let vcb_low_case = vector(4)
   let vcb_low_case[0] = vecmin(v(xdut.xp)-v(inp))
   let vcb_low_case[1] = vecmin(v(xdut.xn)-v(inn))
   let vcb_low_case[2] = vecmin(v(outn)-v(xdut.b2p))
   let vcb_low_case[3] = vecmin(v(outp)-v(xdut.b2n))
-  let veb = vector(5)
+  let veb = vector(6)
   let veb[0] = vecmax(v(xdut.tail)-v(inp))
   let veb[1] = vecmax(v(xdut.tail)-v(inn))
   let veb[2] = vecmax(v(xdut.xp)-v(xdut.b2p))
   let veb[3] = vecmax(v(xdut.xn)-v(xdut.b2n))
   let veb[4] = vecmax(v(xdut.vde)-v(xdut.vb2))
+  let veb[5] = vecmax(v(xdut.tail)-v(xdut.vk))
   if $case < 3
     let top = max(vecmax(vce), $vce_top)
     set vce_top = "$&top"
@@ -157,7 +212,14 @@ let ic_q1n_ma = $ic_q1n
 let ic_q2p_ma = $ic_q2p
 let ic_q2n_ma = $ic_q2n
 let ic_qd_ma = $ic_qd
+let ic_qkp_ma = $ic_qkp
+let ic_qkn_ma = $ic_qkn
+let ic_dqd_ma = $ic_dqd
+let ic_dq2p_ma = $ic_dq2p
+let ic_dq2n_ma = $ic_dq2n
+let ic_dqk_ma = $ic_dqk
 print vce_max_v vcb_max_v vcb_min_v veb_max_v vce_edge_v vcb_edge_v veb_edge_v
-print ic_q1p_ma ic_q1n_ma ic_q2p_ma ic_q2n_ma ic_qd_ma
+print ic_q1p_ma ic_q1n_ma ic_q2p_ma ic_q2n_ma ic_qd_ma ic_qkp_ma ic_qkn_ma
+print ic_dqd_ma ic_dq2p_ma ic_dq2n_ma ic_dqk_ma
 .endc
 .end

@@ -9,6 +9,7 @@ FIGURE = re.compile(r"^\s*ic_(\w+)_ma\s*=\s*(\S+)\s*$", re.I)
 HBT = re.compile(r"^x(\w+)\s.*\bnpn13G2\b", re.I)
 EMITTERS = re.compile(r"\bNx\s*=\s*(\S+)", re.I)
 WHOLE = re.compile(r"[0-9]+")
+UNREAD_MA = -100.0
 
 
 class PostError(Exception):
@@ -26,9 +27,10 @@ def currents(log):
                 raise PostError(f"garbled current: {line.strip()}") from None
             if value != value or value in (float("inf"), float("-inf")):
                 raise PostError(f"current is not a number: {line.strip()}")
-            # A device that never conducted reads 0, because the bench starts every maximum at 0.
-            if value <= 0:
-                raise PostError(f"current is not above zero: {line.strip()}")
+            # The bench starts every maximum at -1000 mA, so a device whose current was never read stays there.
+            # Clamps and catchers that are off read about zero, which is a real current.
+            if value <= UNREAD_MA:
+                raise PostError(f"current was never read: {line.strip()}")
             found[match[1].lower()] = value
     if not found:
         raise PostError("the run printed no collector current")

@@ -145,3 +145,50 @@ Second review
        droop is measured with the input moving from one peak to the other during hold.
      - rx_th droop bench (not built)
      - no
+
+Cases from probing the signed-off rx_amp
+----------------------------------------
+
+The signed-off rx_amp was driven in ngspice in conditions that its specification allows but its benches did not
+run. The operating conditions of fatcasc architecture now name these cases, and the design was changed for them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 26 22 10
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+     - Exists
+   * - 17
+     - Power-up with AC-coupled inputs at rest. The uncharged couplings held the pins and VCMI near
+       0.2 V, the string drove about 4 mA through QD, VB2 sagged to 2.1 V and Q1 and Q2 sat at 1.9 to
+       2.0 V of VCE. A power-up probe run here (100 ns ramp, 1 nF couplings, not committed) read 1.82 V
+       on Q1 and 1.94 V on Q2 on that schematic at slow_cold_high.
+     - high
+     - Tail catchers QKP and QKN with their bases on a divider from VB2 hold the tail while the pins are
+       low. RI feeds the terminations from the string, so the couplings no longer pull the string down.
+     - power bench (VCC ramped up in 100 ns and 10 us with discharged couplings) at five corners, own
+       row ``power_vce``, fault ``catcher_divider_low``
+     - yes
+   * - 18
+     - An uncentred 400 mV input after a long run was quoted at 1.42 V of VCE on Q2 after extraction
+       at slow_cold_high. A probe run of the same step on that extracted netlist (5 ps edges, 100 pF
+       couplings, not committed) read 1.29 V, so the quoted figure was not reproduced.
+     - medium
+     - The stress bench steps the pins from 0 V to 0.4 V and back, in both signs, from the operating
+       point, and the edge figures hold all three breakdown limits.
+     - stress bench cases 5 and 6, own rows ``vce_edge``, ``vcb_edge`` and ``veb_edge``
+     - yes
+   * - 19
+     - Power-down with charged couplings reverse-biased the emitter junctions of Q2 (1.7 V) and QD
+       (2.2 to 2.4 V). A power-down probe run here (100 ns ramp, 1 nF couplings, not committed) read
+       1.43 V and 2.19 V on that schematic at slow_cold_high.
+     - medium
+     - Base-collector clamps DQ2P, DQ2N, DQD and DQK across the emitter junctions of Q2, QD and the
+       catchers carry the reverse bias and discharge the couplings.
+     - power bench (VCC ramped down in 100 ns and 10 us with charged couplings) at five corners, own
+       row ``power_veb``
+     - yes

@@ -70,10 +70,13 @@ class Canvas:
         self.top.insert(pya.DCellInstArray(cell.cell_index(), trans))
         return cell
 
-    def npn(self, nx, centre, y):
-        """An npn13G2 with its emitter row centred on x = centre."""
+    def npn(self, nx, centre, y, flipped=False):
+        """An npn13G2 with its emitter row centred on x = centre. A flipped one has its collector bar below."""
         params = {"Nx": nx, "Ny": 1, "le": kit.NPN_LE, "we": kit.NPN_WE}
-        self.pcell("npn13G2", params, centre - (nx - 1) * EMITTER_PITCH / 2, y)
+        if flipped:
+            self.pcell("npn13G2", params, centre + (nx - 1) * EMITTER_PITCH / 2, y, 180)
+        else:
+            self.pcell("npn13G2", params, centre - (nx - 1) * EMITTER_PITCH / 2, y)
 
     def rppd(self, group, left, bottom):
         """An rppd whose body spans x from left to left + w and y from bottom to bottom + l."""
@@ -127,8 +130,8 @@ class Side:
         x1, x2 = sorted((self.sign * x1, self.sign * x2))
         self.canvas.label(level, text, x1, y1, x2, y2)
 
-    def npn(self, nx, centre, y):
-        self.canvas.npn(nx, self.sign * centre, y)
+    def npn(self, nx, centre, y, flipped=False):
+        self.canvas.npn(nx, self.sign * centre, y, flipped)
 
     def rppd(self, group, left, bottom):
         self.canvas.rppd(group, left if self.sign > 0 else -left - group["w_um"], bottom)
@@ -155,9 +158,10 @@ def pads(group, bottom):
 
 def build(point, name, coupling):
     canvas = Canvas(name)
-    q1, q2, qd = point["q1"]["nx"], point["q2"]["nx"], point["qd"]["nx"]
+    q1, q2, qd, qk, dq = (point[group]["nx"] for group in ("q1", "q2", "qd", "qk", "dq"))
     cc, rb, rl, rt = point["cc"], point["rb"], point["rl"], point["rt"]
-    rref, rs1, rs2, rs3 = point["rref"], point["rs1"], point["rs2"], point["rs3"]
+    rref, rs1, rs2, rs3, ri = point["rref"], point["rs1"], point["rs2"], point["rs3"], point["ri"]
+    rk1, rk2 = point["rk1"], point["rk2"]
     mt, mr = point["mt"], point["mr"]
 
     # FLOORPLAN
@@ -168,9 +172,14 @@ def build(point, name, coupling):
     finger = mt["w_um"] / mt["ng"]
     y_mos = 3.0
     y_gate = y_mos + finger
+    vk_rail = (y_gate + 1.2, y_gate + 1.6)            # VK rail under the input row
 
+    # catchers abut Q1 and clamps abut Q2 on the outer side
     q1_outer, q2_outer = centre + npn_half(q1), centre + npn_half(q2)
-    rt_left, rb_left = q1_outer + 1.0, q2_outer + 1.0
+    qk_x = snap(q1_outer + npn_half(qk))
+    dq2_x = snap(q2_outer + npn_half(dq))
+    rt_left = snap(qk_x + npn_half(qk) + 1.0)
+    rb_left = snap(dq2_x + npn_half(dq) + 1.0)
     column_right = max(rt_left + rt["w_um"], rb_left + rb["w_um"], centre + rl["w_um"] / 2)
 
     # Y LEVELS ABOVE THE CASCODE
@@ -187,8 +196,12 @@ def build(point, name, coupling):
     for sign, side in sides.items():
         side.npn(q1, centre, y_q1)
         side.npn(q2, centre, y_q2)
+        side.npn(qk, qk_x, y_q1)
+        side.npn(dq, dq2_x, y_q2, flipped=True)
         q1_left, q1_right = emitter_span(q1, centre)
         q2_left, q2_right = emitter_span(q2, centre)
+        qk_left, qk_right = emitter_span(qk, qk_x)
+        dq2_left, dq2_right = emitter_span(dq, dq2_x)
 
         # collector bars widened upward, base bars widened downward
         for left, right, y in ((q1_left, q1_right, y_q1), (q2_left, q2_right, y_q2)):
@@ -198,6 +211,11 @@ def build(point, name, coupling):
         # X: Q1 collector to Q2 emitter
         side.stack(1, 2, q2_left, y_q1 + 1.15, q2_right, y_q1 + 1.7)
         side.box(METAL[2], q2_left, y_q1 + 1.15, q2_right, y_q2 + EMITTER_BAR_Y[0] + 0.1)
+
+        # X and TAIL to the catcher, VK from its base down to the rail
+        side.box(METAL[1], q1_right, y_q1 + COLLECTOR_BAR_Y[0], qk_left + 0.1, y_q1 + 1.46)
+        side.box(METAL[2], q1_right - 0.1, y_q1 + EMITTER_BAR_Y[0], qk_left + 0.1, y_q1 + 0.2)
+        side.box(METAL[1], qk_x - 0.4, vk_rail[0], qk_x + 0.4, y_q1 + BASE_BAR_Y[1])
 
         # OUT: Q2 collector to RL
         (rl_low, rl_high) = pads(rl, y_rl)
@@ -217,16 +235,21 @@ def build(point, name, coupling):
         tail_left, tail_right = centre - 2.5, centre + 2.5
         side.box(METAL[2], tail_left, y_gate - 1.55, tail_right, y_q1 + EMITTER_BAR_Y[0] + 0.1)
 
-        # INPUT: base bar out to the termination
-        base_y = (y_q1 - 1.29, y_q1 - 0.99)
-        side.box(METAL[1], q1_right, base_y[0], rt_left + 0.1, base_y[1])
+        # INPUT: base bar to RT on M2, over the catcher's base
+        # The via to M2 stays clear of the TAIL strap when Q1 has few emitters.
         rt_bottom = snap(y_q1 - 1.14 - 0.28 - rt["l_um"])
-        rt_low, _ = pads(rt, rt_bottom)
+        rt_low, rt_high = pads(rt, rt_bottom)
         side.rppd(rt, rt_left, rt_bottom)
-        side.label(1, nets[sign]["inp"], rt_left + 0.1, base_y[0], rt_left + rt["w_um"] - 0.1, base_y[1])
+        input_y = (y_q1 - 1.65, y_q1 - 1.2)
+        input_right = max(q1_right + 0.05, tail_right + 1.6)
+        side.box(METAL[1], q1_right, input_y[0], input_right, input_y[1])
+        side.stack(1, 2, input_right - 1.3, input_y[0], input_right, input_y[1])
+        side.box(METAL[2], input_right - 1.3, input_y[0], rt_left + 1.5, input_y[1])
+        side.stack(1, 2, rt_left + 0.1, rt_high[0], rt_left + 1.5, rt_high[1] + 0.3)
+        side.label(1, nets[sign]["inp"], rt_left + 0.1, rt_high[0], rt_left + rt["w_um"] - 0.1, rt_high[1])
         side.stack(1, 4, rt_left + 0.1, rt_low[0] - 0.3, rt_left + rt["w_um"] - 0.1, rt_low[1])
 
-        # B2: base bar out to RB, RB up to the VB2 bus
+        # B2: base bar through the clamp's collector to RB, RB up to the VB2 bus
         b2_y = (y_q2 - 1.29, y_q2 - 0.99)
         side.box(METAL[1], q2_right, b2_y[0], rb_left + rb["w_um"], b2_y[1])
         rb_bottom = snap(y_q2 - 1.14 + 0.28)
@@ -234,6 +257,12 @@ def build(point, name, coupling):
         side.rppd(rb, rb_left, rb_bottom)
         side.box(METAL[1], rb_left + 0.02, rb_high[0], rb_left + rb["w_um"] - 0.02, y_vb2 + 0.3)
         side.stack(1, 3, rb_left - 0.4, y_vb2 - 0.55, rb_left + rb["w_um"] + 0.4, y_vb2 + 0.55)
+
+        # X to the flipped clamp: emitter to Q2's emitter, base bar up to M2
+        side.box(METAL[2], q2_right - 0.1, y_q2 - 0.3, dq2_left + 0.1, y_q2 + 0.5)
+        side.box(METAL[1], dq2_left - 0.05, y_q2 - BASE_BAR_Y[1], dq2_right + 0.05, y_q2 + 1.7)
+        side.stack(1, 2, dq2_left, y_q2 + 1.15, dq2_right, y_q2 + 1.7)
+        side.box(METAL[2], dq2_left, y_q2 + 0.7, dq2_right, y_q2 + 1.7)
 
     # CROSS-COUPLING ON THE AXIS
     # CCP sits above CCN. Each capacitor takes its bottom plate (X) from one side and its top plate (B2) from
@@ -300,56 +329,95 @@ def build(point, name, coupling):
         canvas.box(CONT, x, y_gate + 0.27, x + 0.16, y_gate + 0.43)
     canvas.box(THICKGATEOX, mt_x - 0.3, y_mos - 0.55, mr_x + mr_width + 0.3, y_gate + 0.9)
 
-    # RREF ON THE RIGHT
-    rref_left = snap(column_right + 2.0)
+    # DQK ON THE AXIS
+    # DQK is flipped so that its collector bar faces the VK rail, and its TAIL strap runs down to the drain bus.
+    canvas.npn(dq, 0.0, y_q1, flipped=True)
+    dqk_left, dqk_right = emitter_span(dq, 0.0)
+    canvas.box(METAL[1], -0.4, vk_rail[0], 0.4, y_q1 - COLLECTOR_BAR_Y[0])
+    canvas.box(METAL[1], dqk_left - 0.05, y_q1 - BASE_BAR_Y[1], dqk_right + 0.05, y_q1 + 1.7)
+    canvas.stack(1, 2, dqk_left, y_q1 + 1.15, dqk_right, y_q1 + 1.7)
+    canvas.box(METAL[2], dqk_left, y_q1 + 0.7, dqk_right, y_q1 + 1.7)
+    canvas.box(METAL[2], -0.4, y_gate - 1.0, 0.4, y_q1)
+
+    # RIGHT COLUMNS: RK1 up to the VB2 bus, RK2 up to the ring, RREF
+    rk1_left = snap(column_right + 1.0)
+    rk2_left = snap(rk1_left + rk1["w_um"] + 1.0)
+    rref_left = snap(rk2_left + rk2["w_um"] + 1.0)
+    rk_bottom = snap(vk_rail[0] + 0.48)
+    canvas.rppd(rk1, rk1_left, rk_bottom)
+    canvas.rppd(rk2, rk2_left, rk_bottom)
+    _, rk1_high = pads(rk1, rk_bottom)
+    _, rk2_high = pads(rk2, rk_bottom)
+    canvas.box(METAL[1], rk1_left + 0.02, min(rk1_high[0], y_vb2 - 0.3), rk1_left + rk1["w_um"] - 0.02,
+               max(rk1_high[1], y_vb2 + 0.3))
+    canvas.stack(1, 3, rk1_left - 0.4, y_vb2 - 0.55, rk1_left + rk1["w_um"] + 0.4, y_vb2 + 0.55)
+
+    # VK rail from QKP's base to the RK pads
+    canvas.box(METAL[1], -qk_x - 0.4, vk_rail[0], rk2_left + rk2["w_um"] - 0.02, vk_rail[1])
+
     rref_bottom = snap(y_gate + 0.38 + 0.28)
     canvas.rppd(rref, rref_left, rref_bottom)
     rref_low, rref_high = pads(rref, rref_bottom)
     canvas.box(METAL[1], gate_left, y_gate + 0.22, rref_left + rref["w_um"] - 0.02, y_gate + 0.51)
     canvas.box(METAL[1], rref_left + 0.02, vcc_rail[0], rref_left + rref["w_um"] - 0.02, rref_high[1])
 
-    # BIAS COLUMN ON THE LEFT: RS1, QD, RS2, RS3
-    bias_x = snap(-(column_right + 2.0 + npn_half(qd)))
-    bias_left = bias_x - rs1["w_um"] / 2
+    # BIAS COLUMN ON THE LEFT: RS1 over QD, DQD beside it
+    qd_x = snap(-(rb_left + rb["w_um"] + 1.2 + npn_half(qd)))
+    dqd_x = snap(qd_x - npn_half(qd) - npn_half(dq))
+    bias_left = qd_x - rs1["w_um"] / 2
     rs1_bottom = snap(y_vb2 + 0.55)
     canvas.rppd(rs1, bias_left, rs1_bottom)
     _, rs1_high = pads(rs1, rs1_bottom)
     canvas.box(METAL[1], bias_left + 0.02, rs1_high[0], bias_left + rs1["w_um"] - 0.02, vcc_rail[1])
     y_qd = snap(y_vb2 - 0.6 - NPN_TOP)
-    canvas.npn(qd, bias_x, y_qd)
-    qd_left, qd_right = emitter_span(qd, bias_x)
-    canvas.box(METAL[1], qd_left, y_qd + COLLECTOR_BAR_Y[0], qd_right, y_vb2 + 0.3)
+    canvas.npn(qd, qd_x, y_qd)
+    canvas.npn(dq, dqd_x, y_qd)
+    qd_left, qd_right = emitter_span(qd, qd_x)
+    dqd_left, dqd_right = emitter_span(dq, dqd_x)
+    for left, right in ((qd_left, qd_right), (dqd_left, dqd_right)):
+        canvas.box(METAL[1], left, y_qd + COLLECTOR_BAR_Y[0], right, y_vb2 + 0.3)
+        canvas.stack(1, 3, left, y_vb2 - 0.3, right, y_vb2 + 0.3)
     canvas.box(METAL[1], qd_left - 0.6, y_qd - 1.26, qd_left - 0.3, y_qd + COLLECTOR_BAR_Y[1])
     canvas.box(METAL[1], qd_left - 0.6, y_qd - 1.26, qd_left, y_qd + BASE_BAR_Y[1])
     canvas.box(METAL[1], qd_left - 0.6, y_qd + COLLECTOR_BAR_Y[0], qd_left + 0.1, y_qd + COLLECTOR_BAR_Y[1])
-    rs2_top = snap(y_qd + NPN_BOTTOM - 0.6)
-    rs2_bottom = snap(rs2_top - rs2["l_um"])
-    canvas.rppd(rs2, bias_x - rs2["w_um"] / 2, rs2_bottom)
-    rs2_low, rs2_high = pads(rs2, rs2_bottom)
-    rs2_left, rs2_right = bias_x - rs2["w_um"] / 2, bias_x + rs2["w_um"] / 2
-    canvas.stack(1, 2, rs2_left + 0.02, rs2_high[0], rs2_right - 0.02, rs2_high[1] + 0.3)
-    canvas.box(METAL[2], rs2_left + 0.02, rs2_high[0], rs2_right - 0.02, y_qd)
-    canvas.stack(1, 4, rs2_left + 0.02, rs2_low[0] - 0.3, rs2_right - 0.02, rs2_low[1])
 
-    # RS3 sits beside RS2 so that the string current never flows along the VCMI bus between the terminations.
-    rs3_left = snap(bias_x - npn_half(qd) - 2.0 - rs3["w_um"])
-    rs3_bottom = snap(y_vcmi + 0.28)
-    canvas.rppd(rs3, rs3_left, rs3_bottom)
+    # DQD base over to its emitter
+    canvas.box(METAL[1], dqd_left - 0.05, y_qd - 1.7, dqd_right + 0.05, y_qd + BASE_BAR_Y[1])
+    canvas.stack(1, 2, dqd_left, y_qd - 1.7, dqd_right, y_qd - 1.15)
+    canvas.box(METAL[2], dqd_left, y_qd - 1.7, dqd_right, y_qd - 0.7)
+
+    # STRING COLUMN: RS2 over RS3 meeting at VCMS, with RI beside
+    string_left = snap(dqd_x - npn_half(dq) - 1.2 - max(rs2["w_um"], rs3["w_um"]))
+    string_width = min(rs2["w_um"], rs3["w_um"])
+    rs2_bottom = snap(y_qd - 0.1 - rs2["l_um"])
+    canvas.rppd(rs2, string_left, rs2_bottom)
+    rs2_low, rs2_high = pads(rs2, rs2_bottom)
+    canvas.stack(1, 2, string_left + 0.02, rs2_high[0], string_left + rs2["w_um"] - 0.02, rs2_high[1] + 0.3)
+    canvas.box(METAL[2], string_left + 0.02, y_qd - 0.35, qd_x, y_qd + 0.35)  # VDE from the QD and DQD emitters
+    rs3_bottom = snap(rs2_bottom - 1.62 - rs3["l_um"])
+    canvas.rppd(rs3, string_left, rs3_bottom)
     rs3_low, rs3_high = pads(rs3, rs3_bottom)
-    canvas.stack(1, 4, rs3_left + 0.02, rs3_low[0] - 0.3, rs3_left + rs3["w_um"] - 0.02, rs3_low[1])
+    canvas.box(METAL[1], string_left + 0.02, rs3_high[0], string_left + string_width - 0.02, rs2_low[1])
+    canvas.box(METAL[1], string_left + 0.02, 0.5, string_left + rs3["w_um"] - 0.02, rs3_low[1])
+
+    # RI from VCMS down to the CCM drop
+    ri_left = snap(string_left - 1.0 - ri["w_um"])
+    ri_bottom = snap(rs3_bottom + rs3["l_um"] - ri["l_um"])
+    canvas.rppd(ri, ri_left, ri_bottom)
+    ri_low, _ = pads(ri, ri_bottom)
+    canvas.box(METAL[1], ri_left + 0.02, rs3_high[0], string_left + 0.1, rs3_high[1])
+    canvas.stack(1, 4, ri_left + 0.02, ri_low[0] - 0.3, ri_left + ri["w_um"] - 0.02, ri_low[1])
 
     # BUSES
-    left_edge = snap(rs3_left - 2.5)
+    left_edge = snap(ri_left - 1.6)
     right_edge = snap(rref_left + rref["w_um"] + 1.0)
     canvas.box(METAL[3], left_edge, y_vb2 - 0.6, right_edge, y_vb2 + 0.6)
-    canvas.stack(1, 3, qd_left, y_vb2 - 0.3, qd_right, y_vb2 + 0.3)
     canvas.box(METAL[3], left_edge, y_vcmi - 1.0, column_right, y_vcmi + 1.0)
     canvas.box(METAL[4], left_edge, y_vcmi - 1.0, column_right, y_vcmi + 1.0)
     for x in (-20.0, -10.0, -2.0, 2.0, 10.0, 20.0):
         canvas.vias(3, x - 1.0, y_vcmi - 0.8, x + 1.0, y_vcmi + 0.8)
     vcmi_drop = (left_edge, left_edge + 1.0)
-    canvas.box(METAL[4], vcmi_drop[0], y_vcmi - 0.35, vcmi_drop[1], rs2_low[1])
-    canvas.box(METAL[4], vcmi_drop[0], rs2_low[0] - 0.3, rs2_right - 0.02, rs2_low[1])
+    canvas.box(METAL[4], vcmi_drop[0], ri_low[0] - 0.3, ri_left + ri["w_um"] - 0.02, ri_low[1])
     canvas.box(METAL[3], left_edge, vcc_rail[0], right_edge, vcc_rail[1])
     canvas.label(3, "VCC", -2.0, vcc_rail[0], 2.0, vcc_rail[1])
     for x in (bias_left, rref_left):
@@ -396,7 +464,7 @@ def build(point, name, coupling):
     ring_right, ring_left = max(ring_right, -ring_left), min(ring_left, -ring_right)
     ring(canvas, ring_left, 0.0, ring_right, cell_top)
     canvas.box(METAL[1], mt_x, 0.0, mr_x + mr_width, 1.0)
-    canvas.box(METAL[1], ring_left, rs3_high[0], rs3_left + rs3["w_um"] - 0.02, rs3_high[1])
+    canvas.box(METAL[1], rk2_left + 0.02, rk2_high[0], ring_right - 0.5, rk2_high[1])
     canvas.label(1, "VSS", -2.0, 0.0, 2.0, 1.0)
     return canvas
 

@@ -43,8 +43,9 @@ print ac_gain
 INPUT_PAIR = ("XQ1P", "XQ1N")
 CASCODE = ("XQ2P", "XQ2N")
 BIAS_DIODE = ("XQD",)
+PROTECTION = ("XQKP", "XQKN", "XDQD", "XDQ2P", "XDQ2N", "XDQK")
 GROUP_CELLS = {"resistors": (kit.RPPD,), "mos": (kit.HV_NMOS, kit.LV_NMOS), "capacitors": (kit.CMIM,)}
-PARTS = ("input_pair", "cascode", "resistors", "mos", "bias_diode", "capacitors")
+PARTS = ("input_pair", "cascode", "resistors", "mos", "bias_diode", "protection", "capacitors")
 
 # TABLE COLUMNS AND DECIMALS
 COLUMNS = {"configuration": None, "samples": 0, "mean_mv": 3, "sigma_mv": 3, "three_sigma_mv": 2,
@@ -177,7 +178,7 @@ def instances(text):
 def groups(text):
     """{part: instances}, which must cover every instance of the schematic once."""
     cells = instances(text)
-    found = {"input_pair": INPUT_PAIR, "cascode": CASCODE, "bias_diode": BIAS_DIODE}
+    found = {"input_pair": INPUT_PAIR, "cascode": CASCODE, "bias_diode": BIAS_DIODE, "protection": PROTECTION}
     for part, kinds in GROUP_CELLS.items():
         found[part] = tuple(name for name, cell in cells.items() if cell in kinds)
     placed = [name for part in PARTS for name in found[part]]

@@ -16,9 +16,10 @@ BANK = CAP | {"count": (int, 1, 64)}
 MOS = {"w_um": (float, 0.3, 2000.0), "l_um": (float, 0.45, 10.0), "ng": (int, 1, 200)}
 
 GROUPS = {
-    "q1": NPN, "q2": NPN, "qd": NPN,
+    "q1": NPN, "q2": NPN, "qd": NPN, "qk": NPN, "dq": NPN,
     "cc": CAP,
     "rb": RES, "rl": RES, "rt": RES, "rref": RES, "rs1": RES, "rs2": RES, "rs3": RES,
+    "ri": RES, "rk1": RES, "rk2": RES,
     "mt": MOS, "mr": MOS,
     "cb2": BANK, "ccm": BANK,
 }

@@ -6,16 +6,17 @@ from fatcasc.netlist import rx_amp
 
 pytestmark = pytest.mark.slow
 
-RESISTORS = ("rb", "rl", "rt", "rref", "rs1", "rs2", "rs3")
+RESISTORS = ("rb", "rl", "rt", "rref", "rs1", "rs2", "rs3", "ri", "rk1", "rk2")
 PROBE_V = 0.1  # small, to stay in the low-field part of the r3_cmc model
 
 # BRANCH CURRENTS: PROBED DEVICE AND TOLERANCE
-# At tt ngspice reads 0.3316, 6.830 and 0.4499 mA against 0.3314, 6.628 and 0.4268 mA by hand. In the reference
-# a VGS of 1.062 V and an RREF 0.6 % below its hand value nearly cancel, and the band stays well below the 9 %
-# that VBE in place of VGS adds. MT sits at 1.34 V of VDS against 1.06 V on MR, so the tail is 3 % above the
-# mirror ratio. RS1 reads 5 % high, mostly because it carries the base currents of Q2P and Q2N and the string
-# also feeds those of Q1P and Q1N through the terminations.
-BRANCHES = {"reference": ("RREF", 0.03), "tail": ("MT", 0.06), "string": ("RS1", 0.08)}
+# At tt ngspice reads 0.3316, 6.825, 0.4399 and 0.1387 mA against 0.3314, 6.628, 0.4346 and 0.1442 mA by hand. In
+# the reference a VGS of 1.062 V and an RREF 0.6 % below its hand value nearly cancel, and the band stays well below
+# the 9 % that VBE in place of VGS adds. MT sits at 1.34 V of VDS against 1.06 V on MR, so the tail is 3 % above the
+# mirror ratio. The string is probed in RS2, below the divider's tap on VB2, and reads 1 % high because it also
+# feeds the base currents of Q1P and Q1N through RI. The divider reads 4 % below its hand value, which takes VB2
+# at VCC rather than 0.17 V below it.
+BRANCHES = {"reference": ("RREF", 0.03), "tail": ("MT", 0.06), "string": ("RS2", 0.08), "divider": ("RK2", 0.08)}
 
 
 @pytest.fixture(scope="module")
@@ -79,7 +80,7 @@ def test_supply_band_catches_doubled_tail(icc_ma, point, tt):
 
 def test_supply_current_is_the_sum_of_the_branches(committed_point, tt):
     branches = (amp.reference_ma(committed_point, vcc=tt.vdd) + amp.tail_ma(committed_point, vcc=tt.vdd)
-                + amp.string_ma(committed_point, vcc=tt.vdd))
+                + amp.string_ma(committed_point, vcc=tt.vdd) + amp.divider_ma(committed_point, vcc=tt.vdd))
     assert amp.supply_current_ma(committed_point, vcc=tt.vdd) == pytest.approx(branches, rel=1e-12)
 
 

@@ -1,3 +1,4 @@
+import math
 import os
 import re
 import subprocess
@@ -10,6 +11,7 @@ from fatcasc.design import dumps
 pytestmark = pytest.mark.slow
 
 PORTS = ("VCC", "VSS", "INP", "INN", "OUTP", "OUTN")
+NPN_DEVICES = ("Q1P", "Q1N", "Q2P", "Q2N", "QD", "QKP", "QKN", "DQD", "DQ2P", "DQ2N", "DQK")
 TEXT_LAYERS = {(8, 25): (8, 0), (10, 25): (10, 0), (30, 25): (30, 0)}
 
 
@@ -35,6 +37,28 @@ def instances(layout, top, prefix):
             box = instance.dbbox()
             found.append((round(box.left, 3), round(box.bottom, 3), round(box.right, 3), round(box.top, 3)))
     return sorted(found)
+
+
+def npn_width(nx):
+    """Width of the SG13_dev npn13G2 cell with nx emitters, in um."""
+    return (nx - 1) * 1.85 + 6.7
+
+
+def centre(box):
+    return (box[0] + box[2]) / 2, (box[1] + box[3]) / 2
+
+
+def pairs(npn, point):
+    """The P/N pairs among the npn13G2 boxes, told apart by width. Each DQ2 is the clamp nearest its Q2."""
+    def sized(group):
+        return [box for box in npn if abs(box[2] - box[0] - npn_width(point[group]["nx"])) < 0.01]
+
+    def nearest_clamp(box):
+        return min(sized("dq"), key=lambda clamp: math.dist(centre(clamp), centre(box)))
+
+    found = {"Q1": sized("q1"), "Q2": sized("q2"), "QK": sized("qk")}
+    found["DQ2"] = sorted(nearest_clamp(box) for box in found["Q2"])
+    return found
 
 
 @pytest.fixture(scope="module")
@@ -65,12 +89,18 @@ def test_every_port_labelled_on_metal_in_top_cell(drawn):
     assert labelled == {port: True for port in PORTS}
 
 
-def test_pairs_mirror_about_the_axis(drawn, committed_point):
+def test_every_npn13g2_is_drawn(drawn):
     layout, top = drawn
-    npn = instances(layout, top, "npn13G2")
-    mirrored = sorted((-x2, y1, -x1, y2) for x1, y1, x2, y2 in npn)
-    pairs = [box for box in npn if box in mirrored]
-    assert len(npn) == 5 and len(pairs) == 4
+    assert len(instances(layout, top, "npn13G2")) == len(NPN_DEVICES)
+
+
+@pytest.mark.parametrize("pair", ["Q1", "Q2", "QK", "DQ2"])
+def test_pairs_mirror_about_the_axis(drawn, committed_point, pair):
+    layout, top = drawn
+    found = pairs(instances(layout, top, "npn13G2"), committed_point)[pair]
+    assert len(found) == 2
+    (x1, y1, x2, y2), mirror = found
+    assert (-x2, y1, -x1, y2) == mirror
 
 
 def test_coupling_capacitors_straddle_the_axis(drawn, committed_point):
@@ -97,7 +127,7 @@ def test_single_emitter_point_still_draws(root, tmp_path, point):
     design.write_text(dumps(point))
     done = draw(root, design, output)
     assert done.returncode == 0, done.stderr
-    assert len(instances(*read(output), "npn13G2")) == 5
+    assert len(instances(*read(output), "npn13G2")) == len(NPN_DEVICES)
 
 
 @pytest.mark.parametrize("change, message", [

@@ -16,8 +16,9 @@ _spec.loader.exec_module(study)
 pytestmark = pytest.mark.slow
 
 # HAND BANDS AT TT
-# ngspice reads a tail of 6.821 mA against 6.628 mA by hand, because MT sits at a higher VDS than MR. VCC - VB2
-# reads 0.170 V against 0.162 V by hand, mostly because the base currents of both pairs also flow in RS1. VBE2
+# ngspice reads a tail of 6.813 mA against 6.628 mA by hand, because MT sits at a higher VDS than MR. VCC - VB2
+# reads 0.163 V against 0.160 V by hand, from the string and the catchers' divider, because the base currents of
+# both pairs also flow in RS1. VBE2
 # at the terminals reads 0.884 V, 8 mV above the hand figure, and the inner [vbe] of 0.852 V would be 24 mV below.
 VT_V = 0.02585  # kT/q at 27 C
 VBE_NPN_MA = 0.4  # per emitter, where amp.VBE_NPN holds
@@ -37,7 +38,8 @@ def test_tail_against_the_mirror(figures, committed_point, tt):
 
 
 def test_vcc_minus_vb2_is_the_drop_on_rs1(figures, committed_point, tt):
-    hand = amp.rppd_ohm(**committed_point["rs1"]) * amp.string_ma(committed_point, vcc=tt.vdd) * 1e-3
+    carried = amp.string_ma(committed_point, vcc=tt.vdd) + amp.divider_ma(committed_point, vcc=tt.vdd)
+    hand = amp.rppd_ohm(**committed_point["rs1"]) * carried * 1e-3
     assert figures["vcc_vb2_v"] == pytest.approx(hand, rel=VCC_VB2_BAND)
 
 

@@ -17,8 +17,12 @@ def load_post():
 post = load_post()
 
 
-def stress_log(q1p, q1n, q2p, q2n, qd):
-    figures = {"q1p": q1p, "q1n": q1n, "q2p": q2p, "q2n": q2n, "qd": qd}
+# Catchers and clamps are off at held DC and read about zero.
+OFF = {"qkp": 1.4e-3, "qkn": 1.4e-3, "dqd": 0.0, "dq2p": -2e-12, "dq2n": 3e-12, "dqk": 0.0}
+
+
+def stress_log(q1p, q1n, q2p, q2n, qd, **others):
+    figures = {"q1p": q1p, "q1n": q1n, "q2p": q2p, "q2n": q2n, "qd": qd} | OFF | others
     lines = ["vce_max_v = 1.1392200000e+00", "vcb_max_v = 3.7638400000e-01"]
     lines += [f"ic_{name}_ma = {value:.10e}" for name, value in figures.items()]
     return "\n".join(lines) + "\n"
@@ -68,9 +72,10 @@ BAD_RUNS = {
     "garbled_number": (GOOD.replace("6.2000000000e+00", "6.2.0e+00"), (8, 3), "garbled current: ic_q2p_ma"),
     "nan": (GOOD.replace("6.2000000000e+00", "nan"), (8, 3), "not a number: ic_q2p_ma"),
     "negative_nan": (GOOD.replace("6.2000000000e+00", "-nan"), (8, 3), "not a number: ic_q2p_ma"),
-    "all_currents_zero": (stress_log(0, 0, 0, 0, 0), (8, 3), "not above zero: ic_q1p_ma"),
-    "one_current_zero": (stress_log(6.6, 6.4, 6.2, 6.0, 0), (8, 3), "not above zero: ic_qd_ma"),
-    "negative_current": (stress_log(6.6, 6.4, 6.2, -6.0, 0.4), (8, 3), "not above zero: ic_q2n_ma"),
+    "all_currents_unread": (stress_log(-1000, -1000, -1000, -1000, -1000), (8, 3), "never read: ic_q1p_ma"),
+    "one_current_unread": (stress_log(6.6, 6.4, 6.2, 6.0, -1000), (8, 3), "never read: ic_qd_ma"),
+    "clamp_unread": (stress_log(6.6, 6.4, 6.2, 6.0, 0.4, dq2n=-1000), (8, 3), "never read: ic_dq2n_ma"),
+    "just_past_unread": (stress_log(6.6, 6.4, -100.0, 6.0, 0.4), (8, 3), "never read: ic_q2p_ma"),
     "no_npn13G2": (GOOD, None, "no npn13G2"),
     "nx_suffix": (GOOD, ("8x", 3), "xq1p has Nx=8x, which is not a whole number"),
     "nx_fraction": (GOOD, (8, 3.5), "xq2p has Nx=3.5, which is not a whole number"),
@@ -100,6 +105,11 @@ def test_bad_run_prints_no_figure(monkeypatch, tmp_path, capsys, point, case):
     printed = capsys.readouterr()
     assert (code, "ic_per_nx_ma" in printed.out) == (1, False)
     assert re.search(rf"stress_post: error: .*{message}", printed.err)
+
+
+def test_off_devices_near_zero_are_read(point):
+    log = stress_log(6.6, 6.4, 6.2, 6.0, 0.4, dqk=-99.9 * 1e-9, qkp=0.0)
+    assert post.per_emitter(log, schematic(point, 8, 3)) == (pytest.approx(6.2 / 3), "q2p")
 
 
 # MISSING FILES

@@ -7,6 +7,7 @@ VGS_HV_NMOS = 1.05   # V, sg13_hv_nmos diode near 25 uA per um of width at l = 0
 VBE_NPN = 0.85       # V, npn13G2 near 0.4 mA per emitter
 
 STRING = ("rs1", "rs2", "rs3")
+DIVIDER = ("rk1", "rk2")
 
 
 def rppd_ohm(w_um, l_um, sheet=kit.RPPD_SHEET_OHM):
@@ -35,6 +36,19 @@ def string_ma(point, vcc=3.3, vbe=VBE_NPN):
     return 1e3 * (vcc - vbe) / sum(rppd_ohm(**point[name]) for name in STRING)
 
 
+def divider_ma(point, vcc=3.3):
+    """Current down RK1 and RK2, the catchers' base divider, with VB2 taken at VCC."""
+    return 1e3 * vcc / sum(rppd_ohm(**point[name]) for name in DIVIDER)
+
+
 def supply_current_ma(point, vcc=3.3, vgs=VGS_HV_NMOS, vbe=VBE_NPN):
-    """Current from VCC with no signal: reference, tail and bias string."""
-    return reference_ma(point, vcc, vgs) + tail_ma(point, vcc, vgs) + string_ma(point, vcc, vbe)
+    """Current from VCC with no signal: reference, tail, bias string and the catchers' divider."""
+    return (reference_ma(point, vcc, vgs) + tail_ma(point, vcc, vgs) + string_ma(point, vcc, vbe)
+            + divider_ma(point, vcc))
+
+
+def rth_k_per_w(nx):
+    """Thermal resistance of one npn13G2 in the kit's VBIC card (sg13g2_hbt_mod.lib)."""
+    if nx < 1:
+        raise ValueError(f"npn13G2 needs at least one emitter, not Nx = {nx}")
+    return 3.26e3 * (4 / nx) ** 0.9

@@ -14,15 +14,20 @@ _MOS = [("w_um", float, 0.3, 2000.0), ("l_um", float, 0.45, 10.0), ("ng", int, 1
 FIELDS = {
     "q1": _NPN,      # input pair Q1P, Q1N
     "q2": _NPN,      # cascode pair Q2P, Q2N
-    "qd": _NPN,      # VB2-to-VCMI diode
+    "qd": _NPN,      # VB2-to-VCMS diode
+    "qk": _NPN,      # tail catchers QKP, QKN
+    "dq": _NPN,      # emitter-base clamps DQD, DQ2P, DQ2N, DQK
     "cc": _CAP,      # cross-coupling CCP, CCN
     "rb": _RES,      # VB2 to B2P, B2N
     "rl": _RES,      # loads
     "rt": _RES,      # 50 ohm terminations
     "rref": _RES,    # mirror reference feed
     "rs1": _RES,     # VCC to VB2
-    "rs2": _RES,     # QD emitter to VCMI
-    "rs3": _RES,     # VCMI to VSS
+    "rs2": _RES,     # QD emitter to VCMS
+    "rs3": _RES,     # VCMS to VSS
+    "ri": _RES,      # VCMS to VCMI, the terminations' feed
+    "rk1": _RES,     # VB2 to VK, the catchers' bases
+    "rk2": _RES,     # VK to VSS
     "mt": _MOS,      # tail
     "mr": _MOS,      # reference diode
     "cb2": _BANK,    # VB2 decoupling to VCC
@@ -40,6 +45,11 @@ def _um(value):
 
 def _npn(name, collector, base, emitter, group):
     return f"X{name} {collector} {base} {emitter} VSS {kit.NPN} Nx={group['nx']} le={kit.NPN_LE} we={kit.NPN_WE}"
+
+
+def _clamp(name, cathode, anode, group):
+    """An npn13G2 used as its base-collector diode: base and emitter on the anode, collector on the cathode."""
+    return _npn(name, cathode, anode, anode, group)
 
 
 def _rppd(name, one, two, group):
@@ -84,13 +94,24 @@ def cards(point, coupling=True):
         "* BIAS STRING",
         _rppd("RS1", "VCC", "VB2", point["rs1"]),
         _npn("QD", "VB2", "VB2", "VDE", point["qd"]),
-        _rppd("RS2", "VDE", "VCMI", point["rs2"]),
-        _rppd("RS3", "VCMI", "VSS", point["rs3"]),
+        _rppd("RS2", "VDE", "VCMS", point["rs2"]),
+        _rppd("RS3", "VCMS", "VSS", point["rs3"]),
         _cmim("CB2", "VB2", "VCC", point["cb2"], point["cb2"]["count"]),
+        "* TERMINATIONS, FED FROM THE STRING THROUGH RI",
+        _rppd("RI", "VCMS", "VCMI", point["ri"]),
         _cmim("CCM", "VCMI", "VCC", point["ccm"], point["ccm"]["count"]),
-        "* TERMINATIONS",
         _rppd("RTP", "INP", "VCMI", point["rt"]),
         _rppd("RTN", "INN", "VCMI", point["rt"]),
+        "* TAIL CATCHERS, WHICH HOLD THE TAIL WHILE THE INPUT COUPLINGS CHARGE",
+        _npn("QKP", "XP", "VK", "TAIL", point["qk"]),
+        _npn("QKN", "XN", "VK", "TAIL", point["qk"]),
+        _rppd("RK1", "VB2", "VK", point["rk1"]),
+        _rppd("RK2", "VK", "VSS", point["rk2"]),
+        "* EMITTER-BASE CLAMPS FOR POWER-DOWN, BASE-COLLECTOR DIODES WITH THE EMITTER ON THE BASE",
+        _clamp("DQD", "VB2", "VDE", point["dq"]),
+        _clamp("DQ2P", "B2P", "XP", point["dq"]),
+        _clamp("DQ2N", "B2N", "XN", point["dq"]),
+        _clamp("DQK", "VK", "TAIL", point["dq"]),
     ]
     return lines
 

@@ -1,0 +1,136 @@
+import re
+
+import numpy as np
+import pytest
+
+from fatcasc import kit, spice
+
+pytestmark = pytest.mark.slow
+
+CASE = kit.ROOT / "tests" / "cases" / "power_amp.spice"
+BENCH = kit.ROOT / "benches" / "power.sp"
+
+# BENCH AND STAND-IN
+# The bench's four runs as (ramp up, ramp time, coupling per side), each ramp starting at 10 ns, all to 30 us.
+RUNS = [(True, 100e-9, 1e-9), (True, 10e-6, 100e-9), (False, 100e-9, 10e-9), (False, 10e-6, 100e-9)]
+START = 10e-9
+STOP = 30e-6
+R_SOURCE = 50.0  # Rsp and Rsn
+R_TERMINATION = 50.0  # RTP and RTN of the stand-in
+INTEGRAL_S = 10e-6  # the stand-in's pin integrals QP and QN scale by 1/(10 us)
+
+# Each inner net of power_amp as its share of VCC
+SHARE = {"vcmi": 0.5, "tail": 0.42, "xp": 0.52, "xn": 0.515, "outn": 0.58, "outp": 0.57, "b2p": 0.56,
+         "b2n": 0.552, "vb2": 0.6, "vde": 0.52, "vk": 0.47}
+
+
+def pin_deviation(t, ramp, coupling, vdd, up):
+    """A pin less VCMI. VCMI ramps by vdd/2, and the coupling charges through the termination and the source
+    resistor: first order, with the current C*slope*(1 - exp(-t/tau)) during the ramp and a decay after it."""
+    tau = (R_TERMINATION + R_SOURCE) * coupling
+    slope = (1 if up else -1) * 0.5 * vdd / ramp
+    late = np.clip(t - START, 0, None)
+    during = -R_TERMINATION * coupling * slope * (1 - np.exp(-np.minimum(late, ramp) / tau))
+    return np.where(late <= ramp, during, during * np.exp(-(late - ramp) / tau))
+
+
+def hand_run(vdd, up, ramp, coupling, pin_p=0, pin_n=0, charge_p=0, charge_n=0, stop=STOP):
+    """The three figures of one ramp of power.sp on power_amp, on a fine time grid."""
+    t = np.unique(np.concatenate([np.linspace(0, START + ramp, 200001), np.linspace(START + ramp, stop, 200001)]))
+    fraction = np.clip((t - START) / ramp, 0, 1)
+    vcc = vdd * (fraction if up else 1 - fraction)
+    net = {name: share * vcc for name, share in SHARE.items()}
+    dp = dn = pin_deviation(t, ramp, coupling, vdd, up)
+    integral = np.concatenate([[0], np.cumsum((dp[1:] + dp[:-1]) / 2 * np.diff(t))]) / INTEGRAL_S
+    bp = np.maximum(pin_p * dp + charge_p * integral, 0)
+    bn = np.maximum(pin_n * dn + charge_n * integral, 0)
+    net["inp"], net["inn"] = net["vcmi"] + dp, net["vcmi"] + dn
+    net["outn"], net["outp"] = net["outn"] + bp, net["outp"] + bn
+    net["b2p"], net["b2n"] = net["b2p"] - bp, net["b2n"] - bn
+
+    def top(pairs):
+        return max((net[high] - net[low]).max() for high, low in pairs)
+    vce = [("xp", "tail"), ("xn", "tail"), ("outn", "xp"), ("outp", "xn"), ("vb2", "vde"), ("b2p", "xp"),
+           ("b2n", "xn"), ("vk", "tail")]
+    vcb = [("xp", "inp"), ("xn", "inn"), ("outn", "b2p"), ("outp", "b2n"), ("xp", "vk"), ("xn", "vk"),
+           ("vb2", "vde"), ("b2p", "xp"), ("b2n", "xn"), ("vk", "tail")]
+    veb = [("tail", "inp"), ("tail", "inn"), ("xp", "b2p"), ("xn", "b2n"), ("vde", "vb2"), ("tail", "vk")]
+    return {"vce_max_v": top(vce), "vcb_max_v": top(vcb), "veb_max_v": top(veb)}
+
+
+def hand_figures(vdd, **params):
+    """The bench's figures: each the greatest over its four runs, and the run that gives each."""
+    runs = [hand_run(vdd, *run, **params) for run in RUNS]
+    figures = {name: max(found[name] for found in runs) for name in runs[0]}
+    leader = {name: max(range(len(runs)), key=lambda index: runs[index][name]) for name in runs[0]}
+    return figures, leader
+
+
+# BUMPS THAT LEAD IN EACH ORDER
+# Without bumps the ramp up leads (a pin held low by its coupling below XP), with them the ramp down
+# (OUTN pushed up and B2P down as a pin lifts). (3, 2) and (2, 3) make the P side and then the N side lead.
+SETTINGS = {
+    "no_bump": {},
+    "p_leads": {"pin_p": 3, "pin_n": 2},
+    "n_leads": {"pin_p": 2, "pin_n": 3},
+    "charge": {"charge_p": 1},
+}
+LEADING_RUN = {"no_bump": 0, "p_leads": 2, "n_leads": 2, "charge": 3}
+
+
+@pytest.fixture(scope="module")
+def ran(tmp_path_factory, tt):
+    found = {}
+
+    def result(setting):
+        if setting not in found:
+            folder = tmp_path_factory.mktemp(setting)
+            found[setting] = spice.run(tt, spice.deck_body(BENCH), [CASE], folder, params=SETTINGS[setting]).figures
+        return found[setting]
+    return result
+
+
+def test_stand_in_holds_the_shares_of_the_hand_figures():
+    text = CASE.read_text().lower()
+    for name, share in SHARE.items():
+        assert re.search(rf"^b\w+\s+{name}\s+vss\s+v\s*=\s*{share}\*v\(vcc\)", text, re.M), name
+
+
+@pytest.mark.parametrize("setting", sorted(SETTINGS))
+def test_hand_worst_comes_from_the_named_run(tt, setting):
+    _, leader = hand_figures(tt.vdd, **SETTINGS[setting])
+    assert leader["vcb_max_v"] == LEADING_RUN[setting]
+
+
+@pytest.mark.parametrize("setting", sorted(SETTINGS))
+def test_power_figures_on_the_stand_in(ran, tt, setting):
+    figures, _ = hand_figures(tt.vdd, **SETTINGS[setting])
+    assert ran(setting) == {name: pytest.approx(value, abs=1e-3) for name, value in figures.items()}
+
+
+def test_power_long_ramp_down_is_read_to_the_end(tt):
+    """The charge bump grows until 30 us, so a run that stopped at 20 us would read about 0.24 V less."""
+    full = hand_run(tt.vdd, *RUNS[3], charge_p=1)["vcb_max_v"]
+    short = hand_run(tt.vdd, *RUNS[3], charge_p=1, stop=20e-6)["vcb_max_v"]
+    assert full - short > 0.2
+
+
+# BROKEN INPUTS
+@pytest.mark.parametrize("target, old, new, reason", [
+    pytest.param("bench", "vecmax(v(xdut.vk)-v(xdut.tail))", "vecmax(v(xdut.vq)-v(xdut.tail))", "xdut.vq",
+                 id="bench_node"),
+    pytest.param("bench", "print vce_max_v vcb_max_v veb_max_v", "print vce_max_v vcb_max_v veb_top_v", "veb_top_v",
+                 id="printed_vector"),
+    pytest.param("case", "BVK VK VSS V = 0.47*v(vcc)\n", "", "xdut.vk", id="stand_in_without_vk"),
+    pytest.param("case", "BVDE VDE VSS V = 0.52*v(vcc)", "BVDE VDE VSS V = 0.52*v(vcc", "fatal error",
+                 id="garbled_line"),
+])
+def test_broken_power_run_raises(tmp_path, tt, target, old, new, reason):
+    bench, case = BENCH.read_text(), CASE.read_text()
+    text = bench if target == "bench" else case
+    assert old in text
+    text = text.replace(old, new)
+    (tmp_path / "power.sp").write_text(text if target == "bench" else bench)
+    (tmp_path / "power_amp.spice").write_text(text if target == "case" else case)
+    with pytest.raises(spice.SpiceError, match=reason):
+        spice.run(tt, spice.deck_body(tmp_path / "power.sp"), [tmp_path / "power_amp.spice"], tmp_path / "run")

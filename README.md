@@ -20,7 +20,7 @@ Both install the Python package and its test dependencies (`pip install -e '.[te
 | `make cells` | writes `build/cells/NAME.spice` from `designs/NAME.toml` (`fatcasc netlist NAME`) |
 | `make layout` | runs `layout/NAME.py` in `klayout -zz -r` with the SG13_dev PCells and writes `build/gds/NAME.gds` |
 | `make views` | draws `doc/NAME.png` from the built layout for the datasheet |
-| `make studies` | the operating points behind the hand calculation and the offset study of rx_amp, which writes `doc/rx_amp_offset.csv` |
+| `make studies` | the operating points behind the hand calculation, the offset study of rx_amp, which writes `doc/rx_amp_offset.csv`, and the self-heating study |
 | `make signoff` | `signoff run signoff/NAME.toml` on what was just built |
 | `make pytest` | the unit and comparison tests |
 

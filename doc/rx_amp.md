@@ -1,6 +1,12 @@
 # rx_amp
 
-rx_amp is a differential npn13G2 cascode with capacitive cross-coupling between the common-base emitters (gm-boosted cascode paper, Section II). Q1P and Q1N form the input pair on the tail mirror MT. Q2P and Q2N are the cascode, and CCP and CCN couple each cascode emitter (XP, XN) to the opposite cascode base (B2N, B2P), which hangs from VB2 through RB. The loads RL pull the outputs towards VCC. VB2 and the input common mode VCMI are taken from one string referred to VCC, in which the diode QD sets VB2 - VCMI to one VBE plus an IR drop, and both taps are decoupled to VCC on MIM banks.
+rx_amp is a differential npn13G2 cascode with capacitive cross-coupling between the common-base emitters (gm-boosted cascode paper, Section II). Q1P and Q1N form the input pair on the tail mirror MT. Q2P and Q2N are the cascode, and CCP and CCN couple each cascode emitter (XP, XN) to the opposite cascode base (B2N, B2P), which hangs from VB2 through RB. The loads RL pull the outputs towards VCC. VB2 and the string tap VCMS are taken from one string referred to VCC, in which the diode QD sets VB2 - VCMS to one VBE plus an IR drop. The terminations hang from VCMI, which is fed from VCMS through RI, and VB2 and VCMI are decoupled to VCC on MIM banks.
+
+Three groups of devices carry the cell through supply events and the first bit after a long run (design review cases 17 to 19). They are off in normal operation.
+
+- The tail catchers QKP and QKN sit beside Q1P and Q1N with their bases on VK, a divider (RK1, RK2) at 0.635 of VB2. While the input couplings are still uncharged and hold the pins low, they carry the tail through the cascode and hold TAIL about 1.2 V below XP.
+- RI keeps the couplings from pulling the string down at power-up. Its current while they charge lowers VB2 by about 0.25 V, which lowers XP with it.
+- The clamps DQD, DQ2P, DQ2N and DQK are npn13G2 devices used as base-collector diodes, each across the emitter-base junction of QD, Q2P, Q2N and the catchers. When VCC falls while the couplings hold the pins high, they limit the reverse emitter-base voltage to one forward drop.
 
 ## Ports
 
@@ -32,12 +38,21 @@ Nodes are given in the kit cell's terminal order: collector, base, emitter and s
 | RREF | rppd | VCC GREF VSS |
 | RS1 | rppd | VCC VB2 VSS |
 | QD | npn13G2 | VB2 VB2 VDE VSS |
-| RS2 | rppd | VDE VCMI VSS |
-| RS3 | rppd | VCMI VSS VSS |
+| RS2 | rppd | VDE VCMS VSS |
+| RS3 | rppd | VCMS VSS VSS |
 | CB2 | cap_cmim | VB2 VCC |
+| RI | rppd | VCMS VCMI VSS |
 | CCM | cap_cmim | VCMI VCC |
 | RTP | rppd | INP VCMI VSS |
 | RTN | rppd | INN VCMI VSS |
+| QKP | npn13G2 | XP VK TAIL VSS |
+| QKN | npn13G2 | XN VK TAIL VSS |
+| RK1 | rppd | VB2 VK VSS |
+| RK2 | rppd | VK VSS VSS |
+| DQD | npn13G2 | VB2 VDE VDE VSS |
+| DQ2P | npn13G2 | B2P XP XP VSS |
+| DQ2N | npn13G2 | B2N XN XN VSS |
+| DQK | npn13G2 | VK TAIL TAIL VSS |
 
 ## Design point
 
@@ -48,12 +63,16 @@ The design point is `designs/rx_amp.toml`. `fatcasc netlist rx_amp` writes it to
 | Q1P, Q1N | npn13G2 | Nx = 8 | |
 | Q2P, Q2N | npn13G2 | Nx = 3 | |
 | QD | npn13G2 | Nx = 1 | |
+| QKP, QKN | npn13G2 | Nx = 2 | |
+| DQD, DQ2P, DQ2N, DQK | npn13G2 | Nx = 1 | |
 | CCP, CCN | cap_cmim | 5 um x 5 um | 38 fF |
 | RBP, RBN | rppd | w = 0.5 um, l = 4.7 um | 2.56 kohm |
 | RLP, RLN | rppd | w = 8 um, l = 1.6 um | 60.7 ohm |
 | RTP, RTN | rppd | w = 8 um, l = 1.27 um | 50.0 ohm |
 | RREF | rppd | w = 1 um, l = 26 um | 6.8 kohm |
-| RS1, RS2, RS3 | rppd | w = 1 um, l = 1.2, 0.7 and 19.5 um | 0.38, 0.25 and 5.1 kohm |
+| RS1, RS2, RS3 | rppd | w = 1 um, l = 0.8, 0.7 and 19.5 um | 0.28, 0.25 and 5.1 kohm |
+| RI | rppd | w = 0.5 um, l = 3 um | 1.66 kohm |
+| RK1, RK2 | rppd | w = 0.5 um, l = 16 and 28 um | 8.3 and 14.4 kohm |
 | MT | sg13_hv_nmos | w = 280 um, l = 0.5 um, 40 fingers | |
 | MR | sg13_hv_nmos | w = 14 um, l = 0.5 um, 2 fingers | mirror ratio 20 |
 | CB2, CCM | cap_cmim | two 20 um x 20 um units each | 1.2 pF each |
@@ -64,11 +83,11 @@ The operating points and device capacitances quoted below are printed by `studie
 
 | corner | tail | VCC - VB2 | VBE2 | VBE2, whole tail | RL |
 |---|---|---|---|---|---|
-| tt | 6.82 mA | 0.170 V | 0.884 V | 0.937 V | 60.7 ohm |
-| slow_hot | 5.48 mA | 0.171 V | 0.809 V | 0.866 V | 66.2 ohm |
-| fast_cold | 8.47 mA | 0.178 V | 0.929 V | 0.976 V | 55.6 ohm |
-| slow_cold | 5.57 mA | 0.153 V | 0.937 V | 0.988 V | 65.9 ohm |
-| slow_cold_high | 6.58 mA | 0.176 V | 0.947 V | 1.005 V | 65.9 ohm |
+| tt | 6.81 mA | 0.163 V | 0.884 V | 0.937 V | 60.7 ohm |
+| slow_hot | 5.45 mA | 0.158 V | 0.809 V | 0.866 V | 66.2 ohm |
+| fast_cold | 8.46 mA | 0.174 V | 0.929 V | 0.976 V | 55.6 ohm |
+| slow_cold | 5.52 mA | 0.148 V | 0.937 V | 0.988 V | 65.9 ohm |
+| slow_cold_high | 6.58 mA | 0.169 V | 0.947 V | 1.005 V | 65.9 ohm |
 
 ### Gain and bandwidth at slow_hot (review finding 8)
 
@@ -95,61 +114,125 @@ Q2 of the side that turns off sees the largest collector-emitter voltage. Its co
 
 | term | value |
 |---|---|
-| VCC - VB2 | 0.176 V |
+| VCC - VB2 | 0.169 V |
 | base current of the tail through RB (10 uA x 2.56 kohm) | 0.03 V |
 | coupled dip of the base | 0.14 V |
 | VBE2 with the whole tail, at the terminals | 1.005 V |
 | VCE2 at the first opposite bit | 1.35 V |
 
-The stress bench reads 1.34 V on the schematic and 1.26 V after extraction at that corner, against 1.4 V of BVCEO. The first design point (R = 4.9 kohm, C = 51 fF, in the project's first commit) reads 1.49 V at this edge and 1.29 V in the sine and held cases, from `benches/stress.sp` on its schematic at slow_cold_high. RB went down to 2.56 kohm, C to 38 fF and VB2 up to 0.15 to 0.18 V below VCC. The held and sine cases alone never show this peak, so it has its own row, `vce_edge`, in `signoff/rx_amp.toml`.
+The stress bench's edge figure, which now also holds the uncentred cases below, reads 1.30 V on the schematic and 1.26 V after extraction at that corner, against 1.4 V of BVCEO. The first design point (R = 4.9 kohm, C = 51 fF, in the project's first commit) reads 1.49 V at this edge and 1.29 V in the sine and held cases, from `benches/stress.sp` on its schematic at slow_cold_high. RB went down to 2.56 kohm, C to 38 fF and VB2 up to 0.15 to 0.18 V below VCC. The held and sine cases alone never show this peak, so it has its own row, `vce_edge`, in `signoff/rx_amp.toml`.
 
-The collector-base junctions of the on side are forward biased at the signal peak. The stress bench reads -0.27 V at slow_cold after extraction, inside the -0.3 V that fatcasc architecture (section "Bias and voltage stack") allows there, but -0.31 V at slow_cold_high and -0.35 V at fast_cold. At -40 degC such a junction does not conduct until about 0.8 V, so we have left it, and the figure is printed by the stress bench (`vcb_min_v`) without a row.
+The collector-base junctions of the on side are forward biased at the signal peak. The stress bench reads -0.26 V at slow_cold after extraction, inside the -0.3 V that fatcasc architecture (section "Bias and voltage stack") allows there, but -0.31 V at slow_cold_high and -0.34 V at fast_cold. At -40 degC such a junction does not conduct until about 0.8 V, so we have left it, and the figure is printed by the stress bench (`vcb_min_v`) without a row.
+
+### First opposite bit from an uncentred baseline (design review case 18)
+
+After a run longer than the input coupling's time constant the pins sit at 0 V differential, and the first opposite bit steps them by the whole 0.4 V in one sign. The stress bench starts this step from the operating point, which is the limit of an infinitely long run, holds it for 1 ns and steps back to 0 V (cases 5 and 6 of `benches/stress.sp`). The coupling's decay over the 1 ns bit is left out, so the step stays whole. On the way out the tail rises by 0.2 V and the side that turns on charges it, and on the way back both Q1 devices are nearly off until MT has pulled the tail 0.2 V down. Both then turn on together, XP and XN fall together by about 0.45 V, and the cross-coupling takes both cascode bases down by about 0.3 V. The peak is on the way back, on Q2 of the side that turns off:
+
+| term | value at slow_cold_high |
+|---|---|
+| VCC - VB2 | 0.17 V |
+| VBE2 with the whole tail, at the terminals | 1.00 V |
+| common dip of the cascode bases at the moment of the peak, the remainder | 0.13 V |
+| VCE2 | 1.30 V |
+
+The dip is the remainder of the bench's figure, not a hand estimate. The stress bench reads 1.30 V on the schematic at slow_cold_high and 1.26 V after extraction, through the own row `vce_edge`. Design review case 18 quotes 1.42 V after extraction and 1.55 V on the schematic for the same case on the previous design point. Probe runs of the same step on that design point, which are not committed (5 ps edges and 100 pF couplings at slow_cold_high), read 1.29 V after extraction and 1.35 V on the schematic, and 1.28 V after extraction with 1 ps edges. So we did not reproduce those figures, and the conditions of the probe may have differed from ours.
+
+### Power-up with uncharged input couplings (design review case 17)
+
+When VCC comes up, the input couplings are uncharged and hold INP and INN within tens of millivolts of 0 V for a time set by their size. Q1 stays off until the pins have charged to about 1.9 V through RI. During that time the catchers carry the tail through Q2 and RL, and the stack follows VB2 and the divider rather than the pins. With α = RK2/(RK1 + RK2) = 0.635:
+
+- VCE1 = XP - TAIL = (VB2 - VBE2) - (α VB2 - VBE of the catchers), which is about (1 - α) VB2 = 1.2 V;
+- the reverse VEB1 = TAIL - pins = α VB2 - VBE - pins, which is largest with the pins at 0 V;
+- VB2 falls by RS1 times the current of RI, VCMS/RI = 1.76 V/1.66 kohm = 1.06 mA, or 0.29 V, which lowers XP and TAIL while the pins are low.
+
+The schematic's power-up waveform at slow_cold_high (power bench case 1) gives these levels:
+
+| node | pins at 0.05 V | pins at 1.8 V |
+|---|---|---|
+| VB2 | 3.05 V | 3.25 V |
+| VK | 1.87 V | 1.99 V |
+| TAIL | 0.90 V | 1.03 V |
+| XP | 2.10 V | 2.29 V |
+| VCE1 | 1.19 V | 1.26 V |
+| VCE2 | 1.16 V | 0.97 V |
+| reverse VEB1 | 0.85 V | below zero |
+
+VB2 falls 0.25 V against 0.29 V by hand, because the string's own current falls with VB2. VK is 67 mV below α VB2, the catchers' base current through the divider. VCE1 is largest at the end, just before Q1 takes the tail over, and (1 - α) VB2 + 20 mV of VBE difference gives 1.21 V there against 1.26 V. At fast_cold the higher VBE of Q1 leaves the largest reverse VEB1, 0.91 V on the schematic.
+
+Without the catchers the pins held Q1 off with TAIL near 0 V, and without RI the couplings pulled VCMI down and drove 4 mA through QD, so VB2 sagged to 2.1 V. The previous design point read 1.82 V of VCE1 and 1.94 V of VCE2 at slow_cold_high in a power-up probe run on its schematic (100 ns ramp, 1 nF couplings, not committed, since the power bench reads nets that the previous design point lacks). After extraction the power bench reads up to 1.26 V of VCE at slow_cold_high and 0.91 V of reverse VEB at fast_cold.
+
+### Power-down with charged input couplings (design review case 19)
+
+When VCC falls, the charged couplings hold the pins near VCMI (2.25 V at slow_cold_high). Q1's base-emitter and base-collector junctions then carry TAIL and XP up to one forward drop below the pins, while VB2, the cascode bases and VK fall with VCC. The clamps take the reverse bias instead: DQ2P and DQ2N from XP and XN to the cascode bases, DQD from VDE to VB2 and DQK from TAIL to VK, each at one forward drop of a base-collector junction, 0.7 V at 125 degC to 0.9 V at -40 degC. Their current flows through RB, RS1, RL and RK2 into the supply at 0 V and VSS and discharges the couplings. The power bench reads up to 0.90 V of reverse VEB on the schematic and 0.91 V after extraction, on QD at fast_cold, where DQD conducts at its coldest. The previous design point read 1.43 V on Q2 and 2.19 V on QD at slow_cold_high in a power-down probe run of the same kind on its schematic (not committed).
+
+### Self-heating
+
+`.temp` sets the ambient. The kit's VBIC cards heat each HBT through Rth = 3.26 kK/W x (4/Nx)^0.9, or 1.75 kK/W for Q1 (Nx = 8) and 4.22 kK/W for Q2 (Nx = 3). With the dissipation of the schematic's operating points (`studies/self_heating_rx_amp.py`) the junctions sit above the ambient by:
+
+| corner | Q1, no signal | Q2, no signal | Q1, whole tail | Q2, whole tail |
+|---|---|---|---|---|
+| tt | 5.4 K | 12.3 K | 9.1 K | 21.0 K |
+| slow_hot | 3.9 K | 9.5 K | 6.1 K | 17.5 K |
+| fast_cold | 7.2 K | 15.6 K | 12.6 K | 24.9 K |
+| slow_cold | 4.6 K | 10.7 K | 8.0 K | 18.9 K |
+| slow_cold_high | 5.6 K | 12.7 K | 9.5 K | 21.7 K |
+
+So at slow_hot the junctions sit 4 to 18 K above 125 degC, beyond the specification's range, which is pessimistic for gain and bandwidth. At the cold corners Q2 sits at -29 to -15 degC and Q1 at -35 to -27 degC rather than -40 degC. VBE grows as the junction cools, so the stack figures at -40 degC of ambient read slightly low. The same study therefore runs the stress and power benches again at -56 degC of ambient, which brings Q2 to about -40 degC with no signal. On the schematic the breakdown figures rose there by at most 11 mV (at slow_cold_high, vce_edge from 1.299 to 1.309 V and the power bench's reverse VEB from 0.910 to 0.921 V), well inside the margins. We therefore keep the locked ambient corners and add no colder one.
 
 ## Layout
 
 ![rx_amp layout](rx_amp.png)
 
-`layout/rx_amp.py` draws the cell from the design point with the SG13_dev PCells (npn13G2, rppd, cmim, nmosHV) and plain shapes for the wiring and the substrate ring. The picture is written by `make views`. The cell measures 104 um x 62 um.
+`layout/rx_amp.py` draws the cell from the design point with the SG13_dev PCells (npn13G2, rppd, cmim, nmosHV) and plain shapes for the wiring and the substrate ring. The picture is written by `make views`. The cell measures 104.9 um x 61.6 um.
 
 - The two halves of the core (Q1, Q2, RL, RB and RT) are mirror images about the vertical axis, P side on the left.
 - CCP sits above CCN on the axis. Each capacitor takes its bottom plate (X, on Metal3) from one side and its top plate (B2, on Metal4 and TopMetal1) from the other, so no wires cross and both sides see the same run of each layer.
-- MT spans the axis under the pair, with MR at its right end and RREF beside it. The VB2 string (RS1, QD, RS2, RS3) stands in a column on the left. RS3 sits beside RS2 so that the string current never flows along the VCMI bus between the terminations, because with RS3 on the far right `op.sp` read 3.7 mV of systematic offset on the first extraction.
+- Each catcher abuts Q1 on its outer side in the same row, with its collector on Q1's collector bar and its emitter on Q1's emitters, and the catchers' bases meet on a VK rail under the input row. Each clamp DQ2 abuts Q2 on its outer side, turned by 180 degrees so that its collector lies on the B2 line out to RB. DQK sits on the axis in the Q1 row.
+- MT spans the axis under the pair, with MR at its right end. RK1, RK2 and RREF stand in three columns on the right. The VB2 string (RS1, QD with DQD beside it, RS2, RS3) stands in a column on the left, where RS2 meets RS3 at VCMS and RI carries VCMS to the VCMI bus. The string current therefore never flows along the VCMI bus between the terminations, because with RS3 on the far right `op.sp` read 3.7 mV of systematic offset on the first extraction.
 - The VCMI bus between RTP and RTN is 2 um of Metal3 and Metal4. It still adds about 1.7 ohm to each termination after extraction. An operating point of the extracted netlist at tt with the ac bench's source puts 0.508 V across the pins, against 0.498 V on the schematic.
 - The decoupling banks fill the top. A ptap ring on Metal1 surrounds the cell and carries VSS.
 - Ports are labelled in the top cell (VCC on Metal3, VSS on Metal1, INP and INN on Metal1, OUTP and OUTN on Metal2).
 
 ## Results
 
-The figures below are from `signoff run signoff/rx_amp.toml` (signoff 1.6c) on the commit that brings this datasheet. DRC, LVS and extraction passed, the fault `single_emitter` was caught (7.9 mA per emitter at fast_cold), and the verdict was SIGNOFF OPEN. Every figure is from the extracted netlist (208 fF of wiring in all).
+The figures below are from `signoff run signoff/rx_amp.toml` (signoff 1.6c) on the commit that brings this datasheet. DRC, LVS and extraction passed, and the verdict was SIGNOFF OPEN, with boost and psrr pending. The fault `single_emitter` was caught at 7.75 mA per emitter at fast_cold, and `catcher_divider_low` at 2.46 V of collector-emitter voltage in the power bench at slow_cold_high. Every figure is from the extracted netlist (241 fF of wiring in all).
 
 | row | limit | tt | slow_hot | fast_cold | slow_cold | slow_cold_high |
 |---|---|---|---|---|---|---|
-| gain | at least 10 dB | 13.94 | 11.51 | 16.08 | 14.45 | 15.22 |
-| bandwidth | at least 20 GHz | 27.72 | 23.33 | 32.19 | 25.31 | 25.19 |
-| peaking | at most 1 dB | 0.058 | 0.022 | 0.108 | 0.056 | 0.061 |
-| supply_current | at most 10 mA | 7.52 | 6.09 | 9.28 | 6.16 | 7.26 |
-| vce | at most 1.4 V | 1.069 | 0.960 | 1.146 | 1.108 | 1.132 |
-| vce_edge (own row) | at most 1.4 V | 1.171 | 1.118 | 1.219 | 1.213 | 1.256 |
-| vcb | at most 3.8 V | 0.377 | 0.371 | 0.386 | 0.385 | 0.398 |
-| veb | at most 1.0 V | -0.665 | -0.580 | -0.719 | -0.711 | -0.719 |
-| ic_density | at most 3.5 mA | 2.26 | 1.80 | 2.81 | 1.85 | 2.19 |
-| gd_ripple (stretch) | at most 3 ps | 1.81 | 2.06 | 1.72 | 2.16 | 2.22 |
+| gain | at least 10 dB | 13.94 | 11.48 | 16.09 | 14.39 | 15.23 |
+| bandwidth | at least 20 GHz | 27.22 | 22.80 | 31.74 | 24.83 | 24.71 |
+| peaking | at most 1 dB | 0.059 | 0.024 | 0.109 | 0.056 | 0.062 |
+| supply_current | at most 10 mA | 7.65 | 6.20 | 9.44 | 6.28 | 7.38 |
+| vce | at most 1.4 V | 1.069 | 0.991 | 1.135 | 1.104 | 1.132 |
+| vce_edge (own row) | at most 1.4 V | 1.209 | 1.227 | 1.231 | 1.233 | 1.262 |
+| power_vce (own row) | at most 1.4 V | 1.200 | 1.215 | 1.221 | 1.154 | 1.261 |
+| vcb | at most 3.8 V | 0.957 | 0.887 | 0.994 | 1.012 | 1.028 |
+| vcb_edge (own row) | at most 3.8 V | 0.976 | 0.913 | 1.011 | 1.037 | 1.052 |
+| power_vcb (own row) | at most 3.8 V | 1.964 | 1.879 | 2.059 | 1.792 | 2.052 |
+| veb | at most 1.0 V | -0.602 | -0.520 | -0.644 | -0.711 | -0.668 |
+| veb_edge (own row) | at most 1.0 V | -0.463 | -0.369 | -0.526 | -0.502 | -0.510 |
+| power_veb (own row) | at most 1.0 V | 0.846 | 0.766 | 0.908 | 0.895 | 0.907 |
+| ic_density | at most 3.5 mA | 2.26 | 1.80 | 2.81 | 1.85 | 2.18 |
+| gd_ripple (stretch) | at most 3 ps | 1.86 | 2.15 | 1.75 | 2.22 | 2.28 |
 
-With 30 mismatch samples at tt the input-referred offset spreads from -16.1 mV to +18.3 mV (mean plus and minus 3 sigma), against 5 mV for the stretch rows `offset` and `offset_low`. The own row `offset_low` bounds the lower end, which the specification's row leaves open.
+The clamps DQ2P and DQ2N carry VBE2 from collector to base, so `vcb` now reads about 1 V where it read 0.4 V before them. The catchers and the clamps cost 0.5 GHz of bandwidth at slow_hot (23.33 GHz before), mostly through the 2.2 fF of wiring and the collector capacitance that they add on XP and XN. At slow_cold, where the tail has the least room above the catchers' level, each catcher carries 39 uA with the input held.
+
+With 30 mismatch samples at tt the input-referred offset spreads from -13.5 mV to +13.4 mV (mean plus and minus 3 sigma), against 5 mV for the stretch rows `offset` and `offset_low`. The own row `offset_low` bounds the lower end, which the specification's row leaves open.
 
 ## Offset
 
-The offset is missed, and the input pair is the whole of it. `make studies` runs `studies/offset_rx_amp.py`, which switches the kit's mismatch off device by device (`mm_ok=0`) on the schematic at tt and writes `doc/rx_amp_offset.csv`. Its run of 709 ngspice decks gave these spreads over seeds 1 to 30:
+The offset is missed, and the input pair is the whole of it. `make studies` runs `studies/offset_rx_amp.py`, which switches the kit's mismatch off device by device (`mm_ok=0`) on the schematic at tt and writes `doc/rx_amp_offset.csv`. Its run of 739 ngspice decks on the present design point gave these spreads over seeds 1 to 30:
 
 | devices with mismatch | sigma |
 |---|---|
-| all | 5.11 mV |
-| Q1P and Q1N only | 5.11 mV |
-| the ten rppd only | 0.23 mV |
+| all | 5.10 mV |
+| Q1P and Q1N only | 5.09 mV |
+| the thirteen rppd only | 0.23 mV |
 | Q2P and Q2N only | 0.05 mV |
+| the catchers and clamps only | 0.002 mV |
 | MT, MR, QD and the capacitors | none |
 
-The kit gives every npn13G2 instance the same spread of its area factor (10 % sigma) whatever its Nx, and the area factor divides the emitter resistance as well as scaling the saturation current. The offset per unit of ln(area ratio) is therefore VT + Ic x re = 25.9 mV + 3.41 mA x 3.57 ohm = 38 mV. The study fitted -38.6 mV against ln(area_n/area_p), since a larger Q1P gives a positive offset. With sqrt(2) x 10 % this gives 5.4 mV of sigma. A larger Nx does not help, but parallel unit devices do. Q1P and Q1N drawn as eight Nx = 1 devices each gave 6.0 mV at 3 sigma over 200 seeds and cost 0.5 GHz of bandwidth on the schematic, because eight small HBTs carry more collector-substrate capacitance than one large one. About twelve units a side would be needed for 5 mV, which we leave to the optimiser together with the wiring it costs.
+The kit gives every npn13G2 instance the same spread of its area factor (10 % sigma) whatever its Nx, and the area factor divides the emitter resistance as well as scaling the saturation current. The offset per unit of ln(area ratio) is therefore VT + Ic x re = 25.9 mV + 3.41 mA x 3.57 ohm = 38 mV. The study fitted -38.5 mV against ln(area_n/area_p), since a larger Q1P gives a positive offset. With sqrt(2) x 10 % this gives 5.4 mV of sigma. A larger Nx does not help, but parallel unit devices do. Q1P and Q1N drawn as eight Nx = 1 devices each gave 6.0 mV at 3 sigma over 200 seeds and cost 0.5 GHz of bandwidth on the schematic, because eight small HBTs carry more collector-substrate capacitance than one large one. About twelve units a side would be needed for 5 mV, which we leave to the optimiser together with the wiring it costs.
 
 `op.sp` refers the offset through the signed DC gain of a second operating point with 10 uA pushed into INP and out of INN. The offset includes the base currents of the pair flowing through the terminations, which is the right reference for an AC-coupled input. A first version divided by the AC gain at 100 MHz (4.77, the 13.56 dB of `ac.sp` at tt) and read 11 % high, because with the kit's self-heating ngspice gives 5.33 for the DC gain and 4.40 for the AC gain at 1 Hz (4.87 for both with `selft=0`). The AC gain at low frequency should equal the DC gain, so this looks like a fault in ngspice's small-signal treatment of VBIC self-heating, which we have not pursued further.
 
@@ -159,3 +242,5 @@ The kit gives every npn13G2 instance the same spread of its area factor (10 % si
 - `psrr` has no bench yet.
 - The stretch rows `offset` and `offset_low` are missed, as above.
 - The stretch rows `input_noise`, `cm_psr` and `s11` have no bench yet and are only printed.
+- In a power-down the outputs follow VCC to 0 V while XP and XN stay one drop below the pins, so Q2 runs in reverse with about 1.24 V from emitter to collector (schematic, slow_cold_high, 10 us ramp). No row bounds a reverse collector-emitter voltage and the process specification's table gives none, so it is printed nowhere.
+- The power bench runs the two ends of the ramp range (100 ns and 10 us) with the source at rest. Ramps in between and supply events with a signal present are not run.
