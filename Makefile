@@ -28,19 +28,26 @@ cells:
 	@for block in $(BLOCKS); do $(PYTHON) -m fatcasc netlist $$block || exit 1; done
 
 # LAYOUTS WITH THE SG13_dev PCELLS
+# The kit's PCell library writes each preprocessed module to $TMPDIR/NAME_pre.py and deletes it, so two
+# KLayout runs sharing a TMPDIR (signoff builds its faults side by side) break each other. Each run gets
+# a temporary folder of its own.
 layout:
 	@mkdir -p build/gds
 	@for block in $(BLOCKS); do \
-	  KLAYOUT_PATH=$(KIT_KLAYOUT) $(KLAYOUT) -zz -r layout/$$block.py \
-	    -rd design=designs/$$block.toml -rd output=build/gds/$$block.gds || exit 1; \
+	  scratch=$$(mktemp -d) || exit 1; \
+	  TMPDIR=$$scratch KLAYOUT_PATH=$(KIT_KLAYOUT) $(KLAYOUT) -zz -r layout/$$block.py \
+	    -rd design=designs/$$block.toml -rd output=build/gds/$$block.gds; \
+	  status=$$?; rm -rf $$scratch; test $$status -eq 0 || exit 1; \
 	  test -s build/gds/$$block.gds || { echo "layout: no build/gds/$$block.gds"; exit 1; }; \
 	done
 
 # PICTURES FOR THE DATASHEETS
 views: layout
 	@for block in $(BLOCKS); do \
-	  $(KLAYOUT) -zz -r layout/png.py -rd gds=build/gds/$$block.gds -rd png=doc/$$block.png \
-	    -rd lyp=$(KIT_KLAYOUT)/tech/sg13g2.lyp -rd width=1200 -rd height=800 || exit 1; \
+	  scratch=$$(mktemp -d) || exit 1; \
+	  TMPDIR=$$scratch $(KLAYOUT) -zz -r layout/png.py -rd gds=build/gds/$$block.gds -rd png=doc/$$block.png \
+	    -rd lyp=$(KIT_KLAYOUT)/tech/sg13g2.lyp -rd width=1200 -rd height=800; \
+	  status=$$?; rm -rf $$scratch; test $$status -eq 0 || exit 1; \
 	done
 
 # STUDIES OUTSIDE CI
