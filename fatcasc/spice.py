@@ -115,6 +115,15 @@ def run(corner, body, cells, folder=None, seed=None, params=None, limit=600):
     return Result(figures(log), log, folder)
 
 
+def run_printing(corner, body, cells, names, folder=None, params=None):
+    """The figures of one run, which must print every one of names."""
+    figures = run(corner, body, cells, folder, params=params).figures
+    missing = [name for name in names if name not in figures]
+    if missing:
+        raise SpiceError(f"{corner.name} printed no {', '.join(missing)}")
+    return figures
+
+
 def workers():
     return max(1, len(os.sched_getaffinity(0)))
 

@@ -16,18 +16,10 @@ COLUMNS = ("tail_ma", "vcc_vb2_v", "vbe2_v", "vbe2_held_v", "ic1_ma", "rl_ohm",
            "cbe1_ff", "cbc1_ff", "ccs1_ff", "cbe2_ff", "cbc2_ff", "ccs2_ff", "rb1_ohm")
 
 
-class StudyError(Exception):
-    pass
-
-
 def corner_figures(corner, point, folder):
     """Figures of one operating point of the committed schematic. Every column must be printed."""
     params = {"rl_w": f"{point['rl']['w_um']}u", "rl_l": f"{point['rl']['l_um']}u"}
-    figures = spice.run(corner, spice.deck_body(DECK), [SCHEMATIC], folder, params=params).figures
-    missing = [name for name in COLUMNS if name not in figures]
-    if missing:
-        raise StudyError(f"{corner.name} printed no {', '.join(missing)}")
-    return figures
+    return spice.run_printing(corner, spice.deck_body(DECK), [SCHEMATIC], COLUMNS, folder, params=params)
 
 
 def main():
@@ -41,5 +33,5 @@ def main():
 if __name__ == "__main__":
     try:
         main()
-    except (StudyError, spice.SpiceError, kit.KitError) as error:
+    except (spice.SpiceError, kit.KitError) as error:
         sys.exit(f"op_points: {error}")

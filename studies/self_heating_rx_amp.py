@@ -36,12 +36,10 @@ def rises_k(point, powers):
 def breakdown(corner, folder):
     found = {}
     for bench in ("stress", "power"):
-        figures = spice.run(corner, spice.deck_body(ROOT / "benches" / f"{bench}.sp"), [SCHEMATIC],
-                            folder / bench).figures
-        found.update({f"{bench}.{name}": value for name, value in figures.items()})
-    missing = [name for name in BREAKDOWN if name not in found]
-    if missing:
-        raise StudyError(f"{corner.name} printed no {', '.join(missing)}")
+        names = [name.split(".", 1)[1] for name in BREAKDOWN if name.startswith(f"{bench}.")]
+        figures = spice.run_printing(corner, spice.deck_body(ROOT / "benches" / f"{bench}.sp"), [SCHEMATIC], names,
+                                     folder / bench)
+        found.update({f"{bench}.{name}": figures[name] for name in names})
     return found
 
 

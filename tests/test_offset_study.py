@@ -18,9 +18,9 @@ StudyError = study.StudyError
 # 0.4844 and 11.143 (any table), so the 95 % interval of sigma is sqrt(10/11.143) to sqrt(10/0.4844).
 SAMPLES = [1.0, 2.0, 3.0, 4.0, 5.0]
 
-# Made-up probe runs on the committed table's slope of -38.59 mV per unit of ln(area_n/area_p). A larger Q1P
+# Made-up probe runs on the committed table's slope of -38.50 mV per unit of ln(area_n/area_p). A larger Q1P
 # gives a positive offset.
-AREA_SLOPE_MV = -38.59
+AREA_SLOPE_MV = -38.50
 AREA_RATIOS = [-0.2, -0.1, 0.05, 0.15, 0.3]
 
 

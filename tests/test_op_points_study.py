@@ -18,8 +18,8 @@ pytestmark = pytest.mark.slow
 # HAND BANDS AT TT
 # ngspice reads a tail of 6.813 mA against 6.628 mA by hand, because MT sits at a higher VDS than MR. VCC - VB2
 # reads 0.163 V against 0.160 V by hand, from the string and the catchers' divider, because the base currents of
-# both pairs also flow in RS1. VBE2
-# at the terminals reads 0.884 V, 8 mV above the hand figure, and the inner [vbe] of 0.852 V would be 24 mV below.
+# both pairs also flow in RS1. VBE2 at the terminals reads 0.884 V, 8 mV above the hand figure, and the inner
+# [vbe] of 0.852 V would be 24 mV below.
 VT_V = 0.02585  # kT/q at 27 C
 VBE_NPN_MA = 0.4  # per emitter, where amp.VBE_NPN holds
 TAIL_BAND = 0.06
@@ -60,5 +60,5 @@ def test_vbe2_at_the_terminals(figures, committed_point, tt):
 def test_missing_column_raises(monkeypatch, committed_point, tt, tmp_path):
     printed = {name: 1.0 for name in study.COLUMNS if name != "vbe2_v"}
     monkeypatch.setattr(study.spice, "run", lambda *arguments, **options: spice.Result(printed, "", tmp_path))
-    with pytest.raises(study.StudyError, match="vbe2_v"):
+    with pytest.raises(spice.SpiceError, match="printed no vbe2_v"):
         study.corner_figures(tt, committed_point, tmp_path)

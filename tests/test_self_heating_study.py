@@ -46,3 +46,10 @@ def test_missing_power_raises(point):
     powers = {name: value for name, value in POWERS.items() if name != "p2_held_mw"}
     with pytest.raises(study.StudyError, match="p2_held_mw"):
         study.rises_k(point, powers)
+
+
+def test_breakdown_needs_every_figure(monkeypatch, tt, tmp_path):
+    printed = {"vce_max_v": 1.1, "vce_edge_v": 1.2, "veb_max_v": 0.9}  # stress lacks veb_edge_v
+    monkeypatch.setattr(study.spice, "run", lambda *arguments, **options: spice.Result(printed, "", tmp_path))
+    with pytest.raises(spice.SpiceError, match="printed no veb_edge_v"):
+        study.breakdown(tt, tmp_path)

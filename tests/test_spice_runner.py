@@ -50,3 +50,16 @@ def test_error_line_with_exit_zero_raises(fake_ngspice, tmp_path, tt):
     fake_ngspice("echo 'gain_db = 1.25'\necho 'Error: no such vector outq'")
     with pytest.raises(spice.SpiceError, match="no such vector outq"):
         spice.run(tt, BODY, [], tmp_path / "run")
+
+
+# FIGURES A CALLER NEEDS
+def test_run_printing_keeps_a_full_run(fake_ngspice, tmp_path, tt):
+    fake_ngspice("echo 'gain_db = 1.25'\necho 'bw_ghz = 22.5'")
+    assert spice.run_printing(tt, BODY, [], ["gain_db", "bw_ghz"], tmp_path / "run") == {"gain_db": 1.25,
+                                                                                          "bw_ghz": 22.5}
+
+
+def test_run_printing_needs_every_name(fake_ngspice, tmp_path, tt):
+    fake_ngspice("echo 'gain_db = 1.25'")
+    with pytest.raises(spice.SpiceError, match="printed no bw_ghz"):
+        spice.run_printing(tt, BODY, [], ["gain_db", "bw_ghz"], tmp_path / "run")

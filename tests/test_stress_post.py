@@ -108,8 +108,13 @@ def test_bad_run_prints_no_figure(monkeypatch, tmp_path, capsys, point, case):
 
 
 def test_off_devices_near_zero_are_read(point):
-    log = stress_log(6.6, 6.4, 6.2, 6.0, 0.4, dqk=-99.9 * 1e-9, qkp=0.0)
+    log = stress_log(6.6, 6.4, 6.2, 6.0, 0.4, dqk=-99.9e-9, qkp=0.0)
     assert post.per_emitter(log, schematic(point, 8, 3)) == (pytest.approx(6.2 / 3), "q2p")
+
+
+def test_current_just_inside_unread_is_read(point):
+    log = stress_log(6.6, 6.4, 6.2, 6.0, 0.4, dqk=-99.9)
+    assert post.currents(log)["dqk"] == pytest.approx(-99.9)
 
 
 # MISSING FILES
