@@ -122,7 +122,7 @@ def test_power_long_ramp_down_is_read_to_the_end(tt):
     pytest.param("bench", "print vce_max_v vcb_max_v veb_max_v", "print vce_max_v vcb_max_v veb_top_v", "veb_top_v",
                  id="printed_vector"),
     pytest.param("case", "BVK VK VSS V = 0.47*v(vcc)\n", "", "xdut.vk", id="stand_in_without_vk"),
-    pytest.param("case", "BVDE VDE VSS V = 0.52*v(vcc)", "BVDE VDE VSS V = 0.52*v(vcc", "fatal error",
+    pytest.param("case", "BVDE VDE VSS V = 0.52*v(vcc)", "BVDE VDE VSS V = 0.52*v(vcc", "fatal error in ngspice",
                  id="garbled_line"),
 ])
 def test_broken_power_run_raises(tmp_path, tt, target, old, new, reason):
@@ -132,5 +132,9 @@ def test_broken_power_run_raises(tmp_path, tt, target, old, new, reason):
     text = text.replace(old, new)
     (tmp_path / "power.sp").write_text(text if target == "bench" else bench)
     (tmp_path / "power_amp.spice").write_text(text if target == "case" else case)
-    with pytest.raises(spice.SpiceError, match=reason):
+    with pytest.raises(spice.SpiceError):
         spice.run(tt, spice.deck_body(tmp_path / "power.sp"), [tmp_path / "power_amp.spice"], tmp_path / "run")
+    # The reason is looked for in the whole log. On the garbled line ngspice sometimes first names a parameter
+    # that is not in the deck (seen once in 16 runs as [bov]) before its fatal error, so the runner's first
+    # error line is not always the same.
+    assert reason in (tmp_path / "run" / "run.log").read_text()
