@@ -6,7 +6,7 @@ export PDK_ROOT
 BLOCKS = rx_amp
 KIT_KLAYOUT = $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 
-.PHONY: all setup tools cells layout views studies signoff pytest test clean
+.PHONY: all setup tools cells layout views studies tables signoff pytest test clean
 
 all: setup cells layout signoff
 
@@ -55,6 +55,12 @@ studies: cells
 	$(PYTHON) studies/op_points_rx_amp.py
 	$(PYTHON) studies/offset_rx_amp.py
 	$(PYTHON) studies/self_heating_rx_amp.py
+	$(PYTHON) studies/equations_rx_amp.py
+
+# DEVICE TABLES
+# data/ is committed, so CI never runs this. Rerun it when the kit's models change.
+tables:
+	$(PYTHON) -m fatcasc tables
 
 signoff: cells layout
 	@for block in $(BLOCKS); do signoff run signoff/$$block.toml || exit 1; done

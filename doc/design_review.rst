@@ -28,8 +28,9 @@ First review
      - high
      - Test equation (3) on a fixture inside its assumptions (Nx = 2, 3.5 mA, R = 200 ohm, C = 5 pF) at
        5 %, and hold an extended form with base loading to ngspice at the design point.
-     - equation (3) test, extended-form test, fault ``equation3_sign``
-     - no
+     - equation (3) test and extended-form test in pytest (``tests/test_equation3.py``,
+       ``tests/test_boost_extended.py``), fault ``equation3_sign``
+     - yes
    * - 2
      - The boost row is at risk with a matched input and 50 fF per side (+3.6 % to +13 %), and C/10 may
        still give nearly the full boost, so ``coupling_tenth`` may go uncaught.
@@ -61,8 +62,9 @@ First review
      - Stack budgeted at the signal peak. QD makes VB2 track VCMI plus one VBE, VB2 and VCMI hang from
        VCC, and the tail takes the supply and VBE changes. slow_cold and slow_cold_high are locked
        corners.
-     - stress bench at five corners; the equations' stack against an operating point
-     - bench yes, equations no
+     - stress bench at five corners; the equations' stack against an ngspice operating point within
+       30 mV at the four extreme corners (``tests/test_amp_stack.py``)
+     - yes
    * - 6
      - The tail rises 24 % at fast_cold and a long run puts all of it on one side, 4.35 mA per emitter
        with Nx = 2, above ICMAX.
@@ -125,8 +127,9 @@ Second review
      - The stress bench holds the largest input for 30 ns and then switches to the other sign in 20 ps,
        in both signs, and prints ``vce_edge_v``. The project's own row ``vce_edge`` holds it to 1.4 V.
        R went down to 2.6 kohm, C to 38 fF, and VB2 moved up to 0.15 to 0.18 V below VCC.
-     - stress bench and row ``vce_edge`` at five corners; the stack equations must carry the same case
-     - bench yes, equations no
+     - stress bench and row ``vce_edge`` at five corners; the stack equations' peak VCE2 against the same
+       edge in ngspice (``tests/test_amp_stack.py``), which reads 0.15 V low and is a listed miss
+     - bench yes, equations missed
    * - 2
      - The sampler's coupling capacitor and bias resistor (200 fF, 10 kohm) forget a long run within a
        few 2 ns time constants, so the next opposite bit swings each input 0.7 V from common mode. This

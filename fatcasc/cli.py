@@ -2,9 +2,10 @@
 
 import argparse
 import sys
+import time
 from pathlib import Path
 
-from . import design, kit
+from . import design, kit, spice, tables
 from .netlist import rx_amp
 
 NETLISTERS = {"rx_amp": rx_amp}
@@ -23,6 +24,19 @@ def netlist(arguments):
     print(f"wrote {target}")
 
 
+def characterise(arguments):
+    start = time.monotonic()
+    tables.generate(only=arguments.only, jobs=arguments.jobs)
+    print(f"tables done in {time.monotonic() - start:.1f} s")
+
+
+def positive(text):
+    value = int(text)
+    if value < 1:
+        raise argparse.ArgumentTypeError(f"{text} is not a positive count")
+    return value
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="fatcasc")
     commands = parser.add_subparsers(dest="command", required=True)
@@ -31,10 +45,14 @@ def main(argv=None):
     command.add_argument("--design", help="design point (default designs/BLOCK.toml)")
     command.add_argument("--output", help="netlist (default build/cells/BLOCK.spice)")
     command.set_defaults(action=netlist)
+    command = commands.add_parser("tables", help="characterise the kit's devices into data/")
+    command.add_argument("--jobs", type=positive, help="ngspice runs at once (default and ceiling: the CPU set)")
+    command.add_argument("--only", choices=sorted(tables.MAKERS), help="one table family")
+    command.set_defaults(action=characterise)
     arguments = parser.parse_args(argv)
     try:
         arguments.action(arguments)
-    except (design.DesignError, kit.KitError) as error:
+    except (design.DesignError, kit.KitError, tables.TableError, spice.SpiceError) as error:
         print(f"fatcasc: {error}", file=sys.stderr)
         return 2
     return 0

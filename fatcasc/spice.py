@@ -136,10 +136,14 @@ def _job(arguments):
         return error
 
 
-def run_many(jobs, top):
-    """Run (corner, body, cells, seed, params) jobs in parallel, each in top/jobN. Returns Results or SpiceErrors."""
+def run_many(runs, top, jobs=None):
+    """Run (corner, body, cells, seed, params) runs in parallel, each in top/jobN, on at most jobs workers
+    (default and ceiling: the affinity set). Returns Results or SpiceErrors."""
+    if jobs is not None and jobs < 1:
+        raise SpiceError(f"jobs must be at least 1, not {jobs}")
     top = Path(top)
     work = [(corner, body, cells, top / f"job{index}", seed, params)
-            for index, (corner, body, cells, seed, params) in enumerate(jobs)]
-    with ProcessPoolExecutor(max_workers=min(workers(), len(work) or 1)) as pool:
+            for index, (corner, body, cells, seed, params) in enumerate(runs)]
+    size = min(workers(), jobs or workers(), len(work) or 1)
+    with ProcessPoolExecutor(max_workers=size) as pool:
         return list(pool.map(_job, work))

@@ -1,6 +1,13 @@
-"""Hand equations for rx_amp: resistor values, bias currents and the supply current."""
+"""Hand equations for rx_amp: bias, supply current, stack, gain and bandwidth."""
 
-from .. import kit
+import dataclasses
+import math
+
+import numpy as np
+from scipy import optimize
+
+from .. import figures, kit, tables
+from . import hbt, mirror
 
 # Hand estimates at 27 C, from the kit's typical models at the design's current densities
 VGS_HV_NMOS = 1.05   # V, sg13_hv_nmos diode near 25 uA per um of width at l = 0.5 um
@@ -52,3 +59,498 @@ def rth_k_per_w(nx):
     if nx < 1:
         raise ValueError(f"npn13G2 needs at least one emitter, not Nx = {nx}")
     return 3.26e3 * (4 / nx) ** 0.9
+
+
+# BIAS, SUPPLY CURRENT AND STACK
+HELD_V = 0.2                  # V across the pins, the peak of the largest input held as DC
+TABLE_FIRST_MA = 1e-6         # collector current per emitter at the ends of the npn table
+TABLE_LAST_MA = 3.0
+NPN_NF = 1.018                # forward ideality of npn13G2 (sg13g2_hbt_mod.lib)
+BOLTZMANN_EV_PER_K = 8.617333e-5
+STACK_SETTLED_V = 1e-6
+STACK_STEPS = 60
+INVERSION_SETTLED_V = 1e-7
+INVERSION_STEPS = 40
+BIAS_RESISTORS = ("rb", "rl", "rt", "rref", "rs1", "rs2", "rs3", "ri", "rk1", "rk2")
+STACK_NODES = ("vb2", "vcmi", "tail", "xp", "xn", "outp", "outn", "b2p", "b2n")
+# Group, base and collector of the devices on the tail
+PAIR = {"q1p": ("q1", "inp", "xp"), "q1n": ("q1", "inn", "xn"), "qkp": ("qk", "vk", "xp"), "qkn": ("qk", "vk", "xn")}
+# Collector, base and emitter of each transistor of the stack
+STACK_JUNCTIONS = {"q1p": ("xp", "inp", "tail"), "q1n": ("xn", "inn", "tail"),
+                   "q2p": ("outn", "b2p", "xp"), "q2n": ("outp", "b2n", "xn")}
+
+
+def _group(point, name):
+    if name not in point:
+        raise ValueError(f"the design point has no group [{name}]")
+    return point[name]
+
+
+def resistors_at(point, corner):
+    """rppd values of the bias and signal resistors at the corner, from the rppd table."""
+    found = {}
+    for name in BIAS_RESISTORS:
+        group = _group(point, name)
+        if not (group["w_um"] > 0 and group["l_um"] > 0):
+            raise ValueError(f"[{name}] needs a positive size, not w = {group['w_um']} um, l = {group['l_um']} um")
+        found[name] = tables.rppd_ohm(corner.res, corner.temp, group["w_um"], group["l_um"])
+    return found
+
+
+def _emitters(point, name):
+    nx = _group(point, name)["nx"]
+    if nx < 1:
+        raise ValueError(f"[{name}] needs at least one emitter, not Nx = {nx}")
+    return nx
+
+
+def thermal_v(corner):
+    return BOLTZMANN_EV_PER_K * (corner.temp + 273.15)
+
+
+def npn_at(corner, nx, ic_ma, vce_v):
+    """Table row of an npn13G2 at its collector current, with the ideal law below the table.
+
+    Below the first row (1 nA per emitter) the current follows exp(VBE / (NF VT)) from that row, and the
+    base current keeps that row's beta. re and rb drop microvolts there, so the terminal VBE is the core's.
+    """
+    first_ma = TABLE_FIRST_MA * nx * (1 + 1e-9)
+    if ic_ma >= first_ma:
+        return tables.npn(corner.hbt, corner.temp, nx, ic_ma, vce_v)
+    if not ic_ma > 0:
+        raise ValueError(f"npn13G2 needs a positive collector current, not {ic_ma} mA")
+    row = dict(tables.npn(corner.hbt, corner.temp, nx, first_ma, vce_v))
+    row["vbe_v"] += NPN_NF * thermal_v(corner) * math.log(ic_ma / first_ma)
+    row["ic_ma"] = ic_ma
+    return row
+
+
+def inverted(corner, nx, vbe_v, vce_v, guess_ma=None):
+    """Row of an npn13G2 at a terminal VBE: the table inverted, or the ideal law below it.
+
+    The search is a secant in log current. Its first step takes the slope from the row's gm, re and rb, and the
+    secant then picks up the self-heating that the row's gm leaves out.
+    """
+    low, high = math.log(TABLE_FIRST_MA * nx * (1 + 1e-9)), math.log(TABLE_LAST_MA * nx * (1 - 1e-9))
+    x = min(high, max(low, math.log(guess_ma) if guess_ma else 0.5 * (low + high)))
+    before = None
+    for _ in range(INVERSION_STEPS):
+        row = tables.npn(corner.hbt, corner.temp, nx, math.exp(x), vce_v)
+        error = row["vbe_v"] - vbe_v
+        if abs(error) < INVERSION_SETTLED_V:
+            return row
+        slope = (row["ic_ma"] / row["gm_ms"] + 1e-3 * row["ic_ma"] * (row["re_ohm"] + row["rb_ohm"] / row["beta"]))
+        if before is not None and (error - before[1]) * (x - before[0]) > 0:
+            slope = (error - before[1]) / (x - before[0])
+        before = (x, error)
+        step = min(high, max(low, x - error / slope))
+        if step == x == low:
+            return npn_at(corner, nx, math.exp(low - error / (NPN_NF * thermal_v(corner))), vce_v)
+        if step == x == high:
+            raise tables.TableError(f"VBE = {vbe_v:.4f} V drives Nx = {nx} past {TABLE_LAST_MA} mA per emitter")
+        x = step
+    raise ValueError(f"VBE = {vbe_v:.4f} V of Nx = {nx} did not settle in {INVERSION_STEPS} steps")
+
+
+def collector_ma(corner, nx, vbe_v, vce_v):
+    """Collector current of an npn13G2 at a terminal VBE."""
+    return inverted(corner, nx, vbe_v, vce_v)["ic_ma"]
+
+
+def _diode(corner, nx, ic_ma):
+    """Row of the diode-connected QD, whose VCE is its own VBE."""
+    vce = 0.85
+    for _ in range(3):
+        row = tables.npn(corner.hbt, corner.temp, nx, ic_ma, vce)
+        vce = row["vbe_v"]
+    return row
+
+
+def _string(corner, nx, ohm, vcc, load_ma, feed_ma):
+    """VB2, VDE, VCMS and QD's emitter current, with load_ma drawn from VB2 and feed_ma from VCMS.
+
+    The solve runs over QD's collector current from a quarter to four times the string's current at a VBE of
+    VBE_NPN, within the table. Below that range a hot diode's VBE, and so its VCE, falls off the table.
+    """
+    def vcms(ic_ma):
+        row = _diode(corner, nx, ic_ma)
+        emitter = ic_ma * (1 + 1 / row["beta"])
+        vb2 = vcc - 1e-3 * ohm["rs1"] * (emitter + load_ma)
+        return vb2, vb2 - row["vbe_v"], emitter
+
+    def error(ic_ma):
+        vb2, vde, emitter = vcms(ic_ma)
+        return (vde - 1e-3 * ohm["rs2"] * emitter) / ohm["rs3"] * 1e3 + feed_ma - emitter
+
+    guess = 1e3 * (vcc - VBE_NPN) / (ohm["rs1"] + ohm["rs2"] + ohm["rs3"])
+    first = max(guess / 4, TABLE_FIRST_MA * nx * (1 + 1e-9))
+    last = min(4 * guess, TABLE_LAST_MA * nx * (1 - 1e-9))
+    if not first < last or error(first) * error(last) > 0:
+        raise tables.TableError(f"the current of QD lies outside {first:.4g} to {last:.4g} mA, the part of the "
+                                f"table searched at {corner.name}")
+    ic = optimize.brentq(error, first, last, xtol=1e-12)
+    vb2, vde, emitter = vcms(ic)
+    return vb2, vde, vde - 1e-3 * ohm["rs2"] * emitter, emitter
+
+
+def stack(point, corner, held_v=0.0, vcc_v=None):
+    """DC operating point of rx_amp at a corner, INP held held_v above INN.
+
+    Returns the node voltages (NAME_v), the collector and base currents (ic_NAME_ma, ib_NAME_ua) and the VCE and VCB
+    of the pair and the cascode. The clamps DQD, DQ2P, DQ2N and DQK are reverse biased and left out.
+    """
+    vcc = corner.vdd if vcc_v is None else vcc_v
+    ohm = resistors_at(point, corner)
+    nx = {name: _emitters(point, name) for name in ("q1", "q2", "qd", "qk")}
+    diode = mirror.point_reference(point, corner, vcc)
+
+    # Starting point
+    v = {"vb2": vcc - 0.15, "outp": vcc - 0.2, "outn": vcc - 0.2}
+    v["xp"] = v["xn"] = v["vb2"] - 0.9
+    v["tail"] = v["xp"] - 0.9
+    ib = {name: 0.0 for name in ("q1p", "q1n", "q2p", "q2n", "qkp", "qkn")}
+    rows = {}
+    v["vk"] = v["vb2"] * ohm["rk2"] / (ohm["rk1"] + ohm["rk2"])
+
+    for _ in range(STACK_STEPS):
+        last = dict(v)
+
+        # String, divider and terminations
+        divider_ma = 1e3 * (v["vb2"] - v["vk"]) / ohm["rk1"]
+        base1_ma = 1e-3 * (ib["q1p"] + ib["q1n"])
+        v["vb2"], v["vde"], v["vcms"], qd_ma = _string(
+            corner, nx["qd"], ohm, vcc, divider_ma + 1e-3 * (ib["q2p"] + ib["q2n"]), base1_ma)
+        v["vk"] = (v["vb2"] / ohm["rk1"] - 1e-6 * (ib["qkp"] + ib["qkn"])) / (1 / ohm["rk1"] + 1 / ohm["rk2"])
+        v["vcmi"] = v["vcms"] - 1e-3 * ohm["ri"] * base1_ma
+        v["inp"] = v["vcmi"] + held_v / 2 - 0.5e-3 * ohm["rt"] * base1_ma
+        v["inn"] = v["vcmi"] - held_v / 2 - 0.5e-3 * ohm["rt"] * base1_ma
+
+        # Tail node
+        tail_ma = mirror.tail_ma(point, corner, v["tail"], vcc, diode)
+        top = max(v["inp"], v["inn"])
+        side = "xp" if v["inp"] >= v["inn"] else "xn"
+
+        def surplus(tail_v):
+            for name, (group, base, collector) in PAIR.items():
+                rows[name] = inverted(corner, nx[group], v[base] - tail_v, v[collector] - tail_v,
+                                      rows[name]["ic_ma"] if name in rows else None)
+            return sum(row["ic_ma"] * (1 + 1 / row["beta"]) for row in rows.values()) - tail_ma
+
+        vce = v[side] - v["tail"]
+        low = top - npn_at(corner, nx["q1"], min(1.05 * tail_ma, TABLE_LAST_MA * nx["q1"]), vce)["vbe_v"]
+        high = top - npn_at(corner, nx["q1"], tail_ma / 4, vce)["vbe_v"]
+        if surplus(low) * surplus(high) > 0:
+            raise ValueError(f"the tail node has no solution from {low:.4f} V to {high:.4f} V at {corner.name}")
+        v["tail"] = optimize.brentq(surplus, low, high, xtol=1e-9)
+        surplus(v["tail"])
+
+        # Pair, catchers and cascode
+        ic = {name: row["ic_ma"] for name, row in rows.items()}
+        ib.update({name: 1e3 * row["ic_ma"] / row["beta"] for name, row in rows.items()})
+        for p in "pn":
+            x, out, base = f"x{p}", f"out{'n' if p == 'p' else 'p'}", f"b2{p}"
+            emitter = ic[f"q1{p}"] + ic[f"qk{p}"]
+            ic[f"q2{p}"] = emitter
+            for _ in range(3):
+                row = npn_at(corner, nx["q2"], ic[f"q2{p}"], v[out] - v[x])
+                ic[f"q2{p}"] = emitter * row["beta"] / (row["beta"] + 1)
+            ib[f"q2{p}"] = 1e3 * ic[f"q2{p}"] / row["beta"]
+            v[base] = v["vb2"] - 1e-6 * ohm["rb"] * ib[f"q2{p}"]
+            v[x] = v[base] - row["vbe_v"]
+            v[out] = vcc - 1e-3 * ohm["rl"] * ic[f"q2{p}"]
+
+        if all(abs(v[name] - last.get(name, math.inf)) < STACK_SETTLED_V for name in v):
+            break
+    else:
+        raise ValueError(f"the stack did not settle in {STACK_STEPS} steps at {corner.name}")
+
+    found = {f"{name}_v": value for name, value in v.items()}
+    found.update({f"ic_{name}_ma": value for name, value in ic.items()})
+    found.update({f"ib_{name}_ua": ib[name] for name in ic})
+    for name, (collector, base, emitter) in STACK_JUNCTIONS.items():
+        found[f"vce_{name}_v"] = v[collector] - v[emitter]
+        found[f"vcb_{name}_v"] = v[collector] - v[base]
+    found["tail_ma"] = tail_ma
+    found["reference_ma"] = diode.current_ma
+    found["string_ma"] = 1e3 * (vcc - v["vb2"]) / ohm["rs1"]
+    found["qd_ma"] = qd_ma
+    found["vcc_v"] = vcc
+    return found
+
+
+def supply_current_at(point, corner, vcc_v=None):
+    """Current from VCC with no signal: RREF, the two loads and RS1, the head of the bias string."""
+    found = stack(point, corner, 0.0, vcc_v)
+    return found["reference_ma"] + found["ic_q2p_ma"] + found["ic_q2n_ma"] + found["string_ma"]
+
+
+def per_emitter_ma(point, corner, held_v=HELD_V):
+    """Collector current per emitter of Q1P, Q1N, Q2P and Q2N with the largest input held as DC."""
+    found = stack(point, corner, held_v)
+    return {name: found[f"ic_{name}_ma"] / _emitters(point, name[:2]) for name in STACK_JUNCTIONS}
+
+
+def ic_density_ma(point, corner, held_v=HELD_V):
+    """(device, current per emitter) of the densest of Q1P, Q1N, Q2P and Q2N with the input held."""
+    return largest(per_emitter_ma(point, corner, held_v))
+
+
+def largest(values):
+    """(name, value) of the greatest of {name: value}. A tie keeps the name written first."""
+    if not values:
+        raise ValueError("nothing to pick the largest from")
+    name = None
+    for key, value in values.items():
+        if not math.isfinite(value):
+            raise ValueError(f"{key} is {value}")
+        if name is None or value > values[name]:
+            name = key
+    return name, values[name]
+
+
+def peak_vce2(point, corner, held_v=HELD_V, wiring_ff=0.0):
+    """VCE of the cascode that turns off at the peak of the largest input.
+
+    device names the cascode that is off with the input held. The other one reaches the same peak at the
+    opposite bit, because the two sides are equal. The peak is (VCC - VB2) + VBE2 at the off current + the base dip, taken from the held operating point. The
+    dip is the swing of the opposite emitter node coupled onto the off side's base through C:
+        dip = (X_off - X_on) C / (C + Cpi2 + Cmu2 + wiring),
+    with Cpi2 and Cmu2 of Q2 at its off current. It leaves out the discharge of the base through RB during the
+    edge, the edge's own rate, the motion of the off side's emitter node through Cpi2, and the clamp DQ2's
+    junctions, and it takes the smallest base capacitance, so it is the largest dip of a complete switch.
+
+    In ngspice the base dips while the device still carries the tail, so its emitter follows the base down from
+    the on level, and the transient peak lies above this figure. vce2_whole_tail_v bounds it from above with the
+    emitter at its level with the whole tail and the collector at VCC, as the rx_amp datasheet (section "Stack
+    at the signal peak") budgets it.
+    """
+    if wiring_ff < 0:
+        raise ValueError(f"the wiring on the base cannot be negative, not {wiring_ff} fF")
+    found = stack(point, corner, held_v)
+    off, on = ("p", "n") if found["ic_q2p_ma"] < found["ic_q2n_ma"] else ("n", "p")
+    out = "outn" if off == "p" else "outp"
+    row = npn_at(corner, _emitters(point, "q2"), found[f"ic_q2{off}_ma"], found[f"vce_q2{off}_v"])
+    cc = _group(point, "cc")
+    coupling_ff = tables.cmim_ff(corner.cap, cc["w_um"], cc["l_um"])
+    swing = found[f"x{off}_v"] - found[f"x{on}_v"]
+    dip = swing * coupling_ff / (coupling_ff + row["cpi_ff"] + row["cmu_ff"] + wiring_ff)
+    held = found[f"{out}_v"] - found[f"x{off}_v"]
+    return {"device": f"q2{off}", "vcc_vb2_v": found["vcc_v"] - found["vb2_v"],
+            "vbe2_off_v": found[f"b2{off}_v"] - found[f"x{off}_v"], "swing_v": swing, "dip_v": dip,
+            "held_vce2_v": held, "vce2_v": held + dip,
+            "vce2_whole_tail_v": found["vcc_v"] - found[f"x{on}_v"] + dip}
+
+
+# GAIN AND BANDWIDTH
+SOURCE_OHM = 50.0                      # per side, as in benches/ac.sp
+BLOCK_F = 1e-6                         # DC block per side
+LOAD_F = 50e-15                        # track-and-hold input per side
+GAIN_HZ = 100e6
+SWEEP_HZ = np.logspace(8, 11, 301)     # 100 MHz to 100 GHz at 100 points a decade, as the ac bench
+TAU_HZ = 20e9                          # the bandwidth row's limit
+BIAS = ("tail_ma", "vce1_v", "vce2_v", "catcher_ma")
+GROUPS = ("q1", "q2", "qk", "dq", "cc", "rb", "rl", "rt")
+
+# Nodes of one side in differential mode, with the inner collectors of Q1 and Q2 behind rc
+INPUT, EMITTER, BASE, OUTPUT, INNER_Q1, INNER_Q2 = range(6)
+
+
+@dataclasses.dataclass
+class HalfCircuit:
+    input_pair: hbt.Hybrid
+    cascode: hbt.Hybrid
+    catcher: dict                      # table rows, of which only cmu_ff, cbco_ff and ccs_ff are used
+    clamp: dict
+    nx: dict                           # emitters of q1, q2, qk and dq
+    rt_ohm: float
+    rb_ohm: float
+    rl_ohm: float
+    cc_f: float
+    wiring_f: float
+
+
+# NPN13G2 PARTS OUTSIDE THE TABLES
+def substrate_y(ccs_f, nx, s):
+    """Collector-substrate capacitance in series with the card's Rsub || Csub to the substrate terminal."""
+    resistance, capacitance = 300.0 + 100.0 * nx, 2.30e-14 - 1.5e-15 * nx
+    return 1 / (1 / (s * ccs_f) + resistance / (1 + s * resistance * capacitance))
+
+
+# HALF CIRCUIT
+def operating_point(point, corner):
+    """The values of BIAS from the DC stack with no signal, on the P side."""
+    found = stack(point, corner)
+    return {"tail_ma": found["tail_ma"], "vce1_v": found["vce_q1p_v"], "vce2_v": found["vce_q2p_v"],
+            "catcher_ma": found["ic_qkp_ma"]}
+
+
+def _checked(point, corner, wiring_f):
+    missing = [group for group in GROUPS if group not in point]
+    if missing:
+        raise ValueError(f"the design point has no group {', '.join(missing)}")
+    if not isinstance(corner, kit.Corner):
+        raise ValueError(f"a kit.Corner is needed, not {corner!r}")
+    if not np.isfinite(wiring_f) or wiring_f < 0:
+        raise ValueError(f"the wiring allowance must be a finite capacitance of zero or more, not {wiring_f} F")
+
+
+def _checked_bias(bias):
+    unknown = [name for name in BIAS if name not in bias]
+    if unknown:
+        raise ValueError(f"the operating point has no {', '.join(unknown)}")
+    for name in BIAS:
+        if not np.isfinite(bias[name]) or bias[name] <= 0:
+            raise ValueError(f"{name} = {bias[name]} must be positive")
+
+
+def half_circuit(point, corner, wiring_f=0.0, bias=None):
+    """Devices and passives of one side at a corner, at the operating point given or else the DC stack's."""
+    _checked(point, corner, wiring_f)
+    if bias is None:
+        bias = operating_point(point, corner)
+    _checked_bias(bias)
+    nx = {group: point[group]["nx"] for group in ("q1", "q2", "qk", "dq")}
+    side_ma = bias["tail_ma"] / 2
+
+    def npn(group, ic_ma, vce_v):
+        return hbt.device(corner.hbt, corner.temp, nx[group], ic_ma, vce_v)
+
+    input_pair = npn("q1", side_ma - bias["catcher_ma"], bias["vce1_v"])
+    cascode = npn("q2", side_ma, bias["vce2_v"])
+    catcher = tables.npn(corner.hbt, corner.temp, nx["qk"], bias["catcher_ma"], bias["vce1_v"])
+
+    # The clamp DQ2P is off with its base on its emitter, below the table's currents, where the hot rows even
+    # carry a negative base current. Its junction capacitances follow VCB alone, so it is looked up at the lowest
+    # current with VCE set for its VCB, which is VBE2.
+    clamp_ma = TABLE_FIRST_MA * nx["dq"]
+    lowest = tables.npn(corner.hbt, corner.temp, nx["dq"], clamp_ma, 1.0)
+    clamp = tables.npn(corner.hbt, corner.temp, nx["dq"], clamp_ma, cascode.vbe + lowest["vbe_v"])
+
+    def rppd(group):
+        return tables.rppd_ohm(corner.res, corner.temp, point[group]["w_um"], point[group]["l_um"])
+
+    cc_f = tables.cmim_ff(corner.cap, point["cc"]["w_um"], point["cc"]["l_um"]) * 1e-15
+    return HalfCircuit(input_pair, cascode, catcher, clamp, nx, rppd("rt"), rppd("rb"), rppd("rl"), cc_f, wiring_f)
+
+
+def _branch(matrix, one, two, admittance):
+    for node, other in ((one, two), (two, one)):
+        if node is not None:
+            matrix[node, node] += admittance
+            if other is not None:
+                matrix[node, other] -= admittance
+
+
+def _transistor(matrix, collector, base, emitter, gm, ypi):
+    """Folded HBT: ypi from base to emitter and gm (v_base - v_emitter) from collector to emitter."""
+    _branch(matrix, base, emitter, ypi)
+    for row, sign in ((collector, 1), (emitter, -1)):
+        for column, polarity in ((base, 1), (emitter, -1)):
+            if row is not None and column is not None:
+                matrix[row, column] += sign * polarity * gm
+
+
+def _cross(matrix, node, mirrored, admittance):
+    """A branch from node to the other side's copy of mirrored, which moves as -v(mirrored)."""
+    matrix[node, node] += admittance
+    matrix[node, mirrored] += admittance
+
+
+def nodal(circuit, f_hz):
+    """Nodal matrix of one side and the current that a 1 V source drives into it.
+
+    Left out: the output conductance and the quasi-saturation of the HBTs, the rppd's body capacitance, wiring
+    beyond the allowance, and the electro-thermal term of self-heating, which still lifts ngspice's gain near
+    100 MHz. All of cmu sits on the inner collector and all of cpi behind rb.
+    """
+    s = 2j * np.pi * f_hz
+    matrix = np.zeros((6, 6), complex)
+    source = 1 / (SOURCE_OHM + 1 / (s * BLOCK_F))
+
+    # Input node
+    _branch(matrix, INPUT, None, source + 1 / circuit.rt_ohm)
+
+    # Input pair and cascode, folded at their terminals with cmu, rc, cbco and ccs outside
+    devices = (("q1", circuit.input_pair, (EMITTER, INNER_Q1, INPUT, None)),
+               ("q2", circuit.cascode, (OUTPUT, INNER_Q2, BASE, EMITTER)))
+    for group, device, (collector, inner, base, emitter) in devices:
+        nx = circuit.nx[group]
+        gm, ypi = hbt.terminal(device, f_hz)
+        _transistor(matrix, inner, base, emitter, gm, ypi)
+        _branch(matrix, base, inner, s * device.cmu)
+        _branch(matrix, inner, collector, 1 / device.rc)
+        _branch(matrix, base, collector, s * device.cbco)
+        _branch(matrix, collector, None, substrate_y(device.ccs, nx, s))
+
+    # Catcher's junction from XP to VK, which is at AC ground, and clamp's from XP to its collector on B2P
+    for group, row, anode, cathode in (("qk", circuit.catcher, None, EMITTER), ("dq", circuit.clamp, EMITTER, BASE)):
+        junction_f = 1e-15 * (row["cmu_ff"] + row["cbco_ff"])
+        _branch(matrix, anode, cathode, s * junction_f)
+        _branch(matrix, cathode, None, substrate_y(1e-15 * row["ccs_ff"], circuit.nx[group], s))
+
+    # Cross-coupling, CCP from XP to B2N and CCN from XN to B2P
+    _cross(matrix, EMITTER, BASE, s * circuit.cc_f)
+    _cross(matrix, BASE, EMITTER, s * circuit.cc_f)
+
+    # Base bias, load and wiring
+    _branch(matrix, BASE, None, 1 / circuit.rb_ohm)
+    _branch(matrix, OUTPUT, None, 1 / circuit.rl_ohm + s * LOAD_F)
+    for node in (INPUT, EMITTER, BASE, OUTPUT):
+        _branch(matrix, node, None, s * circuit.wiring_f)
+
+    drive = np.zeros(6, complex)
+    drive[INPUT] = source
+    return matrix, drive
+
+
+def _frequencies(freq_hz):
+    freq = np.atleast_1d(np.asarray(freq_hz, dtype=float))
+    if freq.ndim != 1 or freq.size == 0 or not np.all(np.isfinite(freq)) or np.any(freq <= 0):
+        raise ValueError(f"frequencies must be positive and finite, not {freq_hz!r}")
+    return freq
+
+
+def circuit_response(circuit, freq_hz):
+    gains = []
+    for f_hz in _frequencies(freq_hz):
+        matrix, drive = nodal(circuit, f_hz)
+        voltages = np.linalg.solve(matrix, drive)
+
+        # OUTN of this side against OUTP of the other, over half the differential source
+        gains.append(-2 * voltages[OUTPUT])
+    return np.array(gains)
+
+
+# FIGURES
+def response(point, corner, freq_hz, wiring_f=0.0, bias=None):
+    """Complex gain as benches/ac.sp defines it: differential output over half the differential source."""
+    return circuit_response(half_circuit(point, corner, wiring_f, bias), freq_hz)
+
+
+def _sweep_db(point, corner, wiring_f, bias):
+    return 20 * np.log10(np.abs(response(point, corner, SWEEP_HZ, wiring_f, bias)))
+
+
+def gain_db(point, corner, wiring_f=0.0, bias=None):
+    return float(20 * np.log10(np.abs(response(point, corner, GAIN_HZ, wiring_f, bias)[0])))
+
+
+def bandwidth_ghz(point, corner, wiring_f=0.0, bias=None):
+    return figures.bandwidth_hz(SWEEP_HZ, _sweep_db(point, corner, wiring_f, bias)) / 1e9
+
+
+def peaking_db(point, corner, wiring_f=0.0, bias=None):
+    return figures.peaking_db(SWEEP_HZ, _sweep_db(point, corner, wiring_f, bias))
+
+
+def time_constants(point, corner, wiring_f=0.0, bias=None):
+    """Time constant of each node's own impedance in seconds, with the source at rest, read at TAU_HZ.
+
+    TAU_HZ lies well above the coupling corner 1/(2 pi R C), so the boost is in place. B2P has no figure of its
+    own, because its slow pole is cancelled by the boost's zero and would swamp the sum.
+    """
+    circuit = half_circuit(point, corner, wiring_f, bias)
+    matrix, _ = nodal(circuit, TAU_HZ)
+    impedance = np.diag(np.linalg.inv(matrix))
+    tau = -impedance.imag / (2 * np.pi * TAU_HZ * impedance.real)
+    return {"input": float(tau[INPUT]), "cascode_emitter": float(tau[EMITTER]), "output": float(tau[OUTPUT])}

@@ -1,0 +1,70 @@
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+
+# Put this work tree ahead of any installed fatcasc, so a clone studies its own code.
+sys.path.insert(0, str(ROOT))
+
+from fatcasc import kit, spice  # noqa: E402
+from fatcasc.equations import amp  # noqa: E402
+from fatcasc.netlist import rx_amp  # noqa: E402
+
+SCHEMATIC = ROOT / "cells" / "rx_amp.spice"
+WORK = ROOT / "build" / "studies" / "equations"
+BENCH_FIGURES = {"ac": ("gain_db", "bw_ghz", "peaking_db"), "op": ("icc_ma",)}
+
+
+class StudyError(Exception):
+    pass
+
+
+def simulated(corners):
+    """Figures of the ac and op benches on the schematic at each corner, through one pool."""
+    jobs, keys = [], []
+    for corner in corners:
+        for bench in BENCH_FIGURES:
+            jobs.append((corner, spice.deck_body(ROOT / "benches" / f"{bench}.sp"), [SCHEMATIC], None, None))
+            keys.append((corner.name, bench))
+    found = {}
+    for (name, bench), result in zip(keys, spice.run_many(jobs, WORK)):
+        if isinstance(result, Exception):
+            raise StudyError(f"{bench} at {name}: {result}")
+        missing = [figure for figure in BENCH_FIGURES[bench] if figure not in result.figures]
+        if missing:
+            raise StudyError(f"{bench} at {name} printed no {', '.join(missing)}")
+        found.setdefault(name, {}).update({figure: result.figures[figure] for figure in BENCH_FIGURES[bench]})
+    return found
+
+
+def by_hand(point, corner):
+    held = amp.stack(point, corner, amp.HELD_V)
+    device, density = amp.ic_density_ma(point, corner)
+    tau = amp.time_constants(point, corner)
+    return {"gain_db": amp.gain_db(point, corner), "bw_ghz": amp.bandwidth_ghz(point, corner),
+            "peaking_db": amp.peaking_db(point, corner), "icc_ma": amp.supply_current_at(point, corner),
+            "tau_ps": " / ".join(f"{1e12 * tau[node]:.2f}" for node in ("input", "cascode_emitter", "output")),
+            "density": f"{density:.2f} ({device.upper()})",
+            "vce2_held_v": max(held["vce_q2p_v"], held["vce_q2n_v"])}
+
+
+def main():
+    point = rx_amp.read(ROOT / "designs" / "rx_amp.toml")
+    corners = kit.corners("rx_amp")
+    bench = simulated(corners)
+
+    print("| corner | gain, hand / ngspice | bandwidth, hand / ngspice | peaking, hand / ngspice "
+          "| supply current, hand / ngspice | time constants (input / emitter / output) "
+          "| current per emitter, held | VCE2, held |")
+    print("|---|---|---|---|---|---|---|---|")
+    for corner in corners:
+        hand, sim = by_hand(point, corner), bench[corner.name]
+        print(f"| {corner.name} | {hand['gain_db']:.2f} / {sim['gain_db']:.2f} dB "
+              f"| {hand['bw_ghz']:.2f} / {sim['bw_ghz']:.2f} GHz "
+              f"| {hand['peaking_db']:.3f} / {sim['peaking_db']:.3f} dB "
+              f"| {hand['icc_ma']:.2f} / {sim['icc_ma']:.2f} mA | {hand['tau_ps']} ps "
+              f"| {hand['density']} mA | {hand['vce2_held_v']:.3f} V |")
+
+
+if __name__ == "__main__":
+    main()

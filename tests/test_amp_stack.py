@@ -1,0 +1,233 @@
+import dataclasses
+import math
+
+import pytest
+
+from fatcasc import kit, spice, tables
+from fatcasc.equations import amp
+from fatcasc.netlist import rx_amp
+
+DECK = kit.ROOT / "tests" / "cases" / "stack_op.sp"
+EDGE_DECK = kit.ROOT / "tests" / "cases" / "stack_edge.sp"
+EXTREMES = ("slow_hot", "fast_cold", "slow_cold", "slow_cold_high")
+CASES = {"quiet": 0.0, "held": amp.HELD_V}
+NODES = amp.STACK_NODES
+JUNCTIONS = [f"{kind}_{name}" for name in amp.STACK_JUNCTIONS for kind in ("vce", "vcb")]
+
+# The stack budget of fatcasc architecture (section "Bias and voltage stack") is held to 30 mV
+STACK_V = 0.030
+# A 5 % band on the current per emitter catches a tail on both sides or one emitter count too many
+EMITTER_REL = 0.05
+# The tail is 88 % of the supply current and is held to 3 % in tests/test_mirror.py, and the string, loads and
+# reference are resistor-limited, so the whole supply current is held to 3 %
+SUPPLY_REL = 0.03
+
+# NGSPICE OPERATING POINTS
+@pytest.fixture(scope="module")
+def operating_points(tmp_path_factory, committed_point):
+    folder = tmp_path_factory.mktemp("stack")
+    cell = folder / "rx_amp.spice"
+    cell.write_text(rx_amp.subcircuit(committed_point))
+    body = spice.deck_body(DECK)
+    jobs = [(kit.corner("rx_amp", name), body, [cell], None, {"held": amp.HELD_V}) for name in EXTREMES]
+    found = {}
+    for name, result in zip(EXTREMES, spice.run_many(jobs, folder / "runs")):
+        if isinstance(result, spice.SpiceError):
+            raise result
+        found[name] = result.figures
+    return found
+
+
+@pytest.fixture(scope="module")
+def icc_ma(tmp_path_factory, committed_point):
+    folder = tmp_path_factory.mktemp("op_bench")
+    cell = folder / "rx_amp.spice"
+    cell.write_text(rx_amp.subcircuit(committed_point))
+    body = spice.deck_body(kit.ROOT / "benches" / "op.sp")
+    names = ("tt", "fast_cold")
+    jobs = [(kit.corner("rx_amp", name), body, [cell], None, None) for name in names]
+    found = {}
+    for name, result in zip(names, spice.run_many(jobs, folder / "runs")):
+        if isinstance(result, spice.SpiceError):
+            raise result
+        found[name] = result.figures["icc_ma"]
+    return found
+
+
+@pytest.fixture(scope="module")
+def edge_peak_v(tmp_path_factory, committed_point):
+    folder = tmp_path_factory.mktemp("edge")
+    cell = folder / "rx_amp.spice"
+    cell.write_text(rx_amp.subcircuit(committed_point))
+    figures = spice.run_printing(kit.corner("rx_amp", "slow_cold_high"), spice.deck_body(EDGE_DECK), [cell],
+                                 ("vce2p_peak", "vce2n_peak"), folder / "run", params={"peak": 2 * amp.HELD_V})
+    return max(figures["vce2p_peak"], figures["vce2n_peak"])
+
+
+def measured(figures, case, name):
+    """A node voltage or junction voltage of one case, from the printed node voltages."""
+    if name in NODES:
+        return figures[f"{name}_{case}"]
+    kind, device = name.split("_")
+    collector, base, emitter = amp.STACK_JUNCTIONS[device]
+    other = emitter if kind == "vce" else base
+    return figures[f"{collector}_{case}"] - figures[f"{other}_{case}"]
+
+
+@pytest.fixture(scope="module")
+def hand(committed_point):
+    return {(name, case): amp.stack(committed_point, kit.corner("rx_amp", name), held)
+            for name in EXTREMES for case, held in CASES.items()}
+
+
+# STACK AGAINST NGSPICE
+@pytest.mark.slow
+@pytest.mark.parametrize("name", NODES + tuple(JUNCTIONS))
+@pytest.mark.parametrize("case", CASES)
+@pytest.mark.parametrize("corner", EXTREMES)
+def test_stack_within_30_mv(operating_points, hand, corner, case, name):
+    assert hand[corner, case][f"{name}_v"] == pytest.approx(measured(operating_points[corner], case, name),
+                                                            abs=STACK_V)
+
+
+# SUPPLY CURRENT AND CURRENT PER EMITTER
+@pytest.mark.slow
+@pytest.mark.parametrize("corner", ("tt", "fast_cold"))
+def test_supply_current_against_op_bench(icc_ma, committed_point, corner):
+    hand_ma = amp.supply_current_at(committed_point, kit.corner("rx_amp", corner))
+    assert hand_ma == pytest.approx(icc_ma[corner], rel=SUPPLY_REL)
+
+
+@pytest.mark.slow
+@pytest.mark.parametrize("device", ("q1p", "q2p"))
+def test_current_per_emitter_at_fast_cold(operating_points, committed_point, device):
+    hand = amp.per_emitter_ma(committed_point, kit.corner("rx_amp", "fast_cold"))[device]
+    nx = committed_point[device[:2]]["nx"]
+    assert hand == pytest.approx(operating_points["fast_cold"][f"ic_{device}_held"] / nx, rel=EMITTER_REL)
+
+
+@pytest.mark.slow
+def test_densest_device_at_fast_cold(operating_points, committed_point):
+    name, value = amp.ic_density_ma(committed_point, kit.corner("rx_amp", "fast_cold"))
+    figures = operating_points["fast_cold"]
+    measured_ma = {device: figures[f"ic_{device}_held"] / committed_point[device[:2]]["nx"]
+                   for device in amp.STACK_JUNCTIONS}
+    assert name == max(measured_ma, key=measured_ma.get)
+    assert value == pytest.approx(measured_ma[name], rel=EMITTER_REL)
+
+
+# LARGEST
+def test_largest_picks_the_greater_in_both_orders():
+    assert amp.largest({"q1p": 1.0, "q2p": 2.0}) == ("q2p", 2.0)
+    assert amp.largest({"q2p": 2.0, "q1p": 1.0}) == ("q2p", 2.0)
+
+
+def test_largest_keeps_the_first_of_a_tie():
+    assert amp.largest({"q2n": 2.0, "q2p": 2.0}) == ("q2n", 2.0)
+
+
+@pytest.mark.parametrize("values", [{}, {"q1p": math.nan}, {"q1p": 1.0, "q2p": math.inf}])
+def test_largest_refuses_garbled_input(values):
+    with pytest.raises(ValueError):
+        amp.largest(values)
+
+
+# PEAK VCE2
+def test_peak_vce2_picks_the_off_side_in_both_signs(committed_point):
+    corner = kit.corner("rx_amp", "slow_cold_high")
+    positive = amp.peak_vce2(committed_point, corner, amp.HELD_V)
+    negative = amp.peak_vce2(committed_point, corner, -amp.HELD_V)
+    assert (positive["device"], negative["device"]) == ("q2n", "q2p")
+    assert positive["vce2_v"] == pytest.approx(negative["vce2_v"], abs=1e-4)
+
+
+def test_base_dip_deepens_the_peak(committed_point):
+    corner = kit.corner("rx_amp", "slow_cold_high")
+    bare = amp.peak_vce2(committed_point, corner)
+    loaded = amp.peak_vce2(committed_point, corner, wiring_ff=1000.0)
+    assert 0 < loaded["dip_v"] < bare["dip_v"] < bare["swing_v"]
+    assert bare["vce2_v"] == pytest.approx(bare["held_vce2_v"] + bare["dip_v"], abs=1e-12)
+
+
+@pytest.mark.slow
+@pytest.mark.xfail(strict=True, reason="the base dips while the device still carries the tail: hand 1.145 V against "
+                                      "1.300 V from ngspice at slow_cold_high")
+def test_peak_vce2_against_the_opposite_bit(edge_peak_v, committed_point):
+    hand = amp.peak_vce2(committed_point, kit.corner("rx_amp", "slow_cold_high"))
+    assert hand["vce2_v"] == pytest.approx(edge_peak_v, abs=STACK_V)
+
+
+@pytest.mark.slow
+def test_whole_tail_bound_lies_above_the_opposite_bit(edge_peak_v, committed_point):
+    hand = amp.peak_vce2(committed_point, kit.corner("rx_amp", "slow_cold_high"))
+    assert hand["vce2_whole_tail_v"] >= edge_peak_v
+
+
+def test_peak_vce2_refuses_negative_wiring(committed_point):
+    corner = kit.corner("rx_amp", "tt")
+    with pytest.raises(ValueError, match="wiring"):
+        amp.peak_vce2(committed_point, corner, wiring_ff=-1e-6)
+
+
+# TABLE ENDS
+def test_collector_current_past_the_last_row_fails(tt):
+    last = tables.npn(tt.hbt, tt.temp, 2, amp.TABLE_LAST_MA * 2 * (1 - 1e-9), 1.0)
+    with pytest.raises(tables.TableError):
+        amp.collector_ma(tt, 2, last["vbe_v"] + 1e-4, 1.0)
+
+
+def test_collector_current_below_the_first_row_follows_the_ideal_law(tt):
+    first_ma = amp.TABLE_FIRST_MA * 2 * (1 + 1e-9)
+    first = tables.npn(tt.hbt, tt.temp, 2, first_ma, 1.0)
+    decade_v = amp.NPN_NF * amp.thermal_v(tt) * math.log(10)
+    assert amp.collector_ma(tt, 2, first["vbe_v"] - 1e-4, 1.0) < first_ma
+    assert amp.collector_ma(tt, 2, first["vbe_v"] - decade_v, 1.0) == pytest.approx(first_ma / 10, rel=1e-6)
+    assert amp.npn_at(tt, 2, first_ma / 10, 1.0)["vbe_v"] == pytest.approx(first["vbe_v"] - decade_v, abs=1e-9)
+
+
+def test_collector_current_inverts_the_table(tt):
+    row = tables.npn(tt.hbt, tt.temp, 3, 1.7, 0.9)
+    assert amp.collector_ma(tt, 3, row["vbe_v"], 0.9) == pytest.approx(1.7, rel=1e-5)
+
+
+def test_string_outside_the_table_fails(point, tt):
+    point["rs3"]["l_um"] = 0.5
+    point["rs1"]["l_um"] = 0.5
+    point["rs2"]["l_um"] = 0.5
+    with pytest.raises(tables.TableError, match="QD"):
+        amp.stack(point, tt)
+
+
+# MISSING AND GARBLED INPUT
+@pytest.mark.parametrize("group", ("rs2", "q2", "mt"))
+def test_point_without_a_group_fails(point, tt, group):
+    del point[group]
+    with pytest.raises(ValueError, match=rf"\[{group}\]"):
+        amp.stack(point, tt)
+
+
+@pytest.mark.parametrize("group, field, value", [("rl", "w_um", -1.0), ("rs1", "l_um", 0.0), ("mt", "w_um", -1.0),
+                                                 ("mt", "w_um", 0.0)])
+def test_non_positive_size_fails(point, tt, group, field, value):
+    point[group][field] = value
+    with pytest.raises(ValueError, match="positive"):
+        amp.stack(point, tt)
+
+
+@pytest.mark.parametrize("current_ma", (0.0, -1e-12))
+def test_non_positive_collector_current_fails(tt, current_ma):
+    with pytest.raises(ValueError, match="positive"):
+        amp.npn_at(tt, 2, current_ma, 1.0)
+
+
+def test_cascode_without_an_emitter_fails(point, tt):
+    point["q2"]["nx"] = 0
+    with pytest.raises(ValueError, match="emitter"):
+        amp.stack(point, tt)
+
+
+def test_unknown_corner_fails(point, tt):
+    with pytest.raises(kit.KitError):
+        kit.corner("rx_amp", "nokit")
+    with pytest.raises(tables.TableError):
+        amp.stack(point, dataclasses.replace(tt, hbt="nokit"))

@@ -2,7 +2,7 @@
 
 fatcasc sizes broadband receiver front-end blocks on IHP SG13G2. It is a Python package on numpy, scipy and optuna that drives ngspice in batch mode, with hand equations fed by its own device tables, a netlister for each block and an optimiser that re-checks every candidate in ngspice at the corners of the block's specification.
 
-The first block is `rx_amp`, a differential npn13G2 cascode with capacitive cross-coupling between the common-base emitters (the gm-boosted cascode paper, Section II). Its datasheet and hand calculation are in `doc/rx_amp.md`, and the design review findings with their cases are in `doc/design_review.rst`.
+The first block is `rx_amp`, a differential npn13G2 cascode with capacitive cross-coupling between the common-base emitters (the gm-boosted cascode paper, Section II). Its datasheet and hand calculation are in `doc/rx_amp.md`, the hand equations and their comparisons with ngspice in `doc/equations.md`, and the design review findings with their cases are in `doc/design_review.rst`.
 
 ## Set-up and use
 
@@ -20,7 +20,8 @@ Both install the Python package and its test dependencies (`pip install -e '.[te
 | `make cells` | writes `build/cells/NAME.spice` from `designs/NAME.toml` (`fatcasc netlist NAME`) |
 | `make layout` | runs `layout/NAME.py` in `klayout -zz -r` with the SG13_dev PCells and writes `build/gds/NAME.gds` |
 | `make views` | draws `doc/NAME.png` from the built layout for the datasheet |
-| `make studies` | the operating points behind the hand calculation, the offset study of rx_amp, which writes `doc/rx_amp_offset.csv`, and the self-heating study |
+| `make tables` | characterises npn13G2, sg13_hv_nmos, sg13_lv_nmos, rppd and cap_cmim into `data/` (`fatcasc tables`, about 2.5 minutes on four cores); the tables are committed, so neither CI nor `make test` runs it |
+| `make studies` | the operating points behind the hand calculation, the offset study of rx_amp, which writes `doc/rx_amp_offset.csv`, the self-heating study and the hand equations against the benches at each corner |
 | `make signoff` | `signoff run signoff/NAME.toml` on what was just built |
 | `make pytest` | the unit and comparison tests |
 
@@ -34,7 +35,8 @@ The machine image provides ngspice 45, KLayout, Magic, Netgen, the IHP SG13G2 ki
 
 | folder | contents |
 |---|---|
-| `fatcasc/` | the package: kit data, batch ngspice, netlisters, hand equations |
+| `fatcasc/` | the package: kit data, batch ngspice, device tables, netlisters, hand equations and their figure code |
+| `data/` | device tables (CSV) from `fatcasc tables`, committed with their generator |
 | `designs/` | design points (TOML) |
 | `cells/` | generated schematics, committed for review and checked against the built ones |
 | `benches/` | ngspice decks shared by the tool and signoff |

@@ -102,7 +102,7 @@ With Nx = 2 the same current gives 1/Gm = 12.5 x 1.61 + 14.3 = 34.4 ohm and only
 - cascode emitter: 27 ohm x 45 fF = 1.2 ps, before any help from the cross-coupling;
 - output: 66 ohm x (50 fF load + 7 fF of Q2 + 5 fF of wiring) = 4.1 ps.
 
-The capacitances are ngspice's operating-point values of the VBIC model at slow_hot. The sum is 7.7 ps, or 20.7 GHz. ngspice gives 24.3 GHz on the schematic and 23.3 GHz after extraction, because a sum of time constants is pessimistic for poles this far apart. Ten femtofarads more on each output would cost about 2 GHz, so the wiring on OUTP and OUTN is kept short.
+The capacitances are ngspice's operating-point values of the VBIC model at slow_hot. The sum is 7.7 ps, or 20.7 GHz. ngspice gives 24.3 GHz on the schematic and 23.3 GHz after extraction, because a sum of time constants is pessimistic for poles this far apart. Ten femtofarads more on each output would cost about 2 GHz, so the wiring on OUTP and OUTN is kept short. The tool's own equations (`doc/equations.md`) solve the response of one side instead of summing time constants, and read 24.0 GHz at slow_hot against ngspice's 23.8 GHz on the schematic.
 
 ### Current per emitter (review finding 6)
 
