@@ -316,15 +316,17 @@ wrdata second.txt ic gm
 .endc
 """
 
-HV_DECK = """* sg13_hv_nmos second look
+MOS_DECK = """* MOS second look
 Vd d 0 dc {vds}
 Vg g 0 dc {vgs}
-X1 d g 0 0 sg13_hv_nmos w=10u l={length}u ng=1 m=1
+X1 d g 0 0 {device} w=10u l={length}u ng=1 m=1
 .control
 op
-let id_a = @n.x1.nsg13_hv_nmos[ids]
-let gm_s = @n.x1.nsg13_hv_nmos[gm]
-print id_a gm_s
+let id_a = @n.x1.n{device}[ids]
+let gm_s = @n.x1.n{device}[gm]
+let gds_s = @n.x1.n{device}[gds]
+let cgg_f = @n.x1.n{device}[cgg]
+print id_a gm_s gds_s cgg_f
 .endc
 """
 
@@ -356,10 +358,17 @@ op
 let ic_a = -i(vc)
 let rise_k = v(x1.t)
 print ic_a rise_k
+let ib_a = -i(vb)
+let cpi_f = @q.x1.qnpn13g2[cbe] + @q.x1.qnpn13g2[cbex]
+let cmu_f = @q.x1.qnpn13g2[cbc] + @q.x1.qnpn13g2[cbcx] + @q.x1.qnpn13g2[cbep]
+let ccs_f = @q.x1.qnpn13g2[cbcp]
+let rpi_ohm = 1/@q.x1.qnpn13g2[gpi]
+let rbi_ohm = 1/@q.x1.qnpn13g2[gx]
+print ib_a cpi_f cmu_f ccs_f rpi_ohm rbi_ohm
 showmod q.x1.qnpn13g2
 .endc
 """
-CARD = ("tnom", "rcx", "xrcx", "rci", "xrci", "cbeo", "cbco")
+CARD = ("tnom", "rcx", "xrcx", "rci", "xrci", "cbeo", "cbco", "rbx", "xrbx", "re", "xre")
 
 
 @pytest.mark.slow
@@ -384,18 +393,48 @@ def test_npn_card_columns_against_second_simulation(tmp_path):
     assert row["cbeo_ff"] == pytest.approx(card["cbeo"] * 1e15, rel=1e-4)
     assert row["cbco_ff"] == pytest.approx(card["cbco"] * 1e15, rel=1e-4)
 
+    # Core values and base resistance at the same point. The table holds its current to 0.5 %, and 2 % still fails
+    # a capacitance taken from the wrong junction or a resistance left at TNOM (rbx rises 29 % at 125 C).
+    figures = result.figures
+    assert row["ib_ua"] == pytest.approx(figures["ib_a"] * 1e6, rel=0.02)
+    assert row["beta"] == pytest.approx(figures["ic_a"] / figures["ib_a"], rel=0.02)
+    for name in ("cpi", "cmu", "ccs"):
+        assert row[f"{name}_ff"] == pytest.approx(figures[f"{name}_f"] * 1e15, rel=0.02)
+    assert row["rpi_ohm"] == pytest.approx(figures["rpi_ohm"], rel=0.02)
+    assert row["rb_ohm"] == pytest.approx(card["rbx"] * ratio ** card["xrbx"] + figures["rbi_ohm"], rel=0.02)
+    assert row["re_ohm"] == pytest.approx(card["re"] * ratio ** card["xre"], rel=0.02)
+
 
 @pytest.mark.slow
-def test_hv_nmos_row_against_second_simulation(tmp_path):
-    length, vds = 1.0, 2.0
-    row = tables.mos(kit.HV_NMOS, "ss", 125, length, vds, 8.0)
-    corner = kit.Corner("second", "ss", "typ", "typ", "typ", 3.3, 125)
-    deck = HV_DECK.format(vds=vds, vgs=row["vgs_v"], length=length)
-    figures = spice.run_printing(corner, deck, [], ["id_a", "gm_s"], tmp_path)
+@pytest.mark.parametrize("device, corner_name, temp_c, length, vds, gm_id", [
+    (kit.HV_NMOS, "ss", 125, 1.0, 2.0, 8.0),
+    (kit.LV_NMOS, "ff", -40, 0.2, 0.6, 12.0),
+])
+def test_mos_row_against_second_simulation(tmp_path, device, corner_name, temp_c, length, vds, gm_id):
+    row = tables.mos(device, corner_name, temp_c, length, vds, gm_id)
+    corner = kit.Corner("second", corner_name, "typ", "typ", "typ", 3.3, temp_c)
+    deck = MOS_DECK.format(device=device, vds=vds, vgs=row["vgs_v"], length=length)
+    figures = spice.run_printing(corner, deck, [], ["id_a", "gm_s", "gds_s", "cgg_f"], tmp_path)
     # The table interpolates VGS and log ID on 2 mV steps, which stays well inside 2 %, while a wrong corner,
     # temperature or width moves ID by far more.
     assert figures["id_a"] * 1e6 / 10.0 == pytest.approx(row["id_ua_per_um"], rel=0.02)
     assert figures["gm_s"] * 1e6 / 10.0 == pytest.approx(row["gm_id"] * row["id_ua_per_um"], rel=0.02)
+    assert figures["gds_s"] * 1e6 / 10.0 == pytest.approx(row["gds_us_per_um"], rel=0.02)
+    assert figures["cgg_f"] * 1e15 / 10.0 == pytest.approx(row["cgg_ff_per_um"], rel=0.02)
+
+
+# PASSIVES BY HAND
+def test_rppd_against_hand_value():
+    # RREF of rx_amp: 260 ohm per square over w + 6 nm and two 35 ohm um heads (resistors_mod.lib at typ). The
+    # hand value is held to ngspice within 2 % in tests/test_hand_rx_amp.py, and a factor of 2 misses by far.
+    hand_ohm = 260.0 * 26.0 / 1.006 + 2 * 35.0
+    assert tables.rppd_ohm("typ", 27, 1.0, 26.0) == pytest.approx(hand_ohm, rel=0.03)
+
+
+def test_cmim_against_hand_value():
+    # 1.5 fF per um2 of area and 0.04 fF per um of edge (capacitors_mod.lib at typ)
+    hand_ff = 1.5 * 10.0 * 10.0 + 0.04 * 4 * 10.0
+    assert tables.cmim_ff("typ", 10.0, 10.0) == pytest.approx(hand_ff, rel=0.01)
 
 
 # GENERATOR FAILURES

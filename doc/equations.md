@@ -18,7 +18,7 @@ The npn13G2 rows hold the self-heated operating point at the row's terminal VCE 
 
 A lookup interpolates in log current and linear VCE (linear gm/ID, VDS and log L for MOS, linear length for rppd, area for cmim). A query outside a table's range, an unknown corner, temperature, Nx or width, a missing file or column and a garbled number each raise `TableError`. Nothing is extrapolated or clamped. Where an equation needs a device below the table (the catchers carry 0.15 nA per emitter at fast_cold with no signal), `amp.npn_at` continues the table's first row along exp(VBE/(NF VT)) with the card's NF of 1.018, and says so.
 
-Two runs of the generator's own figures are compared with ngspice decks written in `tests/test_tables.py`. At wcs, 125 degC, Nx = 4, 0.4 mA and 1.3 V the table's VBE is within 0.001 mV and gm within 0.001 %, and the hv_nmos row at ss, 125 degC, L = 1 um, 2 V and gm/ID = 8 is within 0.001 % in ID/W and gm.
+`tests/test_tables.py` compares table rows with ngspice decks of its own, written apart from the generator. At wcs, 125 degC, Nx = 4, 0.4 mA and 1.3 V the npn13G2 row's VBE is within 0.001 mV and gm within 0.001 %, its base current, Cpi, Cmu, CCS, rpi, rb and re are within 2 % of the operating-point values and the card's temperature law, and its rc, CBEO and CBCO are within 1 %. The hv_nmos row at ss, 125 degC, L = 1 um, 2 V and gm/ID = 8 and the lv_nmos row at ff, -40 degC, L = 0.2 um, 0.6 V and gm/ID = 12 are within 0.001 % in ID/W, gm, gds and Cgg. The rppd table gives 6750 ohm for RREF (w = 1 um, l = 26 um) against 6790 ohm by hand from the sheet and head resistances, and the cmim table gives 151.6 fF for a 10 um square, exactly the hand value from the area and edge capacitances.
 
 ## Equations
 
