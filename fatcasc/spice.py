@@ -115,13 +115,17 @@ def run(corner, body, cells, folder=None, seed=None, params=None, limit=600):
     return Result(figures(log), log, folder)
 
 
-def run_printing(corner, body, cells, names, folder=None, params=None):
-    """The figures of one run, which must print every one of names."""
-    figures = run(corner, body, cells, folder, params=params).figures
+def need(figures, names, where):
+    """figures, which must hold every one of names. where names the run in the message."""
     missing = [name for name in names if name not in figures]
     if missing:
-        raise SpiceError(f"{corner.name} printed no {', '.join(missing)}")
+        raise SpiceError(f"{where} printed no {', '.join(missing)}")
     return figures
+
+
+def run_printing(corner, body, cells, names, folder=None, params=None):
+    """The figures of one run, which must print every one of names."""
+    return need(run(corner, body, cells, folder, params=params).figures, names, corner.name)
 
 
 def workers():
@@ -147,3 +151,16 @@ def run_many(runs, top, jobs=None):
     size = min(workers(), jobs or workers(), len(work) or 1)
     with ProcessPoolExecutor(max_workers=size) as pool:
         return list(pool.map(_job, work))
+
+
+def run_all(runs, top, labels, jobs=None):
+    """{label: Result} of run_many, where the first failed run raises with its label."""
+    labels = list(labels)
+    if len(labels) != len(runs) or len(set(labels)) != len(labels):
+        raise SpiceError(f"{len(runs)} runs need as many different labels, not {labels}")
+    found = {}
+    for label, result in zip(labels, run_many(runs, top, jobs)):
+        if isinstance(result, Exception):
+            raise SpiceError(f"{label}: {result}")
+        found[label] = result
+    return found

@@ -1,5 +1,6 @@
 import csv
 import functools
+import itertools
 import math
 import os
 import shutil
@@ -342,11 +343,11 @@ def _simulate(name, runs, jobs):
         if deck not in bodies:
             bodies[deck] = spice.deck_body(BENCHES / deck)
         work.append((corner, bodies[deck], [], None, params))
-    results = spice.run_many(work, top, jobs=jobs)
-    for (label, *_), result in zip(runs, results):
-        if isinstance(result, Exception):
-            raise TableError(f"{label}: {result}")
-    return [(label, result) for (label, *_), result in zip(runs, results)]
+    try:
+        results = spice.run_all(work, top, [label for label, *_ in runs], jobs)
+    except spice.SpiceError as error:
+        raise TableError(str(error)) from None
+    return list(results.items())
 
 
 def _figure(label, figures, name):
@@ -391,22 +392,23 @@ def _write(kind, rows):
     return path
 
 
+def _make_passive(kind, figure, runs, corner_of, jobs):
+    """Rows of a passive device's table, one positive figure a run."""
+    rows = []
+    for (label, result), (_, corner, _, params) in zip(_simulate(kind, runs, jobs), runs):
+        value = _figure(label, result.figures, figure)
+        if value <= 0:
+            raise TableError(f"{label}: {figure} is {value}, not positive")
+        rows.append({"corner": getattr(corner, corner_of), "temp_c": corner.temp, **params, figure: value})
+    return [_write(kind, rows)]
+
+
 def make_rppd(jobs=None):
     runs = []
-    for corner in RES_CORNERS:
-        for temp_c in TEMPS_C:
-            for w_um in RPPD_W_UM:
-                for l_um in RPPD_L_UM:
-                    label = f"rppd at {corner}, {temp_c:g} C, w {w_um:g} um, l {l_um:g} um"
-                    runs.append((label, _kit_corner(label, temp_c, res=corner), "rppd.sp",
-                                 {"w_um": w_um, "l_um": l_um}))
-    rows = []
-    for (label, result), (_, corner, _, params) in zip(_simulate("rppd", runs, jobs), runs):
-        resistance = _figure(label, result.figures, "r_ohm")
-        if resistance <= 0:
-            raise TableError(f"{label}: resistance {resistance} ohm")
-        rows.append({"corner": corner.res, "temp_c": corner.temp, **params, "r_ohm": resistance})
-    return [_write("rppd", rows)]
+    for corner, temp_c, w_um, l_um in itertools.product(RES_CORNERS, TEMPS_C, RPPD_W_UM, RPPD_L_UM):
+        label = f"rppd at {corner}, {temp_c:g} C, w {w_um:g} um, l {l_um:g} um"
+        runs.append((label, _kit_corner(label, temp_c, res=corner), "rppd.sp", {"w_um": w_um, "l_um": l_um}))
+    return _make_passive("rppd", "r_ohm", runs, "res", jobs)
 
 
 def make_cmim(jobs=None):
@@ -416,13 +418,7 @@ def make_cmim(jobs=None):
             label = f"cap_cmim at {corner}, {side:g} x {side:g} um"
             runs.append((label, _kit_corner(label, CMIM_TEMP_C, cap=corner), "cmim.sp",
                          {"w_um": side, "l_um": side}))
-    rows = []
-    for (label, result), (_, corner, _, params) in zip(_simulate("cmim", runs, jobs), runs):
-        capacitance = _figure(label, result.figures, "c_ff")
-        if capacitance <= 0:
-            raise TableError(f"{label}: capacitance {capacitance} fF")
-        rows.append({"corner": corner.cap, **params, "c_ff": capacitance})
-    return [_write("cmim", rows)]
+    return _make_passive("cmim", "c_ff", runs, "cap", jobs)
 
 
 def _mos_rows(label, folder, corner, temp_c, l_um, vds_v):
@@ -468,14 +464,11 @@ def _mos_rows(label, folder, corner, temp_c, l_um, vds_v):
 def make_mos(jobs=None):
     runs, devices = [], []
     for device, setup in MOS_DEVICES.items():
-        for corner in MOS_CORNERS:
-            for temp_c in TEMPS_C:
-                for l_um in setup["l_um"]:
-                    for vds_v in setup["vds_v"]:
-                        label = f"{device} at {corner}, {temp_c:g} C, L {l_um:g} um, VDS {vds_v:g} V"
-                        runs.append((label, _kit_corner(label, temp_c, process=corner), setup["deck"],
-                                     {"w_um": MOS_WIDTH_UM, "l_um": l_um, "vds_v": vds_v}))
-                        devices.append(device)
+        for corner, temp_c, l_um, vds_v in itertools.product(MOS_CORNERS, TEMPS_C, setup["l_um"], setup["vds_v"]):
+            label = f"{device} at {corner}, {temp_c:g} C, L {l_um:g} um, VDS {vds_v:g} V"
+            runs.append((label, _kit_corner(label, temp_c, process=corner), setup["deck"],
+                         {"w_um": MOS_WIDTH_UM, "l_um": l_um, "vds_v": vds_v}))
+            devices.append(device)
     results = _simulate("mos", runs, jobs)
     rows = {device: [] for device in MOS_DEVICES}
     for (label, result), (_, corner, _, params), device in zip(results, runs, devices):
@@ -528,14 +521,11 @@ def _npn_rows(label, figures, corner, temp_c, nx, vce_v, grid):
 def make_npn(jobs=None):
     grid = _grid_ma()
     runs = []
-    for corner in HBT_CORNERS:
-        for temp_c in TEMPS_C:
-            for nx in NX:
-                for vce_v in VCE_V:
-                    label = f"npn13G2 at {corner}, {temp_c:g} C, Nx {nx}, VCE {vce_v:g} V"
-                    runs.append((label, _kit_corner(label, temp_c, hbt=corner), "npn.sp",
-                                 {"nx": nx, "vce_v": vce_v, "first_a": IC_FIRST_MA * 1e-3,
-                                  "last_a": IC_LAST_MA * 1e-3, "per_decade": IC_PER_DECADE}))
+    for corner, temp_c, nx, vce_v in itertools.product(HBT_CORNERS, TEMPS_C, NX, VCE_V):
+        label = f"npn13G2 at {corner}, {temp_c:g} C, Nx {nx}, VCE {vce_v:g} V"
+        runs.append((label, _kit_corner(label, temp_c, hbt=corner), "npn.sp",
+                     {"nx": nx, "vce_v": vce_v, "first_a": IC_FIRST_MA * 1e-3, "last_a": IC_LAST_MA * 1e-3,
+                      "per_decade": IC_PER_DECADE}))
     rows = []
     for (label, result), (_, corner, _, params) in zip(_simulate("npn", runs, jobs), runs):
         rows += _npn_rows(label, result.figures, corner.hbt, corner.temp, params["nx"], params["vce_v"], grid)

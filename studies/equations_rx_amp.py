@@ -15,25 +15,15 @@ WORK = ROOT / "build" / "studies" / "equations"
 BENCH_FIGURES = {"ac": ("gain_db", "bw_ghz", "peaking_db"), "op": ("icc_ma",)}
 
 
-class StudyError(Exception):
-    pass
-
-
 def simulated(corners):
     """Figures of the ac and op benches on the schematic at each corner, through one pool."""
-    jobs, keys = [], []
-    for corner in corners:
-        for bench in BENCH_FIGURES:
-            jobs.append((corner, spice.deck_body(ROOT / "benches" / f"{bench}.sp"), [SCHEMATIC], None, None))
-            keys.append((corner.name, bench))
+    runs = {(corner.name, bench): (corner, spice.deck_body(ROOT / "benches" / f"{bench}.sp"), [SCHEMATIC], None, None)
+            for corner in corners for bench in BENCH_FIGURES}
+    results = spice.run_all(list(runs.values()), WORK, [f"{bench} at {name}" for name, bench in runs])
     found = {}
-    for (name, bench), result in zip(keys, spice.run_many(jobs, WORK)):
-        if isinstance(result, Exception):
-            raise StudyError(f"{bench} at {name}: {result}")
-        missing = [figure for figure in BENCH_FIGURES[bench] if figure not in result.figures]
-        if missing:
-            raise StudyError(f"{bench} at {name} printed no {', '.join(missing)}")
-        found.setdefault(name, {}).update({figure: result.figures[figure] for figure in BENCH_FIGURES[bench]})
+    for (name, bench), result in zip(runs, results.values()):
+        figures = spice.need(result.figures, BENCH_FIGURES[bench], f"{bench} at {name}")
+        found.setdefault(name, {}).update({figure: figures[figure] for figure in BENCH_FIGURES[bench]})
     return found
 
 

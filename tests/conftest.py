@@ -37,3 +37,11 @@ def point(committed_point):
 @pytest.fixture(scope="session")
 def tt():
     return kit.corner("rx_amp", "tt")
+
+
+@pytest.fixture(scope="session")
+def schematic(tmp_path_factory, committed_point):
+    """The committed design point's subcircuit, netlisted afresh."""
+    cell = tmp_path_factory.mktemp("schematic") / "rx_amp.spice"
+    cell.write_text(rx_amp.subcircuit(committed_point))
+    return cell

@@ -83,12 +83,8 @@ def ngspice(tmp_path_factory, committed_point, tt):
     jobs[("ac_wired", "tt")] = (tt, bench, [wired], None, None)
     jobs[("tau", "tt")] = (tt, driving_point_deck(), [plain], None, None)
 
-    found = {}
-    for key, result in zip(jobs, spice.run_many(list(jobs.values()), top)):
-        if isinstance(result, spice.SpiceError):
-            raise result
-        found[key] = result.figures
-    return found
+    results = spice.run_all(list(jobs.values()), top, [f"{bench} at {name}" for bench, name in jobs])
+    return {key: result.figures for key, result in zip(jobs, results.values())}
 
 
 def bias(ngspice, name):
@@ -96,20 +92,17 @@ def bias(ngspice, name):
 
 
 # AGAINST THE AC BENCH
-@pytest.mark.slow
-@pytest.mark.parametrize("name", CORNERS)
-def test_gain_against_ac_bench(ngspice, committed_point, name):
-    corner = kit.corner("rx_amp", name)
-    hand = amp.gain_db(committed_point, corner, bias=bias(ngspice, name))
-    assert hand == pytest.approx(ngspice[("ac", name)]["gain_db"], abs=GAIN_DB)
+# Hand function and band of each figure
+AGAINST_BENCH = {"gain_db": (amp.gain_db, {"abs": GAIN_DB}), "bw_ghz": (amp.bandwidth_ghz, {"rel": BANDWIDTH_REL})}
 
 
 @pytest.mark.slow
-@pytest.mark.parametrize("name", CORNERS)
-def test_bandwidth_against_ac_bench(ngspice, committed_point, name):
-    corner = kit.corner("rx_amp", name)
-    hand = amp.bandwidth_ghz(committed_point, corner, bias=bias(ngspice, name))
-    assert hand == pytest.approx(ngspice[("ac", name)]["bw_ghz"], rel=BANDWIDTH_REL)
+@pytest.mark.parametrize("figure, name", [(figure, name) for figure in AGAINST_BENCH for name in CORNERS],
+                         ids=lambda value: value)
+def test_figure_against_ac_bench(ngspice, committed_point, figure, name):
+    function, band = AGAINST_BENCH[figure]
+    hand = function(committed_point, kit.corner("rx_amp", name), bias=bias(ngspice, name))
+    assert hand == pytest.approx(ngspice[("ac", name)][figure], **band)
 
 
 @pytest.mark.slow

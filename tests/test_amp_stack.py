@@ -3,9 +3,8 @@ import math
 
 import pytest
 
-from fatcasc import kit, spice, tables
+from fatcasc import figures, kit, spice, tables
 from fatcasc.equations import amp
-from fatcasc.netlist import rx_amp
 
 DECK = kit.ROOT / "tests" / "cases" / "stack_op.sp"
 EDGE_DECK = kit.ROOT / "tests" / "cases" / "stack_edge.sp"
@@ -24,43 +23,27 @@ SUPPLY_REL = 0.03
 
 # NGSPICE OPERATING POINTS
 @pytest.fixture(scope="module")
-def operating_points(tmp_path_factory, committed_point):
-    folder = tmp_path_factory.mktemp("stack")
-    cell = folder / "rx_amp.spice"
-    cell.write_text(rx_amp.subcircuit(committed_point))
+def operating_points(tmp_path_factory, schematic):
     body = spice.deck_body(DECK)
-    jobs = [(kit.corner("rx_amp", name), body, [cell], None, {"held": amp.HELD_V}) for name in EXTREMES]
-    found = {}
-    for name, result in zip(EXTREMES, spice.run_many(jobs, folder / "runs")):
-        if isinstance(result, spice.SpiceError):
-            raise result
-        found[name] = result.figures
-    return found
+    runs = [(kit.corner("rx_amp", name), body, [schematic], None, {"held": amp.HELD_V}) for name in EXTREMES]
+    results = spice.run_all(runs, tmp_path_factory.mktemp("stack"), EXTREMES)
+    return {name: result.figures for name, result in results.items()}
 
 
 @pytest.fixture(scope="module")
-def icc_ma(tmp_path_factory, committed_point):
-    folder = tmp_path_factory.mktemp("op_bench")
-    cell = folder / "rx_amp.spice"
-    cell.write_text(rx_amp.subcircuit(committed_point))
+def icc_ma(tmp_path_factory, schematic):
     body = spice.deck_body(kit.ROOT / "benches" / "op.sp")
     names = ("tt", "fast_cold")
-    jobs = [(kit.corner("rx_amp", name), body, [cell], None, None) for name in names]
-    found = {}
-    for name, result in zip(names, spice.run_many(jobs, folder / "runs")):
-        if isinstance(result, spice.SpiceError):
-            raise result
-        found[name] = result.figures["icc_ma"]
-    return found
+    runs = [(kit.corner("rx_amp", name), body, [schematic], None, None) for name in names]
+    results = spice.run_all(runs, tmp_path_factory.mktemp("op_bench"), names)
+    return {name: spice.need(result.figures, ["icc_ma"], name)["icc_ma"] for name, result in results.items()}
 
 
 @pytest.fixture(scope="module")
-def edge_peak_v(tmp_path_factory, committed_point):
-    folder = tmp_path_factory.mktemp("edge")
-    cell = folder / "rx_amp.spice"
-    cell.write_text(rx_amp.subcircuit(committed_point))
-    figures = spice.run_printing(kit.corner("rx_amp", "slow_cold_high"), spice.deck_body(EDGE_DECK), [cell],
-                                 ("vce2p_peak", "vce2n_peak"), folder / "run", params={"peak": 2 * amp.HELD_V})
+def edge_peak_v(tmp_path_factory, schematic):
+    figures = spice.run_printing(kit.corner("rx_amp", "slow_cold_high"), spice.deck_body(EDGE_DECK), [schematic],
+                                 ("vce2p_peak", "vce2n_peak"), tmp_path_factory.mktemp("edge"),
+                                 params={"peak": 2 * amp.HELD_V})
     return max(figures["vce2p_peak"], figures["vce2n_peak"])
 
 
@@ -116,20 +99,18 @@ def test_densest_device_at_fast_cold(operating_points, committed_point):
     assert value == pytest.approx(measured_ma[name], rel=EMITTER_REL)
 
 
-# LARGEST
-def test_largest_picks_the_greater_in_both_orders():
-    assert amp.largest({"q1p": 1.0, "q2p": 2.0}) == ("q2p", 2.0)
-    assert amp.largest({"q2p": 2.0, "q1p": 1.0}) == ("q2p", 2.0)
+# DENSEST DEVICE PICK
+@pytest.mark.parametrize("currents", [{"q1p": 1.0, "q2p": 2.0}, {"q2p": 2.0, "q1p": 1.0}])
+def test_density_picks_the_greater_in_both_orders(monkeypatch, committed_point, tt, currents):
+    monkeypatch.setattr(amp, "per_emitter_ma", lambda *arguments: currents)
+    assert amp.ic_density_ma(committed_point, tt) == ("q2p", 2.0)
 
 
-def test_largest_keeps_the_first_of_a_tie():
-    assert amp.largest({"q2n": 2.0, "q2p": 2.0}) == ("q2n", 2.0)
-
-
-@pytest.mark.parametrize("values", [{}, {"q1p": math.nan}, {"q1p": 1.0, "q2p": math.inf}])
-def test_largest_refuses_garbled_input(values):
-    with pytest.raises(ValueError):
-        amp.largest(values)
+@pytest.mark.parametrize("currents", [{}, {"q1p": math.nan}, {"q1p": 1.0, "q2p": math.inf}])
+def test_density_refuses_garbled_currents(monkeypatch, committed_point, tt, currents):
+    monkeypatch.setattr(amp, "per_emitter_ma", lambda *arguments: currents)
+    with pytest.raises(figures.FigureError):
+        amp.ic_density_ma(committed_point, tt)
 
 
 # PEAK VCE2

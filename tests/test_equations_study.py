@@ -16,9 +16,9 @@ PRINTED = {"ac": {"gain_db": 13.5, "bw_ghz": 28.3, "peaking_db": 0.06}, "op": {"
 
 def pool_printing(printed):
     """A stand-in for spice.run_many whose runs print the given figures, ac and op in turn."""
-    def run_many(jobs, top):
+    def run_many(runs, top, jobs=None):
         results = []
-        for index, _ in enumerate(jobs):
+        for index, _ in enumerate(runs):
             found = printed["ac" if index % 2 == 0 else "op"]
             results.append(found if isinstance(found, Exception) else spice.Result(dict(found), "", Path(top)))
         return results
@@ -36,12 +36,12 @@ def test_missing_figure_fails(monkeypatch, tt, bench, figure):
     printed = {name: dict(values) for name, values in PRINTED.items()}
     del printed[bench][figure]
     monkeypatch.setattr(study.spice, "run_many", pool_printing(printed))
-    with pytest.raises(study.StudyError, match=f"{bench} at tt printed no {figure}"):
+    with pytest.raises(spice.SpiceError, match=f"{bench} at tt printed no {figure}"):
         study.simulated([tt])
 
 
 def test_failed_run_fails(monkeypatch, tt):
     printed = dict(PRINTED, op=spice.SpiceError("ngspice failed at tt: Error: no such vector"))
     monkeypatch.setattr(study.spice, "run_many", pool_printing(printed))
-    with pytest.raises(study.StudyError, match="op at tt: ngspice failed"):
+    with pytest.raises(spice.SpiceError, match="op at tt: ngspice failed"):
         study.simulated([tt])

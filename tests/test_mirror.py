@@ -4,7 +4,6 @@ import pytest
 
 from fatcasc import kit, spice, tables
 from fatcasc.equations import mirror
-from fatcasc.netlist import rx_amp
 
 DECK = kit.ROOT / "tests" / "cases" / "stack_op.sp"
 CORNERS = ("tt", "fast_cold")
@@ -16,18 +15,11 @@ REFERENCE_REL = 0.03
 
 
 @pytest.fixture(scope="module")
-def operating_points(tmp_path_factory, committed_point):
-    folder = tmp_path_factory.mktemp("mirror")
-    cell = folder / "rx_amp.spice"
-    cell.write_text(rx_amp.subcircuit(committed_point))
+def operating_points(tmp_path_factory, schematic):
     body = spice.deck_body(DECK)
-    jobs = [(kit.corner("rx_amp", name), body, [cell], None, {"held": 0.0}) for name in CORNERS]
-    found = {}
-    for name, result in zip(CORNERS, spice.run_many(jobs, folder / "runs")):
-        if isinstance(result, spice.SpiceError):
-            raise result
-        found[name] = result.figures
-    return found
+    runs = [(kit.corner("rx_amp", name), body, [schematic], None, {"held": 0.0}) for name in CORNERS]
+    results = spice.run_all(runs, tmp_path_factory.mktemp("mirror"), CORNERS)
+    return {name: result.figures for name, result in results.items()}
 
 
 # AGAINST NGSPICE

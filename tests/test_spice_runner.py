@@ -63,3 +63,22 @@ def test_run_printing_needs_every_name(fake_ngspice, tmp_path, tt):
     fake_ngspice("echo 'gain_db = 1.25'")
     with pytest.raises(spice.SpiceError, match="printed no bw_ghz"):
         spice.run_printing(tt, BODY, [], ["gain_db", "bw_ghz"], tmp_path / "run")
+
+
+# A POOL OF RUNS
+def test_run_all_keys_results_by_label(fake_ngspice, tmp_path, tt):
+    fake_ngspice("echo 'gain_db = 1.25'")
+    found = spice.run_all([(tt, BODY, [], None, None)] * 2, tmp_path, ["first", "second"], jobs=1)
+    assert list(found) == ["first", "second"] and found["second"].figures == {"gain_db": 1.25}
+
+
+def test_run_all_names_the_failed_run(fake_ngspice, tmp_path, tt):
+    fake_ngspice("echo 'Error: no such vector outq'")
+    with pytest.raises(spice.SpiceError, match="^second: ngspice failed"):
+        spice.run_all([(tt, BODY, [], None, None)] * 2, tmp_path, ["second", "third"], jobs=1)
+
+
+@pytest.mark.parametrize("labels", [["only"], ["same", "same"]])
+def test_run_all_needs_one_label_a_run(tmp_path, tt, labels):
+    with pytest.raises(spice.SpiceError, match="different labels"):
+        spice.run_all([(tt, BODY, [], None, None)] * 2, tmp_path, labels)

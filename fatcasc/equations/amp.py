@@ -7,7 +7,7 @@ import numpy as np
 from scipy import optimize
 
 from .. import figures, kit, tables
-from . import hbt, mirror
+from . import group, hbt, mirror
 
 # Hand estimates at 27 C, from the kit's typical models at the design's current densities
 VGS_HV_NMOS = 1.05   # V, sg13_hv_nmos diode near 25 uA per um of width at l = 0.5 um
@@ -80,25 +80,19 @@ STACK_JUNCTIONS = {"q1p": ("xp", "inp", "tail"), "q1n": ("xn", "inn", "tail"),
                    "q2p": ("outn", "b2p", "xp"), "q2n": ("outp", "b2n", "xn")}
 
 
-def _group(point, name):
-    if name not in point:
-        raise ValueError(f"the design point has no group [{name}]")
-    return point[name]
-
-
 def resistors_at(point, corner):
     """rppd values of the bias and signal resistors at the corner, from the rppd table."""
     found = {}
     for name in BIAS_RESISTORS:
-        group = _group(point, name)
-        if not (group["w_um"] > 0 and group["l_um"] > 0):
-            raise ValueError(f"[{name}] needs a positive size, not w = {group['w_um']} um, l = {group['l_um']} um")
-        found[name] = tables.rppd_ohm(corner.res, corner.temp, group["w_um"], group["l_um"])
+        size = group(point, name)
+        if not (size["w_um"] > 0 and size["l_um"] > 0):
+            raise ValueError(f"[{name}] needs a positive size, not w = {size['w_um']} um, l = {size['l_um']} um")
+        found[name] = tables.rppd_ohm(corner.res, corner.temp, size["w_um"], size["l_um"])
     return found
 
 
 def _emitters(point, name):
-    nx = _group(point, name)["nx"]
+    nx = group(point, name)["nx"]
     if nx < 1:
         raise ValueError(f"[{name}] needs at least one emitter, not Nx = {nx}")
     return nx
@@ -292,20 +286,7 @@ def per_emitter_ma(point, corner, held_v=HELD_V):
 
 def ic_density_ma(point, corner, held_v=HELD_V):
     """(device, current per emitter) of the densest of Q1P, Q1N, Q2P and Q2N with the input held."""
-    return largest(per_emitter_ma(point, corner, held_v))
-
-
-def largest(values):
-    """(name, value) of the greatest of {name: value}. A tie keeps the name written first."""
-    if not values:
-        raise ValueError("nothing to pick the largest from")
-    name = None
-    for key, value in values.items():
-        if not math.isfinite(value):
-            raise ValueError(f"{key} is {value}")
-        if name is None or value > values[name]:
-            name = key
-    return name, values[name]
+    return figures.worst(per_emitter_ma(point, corner, held_v), "max")
 
 
 def peak_vce2(point, corner, held_v=HELD_V, wiring_ff=0.0):
@@ -330,7 +311,7 @@ def peak_vce2(point, corner, held_v=HELD_V, wiring_ff=0.0):
     off, on = ("p", "n") if found["ic_q2p_ma"] < found["ic_q2n_ma"] else ("n", "p")
     out = "outn" if off == "p" else "outp"
     row = npn_at(corner, _emitters(point, "q2"), found[f"ic_q2{off}_ma"], found[f"vce_q2{off}_v"])
-    cc = _group(point, "cc")
+    cc = group(point, "cc")
     coupling_ff = tables.cmim_ff(corner.cap, cc["w_um"], cc["l_um"])
     swing = found[f"x{off}_v"] - found[f"x{on}_v"]
     dip = swing * coupling_ff / (coupling_ff + row["cpi_ff"] + row["cmu_ff"] + wiring_ff)

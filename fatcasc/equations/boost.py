@@ -1,25 +1,19 @@
 import math
 import numbers
 
-from . import hbt
-
-
-def _positive(**values):
-    for name, value in values.items():
-        if not isinstance(value, numbers.Real) or isinstance(value, bool) or not math.isfinite(value) or value <= 0:
-            raise ValueError(f"{name} must be a finite positive number, not {value!r}")
+from . import hbt, positive
 
 
 def gm_eff_eq3(gm2, r_ohm, c_f, f_hz):
     """gm-boosted cascode paper, Section II, equation (3)."""
-    _positive(gm2=gm2, r_ohm=r_ohm, c_f=c_f, f_hz=f_hz)
+    positive(gm2=gm2, r_ohm=r_ohm, c_f=c_f, f_hz=f_hz)
     rcs = r_ohm * c_f * 2j * math.pi * f_hz
     return (1 + 2 * rcs) / (1 + rcs) * gm2
 
 
 def gm_eff_extended(h, r_ohm, c_f, f_hz, c_wire_f=0.0):
     """-ic/ve of one cascode device of the cross-coupled pair, with its emitters driven at +ve and -ve."""
-    _positive(r_ohm=r_ohm, c_f=c_f, f_hz=f_hz)
+    positive(r_ohm=r_ohm, c_f=c_f, f_hz=f_hz)
     if not isinstance(c_wire_f, numbers.Real) or not math.isfinite(c_wire_f) or c_wire_f < 0:
         raise ValueError(f"c_wire_f must be finite and not negative, not {c_wire_f!r}")
     s = 2j * math.pi * f_hz

@@ -3,6 +3,7 @@
 from dataclasses import dataclass
 
 from .. import kit, tables
+from . import group, positive
 
 DEVICE = kit.HV_NMOS
 START_GM_ID = 10.0   # S/A, where the reference search starts
@@ -17,28 +18,16 @@ class Reference:
     current_ma: float
 
 
-def _positive(**sizes):
-    for name, value in sizes.items():
-        if not value > 0:
-            raise ValueError(f"the mirror needs a positive {name}, not {value}")
-
-
-def _group(point, name):
-    if name not in point:
-        raise ValueError(f"the design point has no group [{name}]")
-    return point[name]
-
-
 def drain_ma(corner, w_um, l_um, vgs_v, vds_v):
     """Drain current of an hv_nmos of total width w_um at the corner."""
-    _positive(w_um=w_um, l_um=l_um)
+    positive(w_um=w_um, l_um=l_um)
     row = tables.mos_at_vgs(DEVICE, corner.process, corner.temp, l_um, vds_v, vgs_v)
     return row["id_ua_per_um"] * w_um * 1e-3
 
 
 def reference(corner, rref_ohm, w_um, l_um, vcc_v=None):
     """VGS and current of the diode MR fed from VCC through RREF, with MR's VDS equal to its VGS."""
-    _positive(rref_ohm=rref_ohm, w_um=w_um, l_um=l_um)
+    positive(rref_ohm=rref_ohm, w_um=w_um, l_um=l_um)
     vcc_v = corner.vdd if vcc_v is None else vcc_v
     row = tables.mos(DEVICE, corner.process, corner.temp, l_um, 1.0, START_GM_ID)
     vgs = row["vgs_v"]
@@ -59,10 +48,10 @@ def reference(corner, rref_ohm, w_um, l_um, vcc_v=None):
 
 def point_reference(point, corner, vcc_v=None):
     """The reference of a design point: RREF at the corner into MR."""
-    rref = _group(point, "rref")
-    _positive(rref_w_um=rref["w_um"], rref_l_um=rref["l_um"])
+    rref = group(point, "rref")
+    positive(rref_w_um=rref["w_um"], rref_l_um=rref["l_um"])
     rref_ohm = tables.rppd_ohm(corner.res, corner.temp, rref["w_um"], rref["l_um"])
-    mr = _group(point, "mr")
+    mr = group(point, "mr")
     return reference(corner, rref_ohm, mr["w_um"], mr["l_um"], vcc_v)
 
 
@@ -72,5 +61,5 @@ def tail_ma(point, corner, tail_v, vcc_v=None, diode=None):
     diode is the point's reference when the caller already has it.
     """
     diode = diode or point_reference(point, corner, vcc_v)
-    mt = _group(point, "mt")
+    mt = group(point, "mt")
     return drain_ma(corner, mt["w_um"], mt["l_um"], diode.vgs_v, tail_v)
