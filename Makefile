@@ -4,6 +4,8 @@ PDK_ROOT ?= /opt/pdk
 export PDK_ROOT
 
 BLOCKS = rx_amp
+# Library cells: each block, and rx_amp_c0, which is rx_amp drawn from its design point without the coupling
+CELLS = rx_amp rx_amp_c0
 KIT_KLAYOUT = $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 
 .PHONY: all setup tools cells layout views studies tables signoff pytest test clean
@@ -25,7 +27,7 @@ tools:
 
 # SCHEMATICS FROM THE DESIGN POINTS
 cells:
-	@for block in $(BLOCKS); do $(PYTHON) -m fatcasc netlist $$block || exit 1; done
+	@for cell in $(CELLS); do $(PYTHON) -m fatcasc netlist $$cell || exit 1; done
 
 # LAYOUTS WITH THE SG13_dev PCELLS
 # The kit's PCell library writes each preprocessed module to $TMPDIR/NAME_pre.py and deletes it, so two
@@ -33,12 +35,13 @@ cells:
 # a temporary folder of its own.
 layout:
 	@mkdir -p build/gds
-	@for block in $(BLOCKS); do \
+	@for cell in $(CELLS); do \
+	  block=$${cell%_c0}; coupling=1; test $$cell = $$block || coupling=0; \
 	  scratch=$$(mktemp -d) || exit 1; \
 	  TMPDIR=$$scratch KLAYOUT_PATH=$(KIT_KLAYOUT) $(KLAYOUT) -zz -r layout/$$block.py \
-	    -rd design=designs/$$block.toml -rd output=build/gds/$$block.gds; \
+	    -rd design=designs/$$block.toml -rd coupling=$$coupling -rd output=build/gds/$$cell.gds; \
 	  status=$$?; rm -rf $$scratch; test $$status -eq 0 || exit 1; \
-	  test -s build/gds/$$block.gds || { echo "layout: no build/gds/$$block.gds"; exit 1; }; \
+	  test -s build/gds/$$cell.gds || { echo "layout: no build/gds/$$cell.gds"; exit 1; }; \
 	done
 
 # PICTURES FOR THE DATASHEETS
@@ -51,11 +54,12 @@ views: layout
 	done
 
 # STUDIES OUTSIDE CI
-studies: cells
+studies: cells layout
 	$(PYTHON) studies/op_points_rx_amp.py
 	$(PYTHON) studies/offset_rx_amp.py
 	$(PYTHON) studies/self_heating_rx_amp.py
 	$(PYTHON) studies/equations_rx_amp.py
+	$(PYTHON) -m fatcasc sweep boost
 
 # DEVICE TABLES
 # data/ is committed, so CI never runs this. Rerun it when the kit's models change.

@@ -23,6 +23,7 @@ VIA_SPACE = {1: 0.26, 2: 0.26, 3: 0.26, 4: 0.26, 5: 0.5}
 VIA_ENCLOSURE = {1: 0.06, 2: 0.06, 3: 0.06, 4: 0.06, 5: 0.45}  # TopVia1 needs 0.42 of TopMetal1
 ARRAY_SPACE = 0.3
 TOP_METAL_WIDTH = 1.64
+SMALL_PLATE_UM = 2.5
 MIM_TO_M5 = 0.6
 
 # NPN13G2 PCELL GEOMETRY, FROM THE EMITTER-ROW ORIGIN
@@ -271,7 +272,7 @@ def build(point, name, coupling):
         cap_w, cap_l = cc["w_um"], cc["l_um"]
         x_wire = {+1: snap(y_q1 + 2.0), -1: snap(y_q2 - 2.8)}
         y_upper = snap(x_wire[-1] - 0.3 - 0.3 + cap_l / 2 + MIM_TO_M5)
-        y_lower = snap(y_upper - cap_l - 2 * 0.02 - 1.8)
+        y_lower = snap(y_upper - max(cap_l, TOP_METAL_WIDTH) - 2 * 0.02 - 1.8)  # TM1.b between small plates
         placements = {"upper": (y_upper, -1), "lower": (y_lower, +1)}
         for which, (y_cap, bottom_side) in placements.items():
             canvas.pcell("cmim", {"w": um(cap_w), "l": um(cap_l)}, -cap_w / 2, y_cap - cap_l / 2)
@@ -301,7 +302,16 @@ def build(point, name, coupling):
             side.stack(4, 5, pad_x[0], pad_y[0], pad_x[1], pad_y[1])
             via_x = sorted((sign * pad_x[0], sign * pad_x[1]))
             canvas.vias(5, via_x[0], pad_y[0], via_x[1], pad_y[1])
-            side.box(METAL[6], 0, pad_y[0] - 0.2, pad_x[1] + 0.3, pad_y[1] + 0.2)
+
+            # Under 2.5 um the PCell's own TopMetal1 is only 1.26 um wide, under TM1.a, so one strap of the least
+            # width covers the plate and the pad. It stays within the plate's height where it can, to keep TM1.b
+            # to the other plate.
+            if min(cap_w, cap_l) < SMALL_PLATE_UM:
+                half = TOP_METAL_WIDTH / 2
+                side.box(METAL[6], -half, min(y_top - half, pad_y[0] - 0.02), pad_x[1] + 0.3,
+                         max(y_top + half, pad_y[1] + 0.02))
+            else:
+                side.box(METAL[6], 0, pad_y[0] - 0.2, pad_x[1] + 0.3, pad_y[1] + 0.2)
 
     # TAIL MIRROR
     mt_width = mt["ng"] * MOS_PITCH + 0.3

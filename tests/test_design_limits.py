@@ -11,7 +11,7 @@ from fatcasc.netlist import rx_amp
 # They are written out here rather than taken from rx_amp.FIELDS, so a limit moved in the netlister fails.
 NPN = {"nx": (int, 1, 10)}
 RES = {"w_um": (float, 0.5, 50.0), "l_um": (float, 0.5, 200.0)}
-CAP = {"w_um": (float, 1.14, 100.0), "l_um": (float, 1.14, 100.0)}
+CAP = {"w_um": (float, 1.145, 100.0), "l_um": (float, 1.145, 100.0)}
 BANK = CAP | {"count": (int, 1, 64)}
 MOS = {"w_um": (float, 0.3, 2000.0), "l_um": (float, 0.45, 10.0), "ng": (int, 1, 200)}
 

@@ -54,8 +54,8 @@ def devices(lines):
     return found
 
 
-def by_name(point, coupling=True):
-    return {device.name: device for device in devices(rx_amp.cards(point, coupling))}
+def by_name(point, coupling=True, tied=False):
+    return {device.name: device for device in devices(rx_amp.cards(point, coupling, tied))}
 
 
 def expected_sizes(point, name):
@@ -163,6 +163,47 @@ def test_coupling_off_drops_exactly_the_two_caps(point):
     coupled = [line for line in rx_amp.cards(point) if not line.startswith("*")]
     uncoupled = [line for line in rx_amp.cards(point, coupling=False) if not line.startswith("*")]
     assert uncoupled == [line for line in coupled if line.split()[0] not in ("XCCP", "XCCN")]
+
+
+# CASCODE BASES TIED TO VB2
+TIED_AWAY = ("CCP", "CCN", "RBP", "RBN")
+TIED_TO_VB2 = {"Q2P": 1, "Q2N": 1, "DQ2P": 0, "DQ2N": 0}  # base of each cascode, cathode of each clamp
+
+
+def test_tied_leaves_out_coupling_and_base_resistors(point):
+    assert sorted(by_name(point, coupling=False, tied=True)) == sorted(set(PLAN) - set(TIED_AWAY))
+
+
+@pytest.mark.parametrize("name, node", sorted(TIED_TO_VB2.items()))
+def test_tied_puts_the_node_on_vb2(point, name, node):
+    assert by_name(point, coupling=False, tied=True)[name].nodes[node] == "VB2"
+
+
+def test_tied_changes_nothing_else(point):
+    tied, uncoupled = by_name(point, coupling=False, tied=True), by_name(point, coupling=False)
+    for name in set(tied) - set(TIED_TO_VB2):
+        assert tied[name] == uncoupled[name]
+    for name, node in TIED_TO_VB2.items():
+        nodes = list(uncoupled[name].nodes)
+        nodes[node] = "VB2"
+        assert (tied[name].cell, tied[name].nodes, tied[name].params) == \
+            (uncoupled[name].cell, nodes, uncoupled[name].params)
+    assert not re.search(r"\bB2[PN]\b", rx_amp.subcircuit(point, coupling=False, tied=True))
+
+
+def test_tied_with_coupling_raises(point):
+    with pytest.raises(ValueError):
+        rx_amp.cards(point, tied=True)
+    with pytest.raises(ValueError):
+        rx_amp.subcircuit(point, tied=True)
+
+
+@pytest.mark.parametrize("tied", [False, True])
+def test_wiring_allowance_skips_b2_when_tied(point, tied):
+    text = rx_amp.subcircuit(point, coupling=False, wiring_ff=10.0, tied=tied)
+    nets = [line.split()[1] for line in text.splitlines() if line.startswith("Cwire_")]
+    left_out = ("B2P", "B2N") if tied else ()
+    assert nets == [net for net in rx_amp.SIGNAL_NETS if net not in left_out]
 
 
 # KIT DEVICES ONLY

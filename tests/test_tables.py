@@ -119,9 +119,9 @@ def test_rppd_ends():
 
 
 def test_cmim_ends():
-    tables.cmim_ff("wcs", 5, 5)
+    tables.cmim_ff("wcs", 0.5, 0.5)
     tables.cmim_ff("wcs", 30, 30)
-    for side in (5 / 1.001, 30 * 1.001):
+    for side in (0.5 / 1.001, 30 * 1.001):
         with pytest.raises(tables.TableError, match="outside"):
             tables.cmim_ff("wcs", side, side)
     with pytest.raises(tables.TableError, match="square"):
@@ -216,9 +216,11 @@ def test_mos_between_vgs(weight):
 def test_passives_between(weight):
     _, columns = curve("rppd", "typ", 27, 1)
     assert_between(columns["r_ohm"][1], columns["r_ohm"][2], tables.rppd_ohm("typ", 27, 1, 1 + weight), weight)
-    _, columns = curve("cmim", "typ")
+    axis, columns = curve("cmim", "typ")
+    ten, twenty = list(axis).index(10.0), list(axis).index(20.0)
+    assert twenty == ten + 1
     side = math.sqrt(100 + 300 * weight)
-    assert_between(columns["c_ff"][1], columns["c_ff"][2], tables.cmim_ff("typ", side, side), weight)
+    assert_between(columns["c_ff"][ten], columns["c_ff"][twenty], tables.cmim_ff("typ", side, side), weight)
 
 
 # GARBLED AND MISSING INPUT

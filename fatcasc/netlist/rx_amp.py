@@ -7,7 +7,7 @@ SIGNAL_NETS = ("INP", "INN", "XP", "XN", "B2P", "B2N", "OUTP", "OUTN")
 
 _NPN = [("nx", int, 1, 10)]
 _RES = [("w_um", float, 0.5, 50.0), ("l_um", float, 0.5, 200.0)]
-_CAP = [("w_um", float, 1.14, 100.0), ("l_um", float, 1.14, 100.0)]
+_CAP = [("w_um", float, 1.145, 100.0), ("l_um", float, 1.145, 100.0)]  # MIM.f: 1.30 um2 at least
 _BANK = _CAP + [("count", int, 1, 64)]
 _MOS = [("w_um", float, 0.3, 2000.0), ("l_um", float, 0.45, 10.0), ("ng", int, 1, 200)]
 
@@ -65,15 +65,20 @@ def _hv_nmos(name, drain, gate, source, group):
             f"ng={group['ng']} m=1")
 
 
-def cards(point, coupling=True):
-    """The device lines of rx_amp. coupling=False leaves out CCP and CCN (the C = 0 cell)."""
+def cards(point, coupling=True, tied=False):
+    """The device lines of rx_amp. coupling=False leaves out CCP and CCN (the C = 0 cell). tied=True also leaves
+    out RBP and RBN and ties each base of Q2 to VB2: the same-size cell as a plain cascode with decoupled bases,
+    which the boost study compares and which is no library cell."""
+    if tied and coupling:
+        raise ValueError("a cascode with its bases tied to VB2 has no coupling capacitors")
+    b2p, b2n = ("VB2", "VB2") if tied else ("B2P", "B2N")
     lines = [
         "* INPUT PAIR",
         _npn("Q1P", "XP", "INP", "TAIL", point["q1"]),
         _npn("Q1N", "XN", "INN", "TAIL", point["q1"]),
         "* CASCODE",
-        _npn("Q2P", "OUTN", "B2P", "XP", point["q2"]),
-        _npn("Q2N", "OUTP", "B2N", "XN", point["q2"]),
+        _npn("Q2P", "OUTN", b2p, "XP", point["q2"]),
+        _npn("Q2N", "OUTP", b2n, "XN", point["q2"]),
     ]
     if coupling:
         lines += [
@@ -81,9 +86,12 @@ def cards(point, coupling=True):
             _cmim("CCP", "B2N", "XP", point["cc"]),
             _cmim("CCN", "B2P", "XN", point["cc"]),
         ]
+    if not tied:
+        lines += [
+            _rppd("RBP", "VB2", "B2P", point["rb"]),
+            _rppd("RBN", "VB2", "B2N", point["rb"]),
+        ]
     lines += [
-        _rppd("RBP", "VB2", "B2P", point["rb"]),
-        _rppd("RBN", "VB2", "B2N", point["rb"]),
         "* LOADS",
         _rppd("RLP", "VCC", "OUTP", point["rl"]),
         _rppd("RLN", "VCC", "OUTN", point["rl"]),
@@ -109,17 +117,18 @@ def cards(point, coupling=True):
         _rppd("RK2", "VK", "VSS", point["rk2"]),
         "* EMITTER-BASE CLAMPS FOR POWER-DOWN, BASE-COLLECTOR DIODES WITH THE EMITTER ON THE BASE",
         _clamp("DQD", "VB2", "VDE", point["dq"]),
-        _clamp("DQ2P", "B2P", "XP", point["dq"]),
-        _clamp("DQ2N", "B2N", "XN", point["dq"]),
+        _clamp("DQ2P", b2p, "XP", point["dq"]),
+        _clamp("DQ2N", b2n, "XN", point["dq"]),
         _clamp("DQK", "VK", "TAIL", point["dq"]),
     ]
     return lines
 
 
-def subcircuit(point, name="rx_amp", coupling=True, wiring_ff=0.0):
+def subcircuit(point, name="rx_amp", coupling=True, wiring_ff=0.0, tied=False):
     """The subcircuit text. wiring_ff adds a pre-layout allowance on every signal net, for sizing runs only."""
-    body = cards(point, coupling)
+    body = cards(point, coupling, tied)
     if wiring_ff:
+        nets = [net for net in SIGNAL_NETS if not (tied and net in ("B2P", "B2N"))]
         body += ["* PRE-LAYOUT WIRING ALLOWANCE"]
-        body += [f"Cwire_{net} {net} VSS {wiring_ff:g}f" for net in SIGNAL_NETS]
+        body += [f"Cwire_{net} {net} VSS {wiring_ff:g}f" for net in nets]
     return "\n".join([f".subckt {name} {' '.join(PORTS)}", *body, f".ends {name}", ""])

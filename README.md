@@ -2,7 +2,7 @@
 
 fatcasc sizes broadband receiver front-end blocks on IHP SG13G2. It is a Python package on numpy, scipy and optuna that drives ngspice in batch mode, with hand equations fed by its own device tables, a netlister for each block and an optimiser that re-checks every candidate in ngspice at the corners of the block's specification.
 
-The first block is `rx_amp`, a differential npn13G2 cascode with capacitive cross-coupling between the common-base emitters (the gm-boosted cascode paper, Section II). Its datasheet and hand calculation are in `doc/rx_amp.md`, the hand equations and their comparisons with ngspice in `doc/equations.md`, and the design review findings with their cases are in `doc/design_review.rst`.
+The first block is `rx_amp`, a differential npn13G2 cascode with capacitive cross-coupling between the common-base emitters (the gm-boosted cascode paper, Section II). Its datasheet and hand calculation are in `doc/rx_amp.md`, the hand equations and their comparisons with ngspice in `doc/equations.md`, the boost study in `doc/boost_study.md`, and the design review findings with their cases are in `doc/design_review.rst`.
 
 ## Set-up and use
 
@@ -17,11 +17,11 @@ Both install the Python package and its test dependencies (`pip install -e '.[te
 
 | target | what it does |
 |---|---|
-| `make cells` | writes `build/cells/NAME.spice` from `designs/NAME.toml` (`fatcasc netlist NAME`) |
-| `make layout` | runs `layout/NAME.py` in `klayout -zz -r` with the SG13_dev PCells and writes `build/gds/NAME.gds` |
+| `make cells` | writes `build/cells/NAME.spice` from `designs/NAME.toml` (`fatcasc netlist NAME`), and `rx_amp_c0.spice`, rx_amp without its coupling capacitors, from `designs/rx_amp.toml` |
+| `make layout` | runs `layout/NAME.py` in `klayout -zz -r` with the SG13_dev PCells and writes `build/gds/NAME.gds`, and `rx_amp_c0.gds` from the same script |
 | `make views` | draws `doc/NAME.png` from the built layout for the datasheet |
 | `make tables` | characterises npn13G2, sg13_hv_nmos, sg13_lv_nmos, rppd and cap_cmim into `data/` (`fatcasc tables`, about 2.5 minutes on four cores); the tables are committed, so neither CI nor `make test` runs it |
-| `make studies` | the operating points behind the hand calculation, the offset study of rx_amp, which writes `doc/rx_amp_offset.csv`, the self-heating study and the hand equations against the benches at each corner |
+| `make studies` | the operating points behind the hand calculation, the offset study of rx_amp, which writes `doc/rx_amp_offset.csv`, the self-heating study, the hand equations against the benches at each corner, and the boost study (`fatcasc sweep boost`, about 25 s on four cores), which writes `doc/boost_study.csv` and `doc/boost_study.png` |
 | `make signoff` | `signoff run signoff/NAME.toml` on what was just built |
 | `make pytest` | the unit and comparison tests |
 
@@ -35,7 +35,7 @@ The machine image provides ngspice 45, KLayout, Magic, Netgen, the IHP SG13G2 ki
 
 | folder | contents |
 |---|---|
-| `fatcasc/` | the package: kit data, batch ngspice, device tables, netlisters, hand equations and their figure code |
+| `fatcasc/` | the package: kit data, batch ngspice, device tables, netlisters, hand equations and their figure code, and the studies that `fatcasc sweep` runs |
 | `data/` | device tables (CSV) from `fatcasc tables`, committed with their generator |
 | `designs/` | design points (TOML) |
 | `cells/` | generated schematics, committed for review and checked against the built ones |

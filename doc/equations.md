@@ -12,7 +12,7 @@ fatcasc reasons about a block with hand equations fed by its own device tables, 
 | `sg13_hv_nmos.csv` | L 0.45, 0.5, 1 and 2 um, VDS 0.2 to 3.0 V, gm/ID in 0.5 S/A steps up to 25 S/A, corners tt, ss, ff, sf and fs, three temperatures | VGS, and ID, gds and Cgg per um of width, fT from the operating point |
 | `sg13_lv_nmos.csv` | L 0.13, 0.2, 0.5 and 1 um, VDS 0.1 to 1.2 V, otherwise as above | as above |
 | `rppd.csv` | w 0.5 to 8 um, l 0.5 to 32 um, RES corners, three temperatures, 0.1 V across | resistance |
-| `cap_cmim.csv` | squares of 5 to 30 um, CAP corners, 27 degC | capacitance at 1 MHz |
+| `cap_cmim.csv` | squares of 0.5 to 30 um, CAP corners, 27 degC | capacitance at 1 MHz |
 
 The npn13G2 rows hold the self-heated operating point at the row's terminal VCE and ambient temperature, because the kit's card self-heats. The operating-point values of the inner VBIC transistor lie behind re, rb and rc, so Cpi (cbe + cbex), Cmu (cbc + cbcx + cbep), CCS (cbcp) and gm are core values, and the equations place rb, re, rc and the overlaps around them. fT is measured at the terminals, from the short-circuit current gain with the collector AC-shorted.
 

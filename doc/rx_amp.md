@@ -187,6 +187,7 @@ So at slow_hot the junctions sit 4 to 18 K above 125 degC, beyond the specificat
 
 - The two halves of the core (Q1, Q2, RL, RB and RT) are mirror images about the vertical axis, P side on the left.
 - CCP sits above CCN on the axis. Each capacitor takes its bottom plate (X, on Metal3) from one side and its top plate (B2, on Metal4 and TopMetal1) from the other, so no wires cross and both sides see the same run of each layer.
+- The same script draws rx_amp_c0 (`-rd coupling=0`), the cell without CCP, CCN and their wires, with every other shape in place. It is checked and extracted like rx_amp for the `boost` row. Plates under 2.5 um, which only a fault or the optimiser would ask for, get a TopMetal1 strap of the least width, because the PCell's own is narrower than TM1.a there.
 - Each catcher abuts Q1 on its outer side in the same row, with its collector on Q1's collector bar and its emitter on Q1's emitters, and the catchers' bases meet on a VK rail under the input row. Each clamp DQ2 abuts Q2 on its outer side, turned by 180 degrees so that its collector lies on the B2 line out to RB. DQK sits on the axis in the Q1 row.
 - MT spans the axis under the pair, with MR at its right end. RK1, RK2 and RREF stand in three columns on the right. The VB2 string (RS1, QD with DQD beside it, RS2, RS3) stands in a column on the left, where RS2 meets RS3 at VCMS and RI carries VCMS to the VCMI bus. The string current therefore never flows along the VCMI bus between the terminations, because with RS3 on the far right `op.sp` read 3.7 mV of systematic offset on the first extraction.
 - The VCMI bus between RTP and RTN is 2 um of Metal3 and Metal4. It still adds about 1.7 ohm to each termination after extraction. An operating point of the extracted netlist at tt with the ac bench's source puts 0.508 V across the pins, against 0.498 V on the schematic.
@@ -195,13 +196,14 @@ So at slow_hot the junctions sit 4 to 18 K above 125 degC, beyond the specificat
 
 ## Results
 
-The figures below are from `signoff run signoff/rx_amp.toml` (signoff 1.6c) on the commit that brings this datasheet. DRC, LVS and extraction passed, and the verdict was SIGNOFF OPEN, with boost and psrr pending. The fault `single_emitter` was caught at 7.75 mA per emitter at fast_cold, and `catcher_divider_low` at 2.46 V of collector-emitter voltage in the power bench at slow_cold_high. Every figure is from the extracted netlist (241 fF of wiring in all).
+The figures below are from `signoff run signoff/rx_amp.toml` (signoff 1.6c) on the commit that adds the boost study. DRC, LVS and extraction passed for rx_amp and rx_amp_c0, and the verdict was SIGNOFF OPEN, with psrr and the fault `coupling_tenth` pending. The fault `single_emitter` was caught at 7.75 mA per emitter at fast_cold, `catcher_divider_low` at 2.46 V of collector-emitter voltage in the power bench at slow_cold_high, and `coupling_same_side` at a boost of -28.9 % at slow_hot. Every figure is from the extracted netlist (241 fF of wiring in all, and 231 fF in rx_amp_c0).
 
 | row | limit | tt | slow_hot | fast_cold | slow_cold | slow_cold_high |
 |---|---|---|---|---|---|---|
 | gain | at least 10 dB | 13.94 | 11.48 | 16.09 | 14.39 | 15.23 |
 | bandwidth | at least 20 GHz | 27.22 | 22.80 | 31.74 | 24.83 | 24.71 |
 | peaking | at most 1 dB | 0.059 | 0.024 | 0.109 | 0.056 | 0.062 |
+| boost | at least 15 % | 53.9 | 56.2 | 53.0 | 55.9 | 57.5 |
 | supply_current | at most 10 mA | 7.65 | 6.20 | 9.44 | 6.28 | 7.38 |
 | vce | at most 1.4 V | 1.069 | 0.991 | 1.135 | 1.104 | 1.132 |
 | vce_edge (own row) | at most 1.4 V | 1.209 | 1.227 | 1.231 | 1.233 | 1.262 |
@@ -238,7 +240,8 @@ The kit gives every npn13G2 instance the same spread of its area factor (10 % si
 
 ## Open items
 
-- `boost` has no bench yet. The boost bench and the cell rx_amp_c0 come with the boost study.
+- The fault `coupling_tenth` is not caught. A tenth of C still gives 16.9 % to 18.7 % of boost after extraction, because the wiring slows rx_amp_c0 (boost study, Faults).
+- At equal current a plain cascode with its bases on VB2 is 12.8 % (tt) and 14.9 % (slow_hot) faster than rx_amp on the schematic (boost study). The sized rival and the stretch row `lead_over_cascode` are not built yet.
 - `psrr` has no bench yet.
 - The stretch rows `offset` and `offset_low` are missed, as above.
 - The stretch rows `input_noise`, `cm_psr` and `s11` have no bench yet and are only printed.
