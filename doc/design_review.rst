@@ -39,7 +39,7 @@ First review
        trusted, C kept at 21 fF or more and costed for area. The C = 0 cell is never weakened.
      - ``fatcasc sweep boost`` (the boost study), the boost row after extraction at all five corners, faults
        ``coupling_tenth`` and ``coupling_same_side``. ``coupling_tenth`` is not caught after extraction
-       (16.9 % at the least) and stays open in ``signoff/pending``.
+       (16.8 % at the least) and stays open in ``signoff/pending``.
      - yes
    * - 3
      - ``stress.veb_max_v`` is about -0.8 V and ``ac.peaking_db`` about -1e-5 dB on a healthy circuit,

@@ -24,7 +24,7 @@ BANDWIDTH_REL = 0.20
 
 
 def study(boosts, design_ff=DESIGN_FF, tenth_ff=TENTH_FF):
-    """A study table built by hand, with the given boost at the design value at each corner."""
+    """A made-up study table, with the given boost at the design value at each corner."""
     table = []
     for corner, boost in boosts.items():
         run = boost_sweep.Run(corner, "schematic", "rx_amp", "boost", design_ff, 5.0, ())

@@ -34,8 +34,8 @@ At equal current the plain cascode with its bases on VB2 is 12.8 % (tt) and 14.9
 | fault | planted as | boost after extraction | caught |
 |---|---|---|---|
 | `coupling_same_side` | each capacitor on its own side's base, in the netlister and the layout script | -22.2 % to -28.9 % | yes, at all five corners |
-| `coupling_tenth` | CCP and CCN drawn 1.545 um square (3.83 fF) | 16.9 % to 18.7 % | no |
+| `coupling_tenth` | CCP and CCN drawn 1.545 um square (3.83 fF) | 16.8 % to 18.6 % | no |
 
-`coupling_tenth` is a listed miss. On the schematic a tenth of C gives 13.7 % at tt and 14.7 % at slow_hot, under the row. After extraction the same cell gives 17.5 % at tt, 18.1 % at slow_hot and 16.9 % at fast_cold, the least. The slower extracted rx_amp_c0 accounts for all of it. The schematic rx_amp with a tenth of C, set against the extracted rx_amp_c0 in the same bench, gives 21.5 % at tt, 22.7 % at slow_hot and 20.4 % at fast_cold, since the wiring costs the C/10 cell some bandwidth as well. The capacitor wires of the design point add 0.75 fF from each cascode emitter to the opposite base and 0.4 fF to its own base in the extracted netlist, so they add only about 0.3 fF of net cross-coupling. Each of the extracted figures is from `signoff sim signoff/rx_amp.toml boost` on a copy of the tree with the fault's patch applied and rebuilt by `make cells layout`. A smaller design C would catch the fault but would cost bandwidth at every corner, which is the weakening that the plan rules out, so the design point stays. The row `rx_amp:faults:coupling_tenth` in `signoff/pending` holds it open.
+`coupling_tenth` is a listed miss. On the schematic a tenth of C gives 13.7 % at tt and 14.7 % at slow_hot, under the row. After extraction the same cell gives 17.4 % at tt, 18.0 % at slow_hot and 16.8 % at fast_cold, the least. The slower extracted rx_amp_c0 accounts for all of it. The schematic rx_amp with a tenth of C, set against the extracted rx_amp_c0 in the same bench, gives 21.5 % at tt, 22.7 % at slow_hot and 20.4 % at fast_cold, since the wiring costs the C/10 cell some bandwidth as well. These three figures are from a probe run of `benches/boost.sp` on the sweep's C/10 netlist and the extracted rx_amp_c0, which is not committed. The capacitor wires of the design point add 0.75 fF from each cascode emitter to the opposite base and 0.4 fF to its own base in the extracted netlist, so they add only about 0.3 fF of net cross-coupling. The extracted figures of the fault are from `signoff sim signoff/rx_amp.toml boost` at each corner, on a clone of the commit that adds this note with the fault's patch applied and rebuilt by `make cells layout`. A smaller design C would catch the fault but would cost bandwidth at every corner, which is the weakening that the plan rules out, so the design point stays. The row `rx_amp:faults:coupling_tenth` in `signoff/pending` holds it open.
 
 A C of a tenth of the design value could not be drawn before this study. The PCell's TopMetal1 is only 1.26 um wide on plates under 2.5 um, under TM1.a, and the two plates' straps came closer than TM1.b allows. The layout script now covers a small plate with a strap of the least width and spaces the plates by at least that width. The netlister's least plate side is now 1.145 um, since 1.14 um gives 1.2996 um2, under the 1.30 um2 of MIM.f. With these changes a 1.145 um, a 1.545 um and the 5 um design plate all pass DRC and LVS in `signoff run --only drc,lvs`, and the design point's GDS is unchanged.

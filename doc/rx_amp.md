@@ -240,7 +240,7 @@ The kit gives every npn13G2 instance the same spread of its area factor (10 % si
 
 ## Open items
 
-- The fault `coupling_tenth` is not caught. A tenth of C still gives 16.9 % to 18.7 % of boost after extraction, because the wiring slows rx_amp_c0 (boost study, Faults).
+- The fault `coupling_tenth` is not caught. A tenth of C still gives 16.8 % to 18.6 % of boost after extraction, because the wiring slows rx_amp_c0 (boost study, Faults).
 - At equal current a plain cascode with its bases on VB2 is 12.8 % (tt) and 14.9 % (slow_hot) faster than rx_amp on the schematic (boost study). The sized rival and the stretch row `lead_over_cascode` are not built yet.
 - `psrr` has no bench yet.
 - The stretch rows `offset` and `offset_low` are missed, as above.
