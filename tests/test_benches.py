@@ -1,18 +1,17 @@
 import math
 import os
-import re
 import subprocess
 import sys
-from pathlib import Path
 
 import numpy as np
 import pytest
 
+import spice_values
 from fatcasc import kit, spice
 
 pytestmark = pytest.mark.slow
 
-CASES = Path(__file__).resolve().parent / "cases"
+CASES = spice_values.CASES
 BENCHES = kit.ROOT / "benches"
 
 # BENCH SOURCE AND REFERENCE
@@ -21,18 +20,9 @@ V_SOURCE = 1.0  # differential, Vsp and Vsn of 0.5 V in antiphase
 F_REFERENCE = 100e6  # gain_db is taken here
 F_DELAY = (1e9, 20e9)  # group-delay window
 
-SCALE = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9}
-NUMBER = re.compile(r"([-+]?\d*\.?\d+(?:e[-+]?\d+)?)(meg|[fpnumkg])?", re.I)
-
 
 def value(case, element):
-    """The value of one element of a stand-in, in SI units."""
-    for line in (CASES / f"{case}.spice").read_text().splitlines():
-        fields = line.split()
-        if fields and fields[0].lower() == element.lower():
-            number, suffix = NUMBER.fullmatch(fields[-1]).groups()
-            return float(number) * SCALE.get((suffix or "").lower(), 1.0)
-    raise KeyError(f"{element} is not in {case}")
+    return spice_values.element(case, element)
 
 
 def run(folder, corner, bench, case):

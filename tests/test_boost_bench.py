@@ -1,41 +1,26 @@
 import math
-import re
-from pathlib import Path
 
 import pytest
 
+import spice_values
 from fatcasc import kit, spice
 
 pytestmark = pytest.mark.slow
 
-CASES = Path(__file__).resolve().parent / "cases"
+CASES = spice_values.CASES
 BENCH = kit.ROOT / "benches" / "boost.sp"
 
-SCALE = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9}
-NUMBER = re.compile(r"([-+]?\d*\.?\d+(?:e[-+]?\d+)?)(meg|[fpnumkg])?", re.I)
-
-
-def value(case, cell, element):
-    """The value of one element inside one subcircuit of a stand-in, in SI units."""
-    inside = False
-    for line in (CASES / f"{case}.spice").read_text().splitlines():
-        fields = line.split()
-        if fields[:2] == [".subckt", cell]:
-            inside = True
-        elif fields[:1] == [".ends"]:
-            inside = False
-        elif inside and fields and fields[0].lower() == element.lower():
-            number, suffix = NUMBER.fullmatch(fields[-1]).groups()
-            return float(number) * SCALE.get((suffix or "").lower(), 1.0)
-    raise KeyError(f"{element} is not in {cell} of {case}")
+# Load capacitances of rx_amp and rx_amp_c0 in boost_pair, so that each cell is the faster one in turn
+ORDERS = {"boost_pair": (20e-15, 25e-15), "boost_swapped": (25e-15, 20e-15)}
 
 
 def pole_ghz(case, cell):
-    return 1 / (2 * math.pi * value(case, cell, "RX") * value(case, cell, "CX")) / 1e9
+    capacitance = ORDERS[case][cell == "rx_amp_c0"]
+    return 1 / (2 * math.pi * spice_values.element("boost_pair", "RX", cell) * capacitance) / 1e9
 
 
-def run(folder, corner, case):
-    return spice.run(corner, spice.deck_body(BENCH), [CASES / f"{case}.spice"], folder).figures
+def run(folder, corner, case, params=None):
+    return spice.run(corner, spice.deck_body(BENCH), [CASES / f"{case}.spice"], folder, params=params).figures
 
 
 @pytest.fixture(scope="module")
@@ -44,7 +29,8 @@ def ran(tmp_path_factory, tt):
 
     def result(case):
         if case not in found:
-            found[case] = run(tmp_path_factory.mktemp(case), tt, case)
+            dut, baseline = ORDERS[case]
+            found[case] = run(tmp_path_factory.mktemp(case), tt, "boost_pair", {"c_dut": dut, "c_c0": baseline})
         return found[case]
     return result
 

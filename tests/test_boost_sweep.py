@@ -91,7 +91,7 @@ def test_boost_pct_both_ways(bw_ghz, bw0_ghz, expected):
     assert boost_sweep.boost_pct(bw_ghz, bw0_ghz) == pytest.approx(expected)
 
 
-@pytest.mark.parametrize("bad", [0.0, -20.0, math.nan, "20"])
+@pytest.mark.parametrize("bad", [0.0, -20.0, math.nan, "20", True])
 def test_boost_pct_refuses(bad):
     for arguments in ((bad, 20.0), (20.0, bad)):
         with pytest.raises(StudyError):
@@ -134,47 +134,16 @@ def test_verdict_at_the_target(below, verdict):
 
 
 # CSV
-def garble_bandwidth(text):
-    def garble(lines):
-        fields = lines[2].split(",")
-        fields[boost_sweep.COLUMNS.index("bw_ghz")] = text
-        return [*lines[:2], ",".join(fields), *lines[3:]]
-    return garble
-
-
-GARBLES = {
-    "generator": lambda lines: ["# corner,view,cell", *lines[1:]],
-    "columns": lambda lines: [lines[0], lines[1].replace("hand_bw_ghz", "hand_ghz"), *lines[2:]],
-    "short_row": lambda lines: [*lines[:2], lines[2].rsplit(",", 1)[0], *lines[3:]],
-    "not_a_number": garble_bandwidth("fast"),
-    "nan": garble_bandwidth("nan"),
-    "no_rows": lambda lines: lines[:2],
-}
-
-
-def test_csv_round_trip(tmp_path):
-    table = study({"tt": 40.0, "slow_hot": 20.0})
-    assert boost_sweep.read_csv(boost_sweep.write_csv(table, tmp_path / "boost_study.csv")) == table
-
-
-@pytest.mark.parametrize("name", sorted(GARBLES))
-def test_garbled_csv_raises(tmp_path, name):
-    path = boost_sweep.write_csv(study({"tt": 40.0}), tmp_path / "boost_study.csv")
-    path.write_text("\n".join(GARBLES[name](path.read_text().splitlines())) + "\n")
-    with pytest.raises(StudyError):
-        boost_sweep.read_csv(path)
-
-
-def test_missing_csv_raises(tmp_path):
-    with pytest.raises(StudyError, match="does not exist"):
-        boost_sweep.read_csv(tmp_path / "boost_study.csv")
-
-
-def test_read_back_table_summarises_at_its_design_value(tmp_path):
+def test_csv_holds_the_generator_columns_and_c_in_full(tmp_path):
     design = tables.cmim_ff("typ", WIDE_SIDE_UM, WIDE_SIDE_UM)
     table = study({"tt": 40.0}, design, design / boost_sweep.TENTH)
-    back = boost_sweep.read_csv(boost_sweep.write_csv(table, tmp_path / "boost_study.csv"))
-    assert boost_sweep.summary(back, design)["tt"]["boost_pct"] == 40.0
+    lines = boost_sweep.write_csv(table, tmp_path / "boost_study.csv").read_text().splitlines()
+    assert lines[:2] == [boost_sweep.GENERATOR, ",".join(boost_sweep.COLUMNS)]
+    rows = [dict(zip(boost_sweep.COLUMNS, line.split(","))) for line in lines[2:]]
+    assert len(rows) == len(table)
+    assert (float(rows[0]["c_ff"]), float(rows[1]["c_ff"])) == (design, design / boost_sweep.TENTH)
+    assert rows[0]["icc_ma"] == "31.25"
+    assert (rows[2]["boost_pct"], rows[2]["hand_boost_pct"], rows[2]["icc_ma"]) == ("", "", "")
 
 
 # PLAN AND EXTRACTION

@@ -4,11 +4,11 @@ from pathlib import Path
 
 import pytest
 
+import spice_values
 from fatcasc.netlist import rx_amp
 
 DATASHEET = Path(__file__).resolve().parent.parent / "doc" / "rx_amp.md"
 KIT_DEVICES = {"npn13G2", "rppd", "cap_cmim", "sg13_hv_nmos"}
-SCALE = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9}
 
 # DEVICE PLAN: NAME, KIT CELL, DESIGN GROUP
 PLAN = {
@@ -35,11 +35,6 @@ class Device:
     nodes: list
     cell: str
     params: dict
-
-
-def value(text):
-    match = re.fullmatch(r"([-+]?[\d.]+(?:e[-+]?\d+)?)(meg|[fpnumkg])?", text.lower())
-    return float(match[1]) * SCALE.get(match[2], 1.0)
 
 
 def devices(lines):
@@ -75,7 +70,7 @@ def drawn_sizes(device, keys):
     drawn = {}
     for key in keys:
         text = device.params[key]
-        drawn[key] = int(text) if key in ("nx", "ng", "m") else value(text) * 1e6
+        drawn[key] = int(text) if key in ("nx", "ng", "m") else spice_values.number(text) * 1e6
     return drawn
 
 

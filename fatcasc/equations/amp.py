@@ -512,12 +512,17 @@ def _sweep_db(point, corner, wiring_f, bias):
     return 20 * np.log10(np.abs(response(point, corner, SWEEP_HZ, wiring_f, bias)))
 
 
+def circuit_bandwidth_ghz(circuit):
+    """Bandwidth of a half circuit as the ac bench measures it, for studies that change one of its parts."""
+    return figures.bandwidth_hz(SWEEP_HZ, 20 * np.log10(np.abs(circuit_response(circuit, SWEEP_HZ)))) / 1e9
+
+
 def gain_db(point, corner, wiring_f=0.0, bias=None):
     return float(20 * np.log10(np.abs(response(point, corner, GAIN_HZ, wiring_f, bias)[0])))
 
 
 def bandwidth_ghz(point, corner, wiring_f=0.0, bias=None):
-    return figures.bandwidth_hz(SWEEP_HZ, _sweep_db(point, corner, wiring_f, bias)) / 1e9
+    return circuit_bandwidth_ghz(half_circuit(point, corner, wiring_f, bias))
 
 
 def peaking_db(point, corner, wiring_f=0.0, bias=None):

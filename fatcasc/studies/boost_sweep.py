@@ -1,5 +1,6 @@
 """The boost study: rx_amp's bandwidth against its coupling capacitance C."""
 
+import copy
 import csv
 import dataclasses
 import math
@@ -63,14 +64,14 @@ def capacitances(design_ff, points=POINTS):
 def boost_pct(bw_ghz, bw0_ghz):
     """100 (BW / BW(C = 0) - 1), as the plan defines bw_gain_pct."""
     for value in (bw_ghz, bw0_ghz):
-        if not isinstance(value, (int, float)) or not math.isfinite(value) or value <= 0:
+        if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value) or value <= 0:
             raise StudyError(f"a bandwidth must be a positive number of GHz, not {value!r}")
     return 100.0 * (bw_ghz / bw0_ghz - 1.0)
 
 
 def with_side(point, side_um):
     """The design point with the coupling capacitors drawn side_um square, every other element unchanged."""
-    changed = {group: dict(values) if isinstance(values, dict) else values for group, values in point.items()}
+    changed = copy.deepcopy(point)
     changed["cc"] = {"w_um": side_um, "l_um": side_um}
     return changed
 
@@ -78,9 +79,7 @@ def with_side(point, side_um):
 # HAND PREDICTION
 def hand_bandwidth_ghz(point, corner, c_ff):
     """amp.py's bandwidth of rx_amp at the corner with the coupling set to c_ff at that corner (0 for C = 0)."""
-    circuit = dataclasses.replace(amp.half_circuit(point, corner), cc_f=c_ff * 1e-15)
-    gain_db = 20 * np.log10(np.abs(amp.circuit_response(circuit, amp.SWEEP_HZ)))
-    return figures.bandwidth_hz(amp.SWEEP_HZ, gain_db) / 1e9
+    return amp.circuit_bandwidth_ghz(dataclasses.replace(amp.half_circuit(point, corner), cc_f=c_ff * 1e-15))
 
 
 # RUNS
@@ -226,36 +225,6 @@ def write_csv(table, path):
         for item in table:
             writer.writerow([_text(name, item[name]) for name in COLUMNS])
     return path
-
-
-def read_csv(path):
-    """The rows of a study CSV, with numbers as floats and empty cells as None. A garbled file raises."""
-    path = Path(path)
-    if not path.is_file():
-        raise StudyError(f"{path} does not exist")
-    lines = path.read_text().splitlines()
-    if not lines or lines[0] != GENERATOR:
-        raise StudyError(f"{path} does not start with the study's generator line")
-    reader = csv.reader(lines[1:])
-    header = next(reader, None)
-    if tuple(header or ()) != COLUMNS:
-        raise StudyError(f"{path} has the columns {header}, not {list(COLUMNS)}")
-    table = []
-    for number, cells in enumerate(reader, start=3):
-        if len(cells) != len(COLUMNS):
-            raise StudyError(f"{path} line {number} has {len(cells)} fields, not {len(COLUMNS)}")
-        item = dict(zip(COLUMNS, cells))
-        for name in COLUMNS[3:]:
-            try:
-                item[name] = float(item[name]) if item[name] != "" else None
-            except ValueError:
-                raise StudyError(f"{path} line {number}: {name} is not a number: {item[name]!r}") from None
-            if item[name] is not None and not math.isfinite(item[name]):
-                raise StudyError(f"{path} line {number}: {name} is {item[name]}")
-        table.append(item)
-    if not table:
-        raise StudyError(f"{path} holds no rows")
-    return table
 
 
 # SUMMARY

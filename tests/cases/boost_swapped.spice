@@ -1,20 +1,0 @@
-* boost bench stand-ins with one pole each, where rx_amp_c0 at 1/(2 pi 1k 20f) is faster than rx_amp at 1/(2 pi 1k 25f)
-.subckt rx_amp VCC VSS INP INN OUTP OUTN
-RTP INP VSS 50
-RTN INN VSS 50
-GM VSS X INP INN 4m
-RX X VSS 1k
-CX X VSS 25f
-EP OUTP VSS X VSS 0.5
-EN OUTN VSS X VSS -0.5
-.ends rx_amp
-
-.subckt rx_amp_c0 VCC VSS INP INN OUTP OUTN
-RTP INP VSS 50
-RTN INN VSS 50
-GM VSS X INP INN 2m
-RX X VSS 1k
-CX X VSS 20f
-EP OUTP VSS X VSS 0.5
-EN OUTN VSS X VSS -0.5
-.ends rx_amp_c0

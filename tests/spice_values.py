@@ -1,0 +1,30 @@
+"""SPICE numbers with scale suffixes, and element values of the stand-ins in tests/cases."""
+
+import re
+from pathlib import Path
+
+CASES = Path(__file__).resolve().parent / "cases"
+SCALE = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9}
+NUMBER = re.compile(r"([-+]?\d*\.?\d+(?:e[-+]?\d+)?)(meg|[fpnumkg])?", re.I)
+
+
+def number(text):
+    """A SPICE number such as 50f or 1.2meg in SI units. Anything else raises ValueError."""
+    match = NUMBER.fullmatch(text)
+    if match is None:
+        raise ValueError(f"{text!r} is not a SPICE number")
+    return float(match[1]) * SCALE.get((match[2] or "").lower(), 1.0)
+
+
+def element(case, name, cell=None):
+    """The value of one element of a stand-in, inside the subcircuit cell if one is named, in SI units."""
+    inside = cell is None
+    for line in (CASES / f"{case}.spice").read_text().splitlines():
+        fields = line.split()
+        if cell is not None and fields[:2] == [".subckt", cell]:
+            inside = True
+        elif cell is not None and fields[:1] == [".ends"]:
+            inside = False
+        elif inside and fields and fields[0].lower() == name.lower():
+            return number(fields[-1])
+    raise KeyError(f"{name} is not in {cell or 'any cell'} of {case}")
