@@ -99,8 +99,10 @@ def run(corner, body, cells, folder=None, seed=None, params=None, limit=600):
     (folder / "run.sp").write_text(deck(corner, body, cells, seed, params))
     environment = dict(os.environ, PDK="ihp-sg13g2", SPICE_USERINIT_DIR=str(folder), OMP_NUM_THREADS="1")
     try:
+        # A garbled deck can make ngspice echo bytes that are not UTF-8, so they are replaced rather than
+        # let the decoding fail before the error lines are read.
         done = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, env=environment, capture_output=True,
-                              text=True, timeout=limit)
+                              encoding="utf-8", errors="replace", timeout=limit)
     except FileNotFoundError:
         raise SpiceError("ngspice is not installed") from None
     except subprocess.TimeoutExpired:

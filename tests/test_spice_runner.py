@@ -52,6 +52,17 @@ def test_error_line_with_exit_zero_raises(fake_ngspice, tmp_path, tt):
         spice.run(tt, BODY, [], tmp_path / "run")
 
 
+def test_error_after_undecodable_bytes_raises(fake_ngspice, tmp_path, tt):
+    fake_ngspice("printf 'Undefined parameter [\\271v]\\n'\necho 'ERROR: fatal error in ngspice'")
+    with pytest.raises(spice.SpiceError, match=r"failed at tt: Undefined parameter \[\ufffdv\]"):
+        spice.run(tt, BODY, [], tmp_path / "run")
+
+
+def test_figure_beside_undecodable_bytes_is_read(fake_ngspice, tmp_path, tt):
+    fake_ngspice("printf 'note \\271\\n'\necho 'gain_db = 1.25'")
+    assert spice.run(tt, BODY, [], tmp_path / "run").figures == {"gain_db": 1.25}
+
+
 # FIGURES A CALLER NEEDS
 def test_run_printing_keeps_a_full_run(fake_ngspice, tmp_path, tt):
     fake_ngspice("echo 'gain_db = 1.25'\necho 'bw_ghz = 22.5'")
