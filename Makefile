@@ -45,6 +45,7 @@ layout:
 	done
 
 # PICTURES FOR THE DATASHEETS
+# The PSRR picture is drawn from the last signoff run in build/signoff/rx_amp.
 views: layout
 	@for block in $(BLOCKS); do \
 	  scratch=$$(mktemp -d) || exit 1; \
@@ -52,6 +53,7 @@ views: layout
 	    -rd lyp=$(KIT_KLAYOUT)/tech/sg13g2.lyp -rd width=1200 -rd height=800; \
 	  status=$$?; rm -rf $$scratch; test $$status -eq 0 || exit 1; \
 	done
+	$(PYTHON) -m fatcasc view psrr
 
 # STUDIES OUTSIDE CI
 studies: cells layout
@@ -59,6 +61,7 @@ studies: cells layout
 	$(PYTHON) studies/offset_rx_amp.py
 	$(PYTHON) studies/self_heating_rx_amp.py
 	$(PYTHON) studies/equations_rx_amp.py
+	$(PYTHON) studies/noise_rx_amp.py
 	$(PYTHON) -m fatcasc sweep boost
 
 # DEVICE TABLES

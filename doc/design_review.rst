@@ -5,8 +5,7 @@ The plan (fatcasc architecture) was reviewed twice before the first layout. The 
 finding with a failing case, by hand or in ngspice. The second review found its cases by reading. Case 1 was
 then shown failing in ngspice here, and cases 2 and 3 hold by arithmetic only, because rx_th is not built. The
 table gives our fix, the test or run that covers it, and whether that test exists in this repository
-yet. A finding whose test does not exist is listed in ``signoff/pending``, except the noise bench of finding
-11, whose row is a stretch row and is only printed as not measured until the bench exists.
+yet. A finding whose test does not exist is listed in ``signoff/pending``.
 
 First review
 ------------
@@ -78,8 +77,9 @@ First review
      - A symmetric schematic has PSRR near 290 dB, so the optimiser cannot see the row.
      - medium
      - The optimiser and ``amp.py`` judge PSRR on a fixed 3-sigma skew of one side.
-     - parser test against inf and nan, skewed figure against signoff's 30 samples
-     - no
+     - psrr bench with 30 samples at each corner, its symmetric stand-in failing plainly, the runner's parser
+       refusing inf and nan, skewed figure against the least of 30 samples at tt
+     - yes (the optimiser is not built)
    * - 8
      - Slow-corner gain and bandwidth squeeze the supply current (10.27 dB and 20.9 GHz at slow_hot, and
        8 fF of wiring uses up the bandwidth row).
@@ -105,7 +105,7 @@ First review
      - medium
      - Q1's Nx is a search variable. The row stays printed as unmet if 7 dB is out of reach.
      - noise bench, ``amp.py`` noise figure against ``.noise``
-     - no
+     - yes (7.99 dB at slow_hot, unmet)
 
 Second review
 -------------

@@ -5,7 +5,7 @@ import sys
 import time
 from pathlib import Path
 
-from . import design, figures, kit, spice, tables
+from . import design, figures, kit, spice, tables, views
 from .netlist import rx_amp
 from .studies import boost_sweep
 
@@ -53,6 +53,16 @@ def sweep(arguments):
     print(f"boost study done in {time.monotonic() - start:.1f} s")
 
 
+def view(arguments):
+    run = Path(arguments.run)
+    curves = views.psrr_curves(run, arguments.corner)
+    limit = views.row("rx_amp", "psrr")["min"]
+    shown = run.resolve().relative_to(kit.ROOT) if run.resolve().is_relative_to(kit.ROOT) else run
+    title = f"rx_amp PSRR at {arguments.corner}, {len(curves)} mismatch samples, from {shown}"
+    output = Path(arguments.output or kit.ROOT / "doc" / "rx_amp_psrr.png")
+    print(f"wrote {views.plot_psrr(curves, limit, output, title)}")
+
+
 def positive(text):
     value = int(text)
     if value < 1:
@@ -81,11 +91,18 @@ def main(argv=None):
     command.add_argument("--output", help="folder for boost_study.csv and .png (default doc/)")
     command.add_argument("--jobs", type=positive, help="ngspice runs at once (default and ceiling: the CPU set)")
     command.set_defaults(action=sweep)
+    command = commands.add_parser("view", help="draw a datasheet picture from a signoff run")
+    command.add_argument("picture", choices=["psrr"])
+    command.add_argument("--run", default=str(views.SIGNOFF_RUN),
+                         help="signoff's folder for the block (default build/signoff/rx_amp)")
+    command.add_argument("--corner", default="tt")
+    command.add_argument("--output", help="picture (default doc/rx_amp_psrr.png)")
+    command.set_defaults(action=view)
     arguments = parser.parse_args(argv)
     try:
         arguments.action(arguments)
     except (design.DesignError, kit.KitError, tables.TableError, spice.SpiceError, figures.FigureError,
-            boost_sweep.StudyError) as error:
+            boost_sweep.StudyError, views.ViewError) as error:
         print(f"fatcasc: {error}", file=sys.stderr)
         return 2
     return 0

@@ -7,7 +7,7 @@ import numpy as np
 from scipy import optimize
 
 from .. import figures, kit, tables
-from . import group, hbt, mirror
+from . import group, hbt, mirror, positive
 
 # Hand estimates at 27 C, from the kit's typical models at the design's current densities
 VGS_HV_NMOS = 1.05   # V, sg13_hv_nmos diode near 25 uA per um of width at l = 0.5 um
@@ -540,3 +540,136 @@ def time_constants(point, corner, wiring_f=0.0, bias=None):
     impedance = np.diag(np.linalg.inv(matrix))
     tau = -impedance.imag / (2 * np.pi * TAU_HZ * impedance.real)
     return {"input": float(tau[INPUT]), "cascode_emitter": float(tau[EMITTER]), "output": float(tau[OUTPUT])}
+
+
+# MISMATCH OF ONE DEVICE, 1 SIGMA
+# qarea of npn13G2 (sg13g2_hbt_mod_mismatch.lib), the same for every Nx
+NPN_AREA_SIGMA = 0.10
+# cap_carea_mm of cap_cmim, divided by the square root of the area in um2 (capacitors_mod_mismatch.lib)
+CMIM_AREA_SIGMA_UM = 0.01
+# rppd's r3_cmc card: smm_rsh in percent for 1 um2, smm_w and smm_l in um (resistors_mod_mismatch.lib)
+RPPD_SHEET_SIGMA_PCT = 1.5
+RPPD_WIDTH_SIGMA_UM = 0.01
+RPPD_LENGTH_SIGMA_UM = 0.01
+RPPD_WIDTH_GROWTH_UM = 0.006
+
+
+def cmim_sigma(w_um, l_um):
+    positive(w_um=w_um, l_um=l_um)
+    return CMIM_AREA_SIGMA_UM / math.sqrt(w_um * l_um)
+
+
+def rppd_sigma(w_um, l_um):
+    """Relative 1-sigma spread of one rppd with b = 0. Only the body varies, so the heads dilute it.
+
+    The three terms of the card add as squares, each scaled as the square root of the area it averages over.
+    tests/test_amp_psrr_noise.py holds the loads (8 x 1.6 um) against 200 ngspice samples.
+    """
+    positive(w_um=w_um, l_um=l_um)
+    width = w_um + RPPD_WIDTH_GROWTH_UM
+    spread = math.sqrt((RPPD_SHEET_SIGMA_PCT / 100) ** 2 / (width * l_um)
+                       + (RPPD_WIDTH_SIGMA_UM / width) ** 2 / l_um + (RPPD_LENGTH_SIGMA_UM / l_um) ** 2 / width)
+    body = kit.RPPD_SHEET_OHM * l_um / width
+    return spread * body / rppd_ohm(w_um, l_um)
+
+
+# SUPPLY REJECTION
+PSRR_SIGMAS = 3.0
+PSRR_HZ = 1e6          # the low end of the row's band, where the skewed pair has its least rejection
+SUPPLY_STEP_V = 0.01   # half the step of the tail current's supply slope
+
+
+def supply_slope_ms(point, corner):
+    """Tail current per volt of VCC from the DC stack, through RREF, the string and MT's drain."""
+    high = stack(point, corner, vcc_v=corner.vdd + SUPPLY_STEP_V)["tail_ma"]
+    low = stack(point, corner, vcc_v=corner.vdd - SUPPLY_STEP_V)["tail_ma"]
+    return (high - low) / (2 * SUPPLY_STEP_V)
+
+
+def pair_resistances(corner, nx, pair_ma, vce_v, area):
+    """Terminal VBE per unit of collector current of Q1P, whose area is scaled by area, and of Q1N, when both
+    share pair_ma at one VBE. A device of area a at current I acts as the nominal device at I / a with its
+    resistances divided by a."""
+    positive(area=area, pair_ma=pair_ma)
+
+    def vbe(ic_ma):
+        return tables.npn(corner.hbt, corner.temp, nx, ic_ma, vce_v)["vbe_v"]
+
+    def resistance(ic_ma):
+        return 1 / hbt.terminal_gm(hbt.device(corner.hbt, corner.temp, nx, ic_ma, vce_v))
+
+    ic_p = optimize.brentq(lambda ic: vbe(ic / area) - vbe(pair_ma - ic), 0.02 * pair_ma, 0.98 * pair_ma,
+                           xtol=1e-9)
+    return resistance(ic_p / area) / area, resistance(pair_ma - ic_p)
+
+
+def skewed_psrr_db(point, corner, sign, area_sigmas=PSRR_SIGMAS, load_sigmas=PSRR_SIGMAS):
+    """PSRR at PSRR_HZ with Q1P's area moved by sign x area_sigmas sigma and RLP by sign x load_sigmas.
+
+    A ripple on VCC moves the tail current, which the skewed pair splits unequally, and the unequal loads turn
+    the equal parts into a differential output as well:
+        v(OUTP) - v(OUTN) = -S (RLP rP - RLN rN) / (rP + rN) per volt of VCC,
+    with S the tail's supply slope and rP, rN the terminal resistances of Q1P and Q1N. CCP carries no supply
+    current at this frequency, so its skew (0.6 % at 3 sigma) has no term here. That skew alone reads 139 dB in
+    ngspice (tests/test_amp_psrr_noise.py).
+    """
+    if isinstance(sign, bool) or sign not in (1, -1):
+        raise ValueError(f"the skew's sign must be 1 or -1, not {sign!r}")
+    for name, value in (("area_sigmas", area_sigmas), ("load_sigmas", load_sigmas)):
+        if isinstance(value, bool) or not isinstance(value, (int, float)) or not 0 <= value < math.inf:
+            raise ValueError(f"{name} must be a finite number of sigmas, zero or more, not {value!r}")
+    if area_sigmas == load_sigmas == 0:
+        raise ValueError("an unskewed pair has no differential supply gain, so it has no PSRR")
+    found = stack(point, corner)
+    pair_ma = found["ic_q1p_ma"] + found["ic_q1n_ma"]
+    area = 1 + sign * area_sigmas * NPN_AREA_SIGMA
+    r_p, r_n = pair_resistances(corner, _emitters(point, "q1"), pair_ma, found["vce_q1p_v"], area)
+
+    load = resistors_at(point, corner)["rl"]
+    size = group(point, "rl")
+    load_p = load * (1 + sign * load_sigmas * rppd_sigma(size["w_um"], size["l_um"]))
+    supply_gain = 1e-3 * supply_slope_ms(point, corner) * abs(load_p * r_p - load * r_n) / (r_p + r_n)
+    gain = abs(response(point, corner, PSRR_HZ)[0])
+    if not supply_gain > 0:
+        raise ValueError(f"the skewed pair gives no differential supply gain at {corner.name}")
+    return float(20 * math.log10(gain / supply_gain))
+
+
+def psrr_db(point, corner):
+    """(sign, PSRR) of the worse of the two skews."""
+    return figures.worst({sign: skewed_psrr_db(point, corner, sign) for sign in (1, -1)}, "min")
+
+
+# NOISE FIGURE
+SYSTEM_OHM = 50.0            # half of the 100 ohm differential system
+REFERENCE_K = 290.0          # T0 of the noise figure
+BOLTZMANN = 1.380649e-23
+CHARGE = 1.602176634e-19
+NPN_RBP_OHM_NX4 = 5.5        # rbp of npn13G2 at Nx = 4, scaled as 4 / Nx (sg13g2_hbt_mod.lib)
+
+
+def noise_figure_db(point, corner, f_hz):
+    """Noise figure of the differential pair in a 100 ohm system, from one half in a 50 ohm system.
+
+    Noise currents at the input node refer to the source through Rs whatever the node's impedance, and noise in
+    series with the base through (Rs + Zp) / Zp, where Zp is the termination beside Q1's input. The sources are
+    the termination, Q1's base shot noise, rbx + rbi + rbp + re, Q1's collector shot noise over its core gm, and
+    RL over the pair's transconductance. The cascode, RB and the tail cancel or stay small, and the collector
+    shot noise that reaches the base above fT / beta is left out.
+    """
+    _frequencies(f_hz)
+    circuit = half_circuit(point, corner)
+    q1 = circuit.input_pair
+    kelvin = corner.temp + 273.15
+    s = 2j * math.pi * f_hz
+
+    gm_t, ypi_t = hbt.terminal(q1, f_hz)
+    node_z = 1 / (1 / circuit.rt_ohm + ypi_t + s * (q1.cmu + q1.cbco))
+    series_gain = abs((SYSTEM_OHM + node_z) / node_z) ** 2
+    base_ohm = q1.rb + NPN_RBP_OHM_NX4 * 4 / circuit.nx["q1"] + q1.re
+
+    shunt = (4 * BOLTZMANN * kelvin / circuit.rt_ohm + 2 * CHARGE * q1.ic / q1.beta) * SYSTEM_OHM ** 2
+    series = (4 * BOLTZMANN * kelvin * base_ohm + 2 * CHARGE * q1.ic / q1.gm ** 2
+              + 4 * BOLTZMANN * kelvin / circuit.rl_ohm / abs(gm_t) ** 2) * series_gain
+    source = 4 * BOLTZMANN * REFERENCE_K * SYSTEM_OHM
+    return float(10 * math.log10(1 + (shunt + series) / source))

@@ -24,6 +24,7 @@ A lookup interpolates in log current and linear VCE (linear gm/ID, VDS and log L
 
 - `hbt.py` builds the hybrid-pi of one npn13G2 from a table row and folds rb, re, rpi, Cpi and CBEO into the transconductance and base admittance seen at the terminals, with the collector at AC ground.
 - `boost.py` holds equation (3) of the gm-boosted cascode paper (Section II) as written, gm_eff = (1 + 2RCs)/(1 + RCs) gm2, and an extended form. In the extended form the base node of Q2 also carries Cmu2, CBCO, the wiring, the base admittance of Q2 and the coupling to the opposite emitter, and Cmu2 ends on the inner collector behind rc. With those terms removed it reduces to equation (3). At the design point R/(β + 1) adds to 1/gm2 at low frequency and Cpi2 divides C at high frequency (review finding 1).
+- `amp.py` also gives the PSRR at 1 MHz on a 3-sigma skew of Q1P's area and RLP in both signs, keeping the worse, and the noise figure of the pair at one frequency. The PSRR takes the tail's supply slope from the DC stack and splits it between Q1P and Q1N by their terminal resistances at the skewed currents (a device of area a at current I acts as the nominal device at I/a with its resistances divided by a). The noise figure sums the termination, Q1's base shot noise, rbx + rbi + rbp + re, Q1's collector shot noise and RL, each referred to the 50 ohm source of one side. The mismatch spreads come from the kit's cards: 10 % of area for every npn13G2, 1 % over the square root of the area in um2 for cap_cmim, and the three r3_cmc terms of rppd diluted by the heads.
 - `mirror.py` solves the reference through RREF into the diode MR on the hv_nmos table, and takes the tail from MT at the same VGS and its own VDS, which is the tail node voltage.
 - `amp.py` solves the DC stack of rx_amp at a corner (string, divider, terminations, mirror, pair, catchers and cascode, with the base currents), with no signal and with the largest input held as DC (0.2 V across the pins). It gives the supply current, the current per emitter and every node and junction voltage. Its small-signal part solves one side as a six-node circuit at each frequency (INP, XP, B2P, OUTN and the inner collectors of Q1 and Q2) and reads the gain at 100 MHz, the bandwidth and the peaking from that response with the same definitions as `benches/ac.sp`. The three node time constants are read from each node's own impedance at 20 GHz.
 - `fatcasc/figures.py` holds the bandwidth finder, the peaking figure and the worst-corner pick that the equations use.
@@ -49,6 +50,11 @@ Each figure below was made by the named test or study on the committed design po
 | bandwidth with 10 fF on each signal net, tt | 25.14 GHz | 25.35 GHz | 20 % | `tests/test_amp_response.py` |
 | time constants of the input, cascode emitter and output nodes, tt | 1.93, 2.54 and 3.94 ps | 1.83, 2.43 and 3.99 ps | 20 % | `tests/test_amp_response.py` |
 | peaking, tt | 0.000 dB | 0.059 dB | 0.25 dB | `tests/test_amp_response.py` |
+| PSRR, Q1P area 1.3 and 0.7 alone, tt, no mismatch | 45.60 and 42.97 dB | 46.76 and 42.97 dB | 2 dB | `tests/test_amp_psrr_noise.py` |
+| PSRR, RLP 3 sigma (1.24 %) alone, both signs, tt | 72.04 dB | 72.82 and 72.71 dB | 2 dB | `tests/test_amp_psrr_noise.py` |
+| PSRR, Q1P and RLP 3 sigma, worse sign, tt, against the least of 30 mismatch samples | 43.34 dB | 46.99 dB | 6 dB | `tests/test_amp_psrr_noise.py` |
+| spread of one rppd, 8 um x 1.6 um, against 200 samples | 0.414 % | 0.436 % | 15 % | `tests/test_amp_psrr_noise.py` |
+| noise figure at 1 GHz, tt and slow_hot, against the noise bench | 6.27 and 7.75 dB | 6.43 and 8.03 dB | 1 dB | `tests/test_amp_psrr_noise.py` |
 
 Equation (3) as written misses at the design point, as review finding 1 predicts. ngspice reads 0.79 of it at 100 MHz and 0.65 at 10 GHz. The extended form is within 2.0 % to 4.0 % of ngspice from 100 MHz to 30 GHz. Below about 100 MHz the kit's self-heating adds an electro-thermal term to ngspice's AC result (the thermal time constant is a few nanoseconds), which operating-point values do not carry, so the comparison starts there.
 
@@ -68,9 +74,23 @@ The sum of the three time constants gives 18.9 GHz at tt against 28.2 GHz from t
 
 Only tt and slow_hot of these are held to bands by pytest. The others agree as closely, within 0.08 dB and 2.1 %.
 
+The same run gives the PSRR on the 3-sigma skew of the worse sign against the least of signoff's 30 mismatch samples on the schematic, and the noise figure at 1 GHz against the noise bench:
+
+| corner | PSRR, 3-sigma skew by hand / least of 30 samples | noise figure at 1 GHz, hand / ngspice |
+|---|---|---|
+| tt | 43.34 (-) / 46.99 dB | 6.27 / 6.43 dB |
+| slow_hot | 41.56 (-) / 45.95 dB | 7.75 / 8.03 dB |
+| fast_cold | 44.56 (-) / 48.09 dB | 5.17 / 5.20 dB |
+| slow_cold | 43.66 (-) / 43.31 dB | 5.35 / 5.82 dB |
+| slow_cold_high | 43.99 (-) / 47.99 dB | 5.25 / 5.73 dB |
+
+The skew sits within 4.4 dB of the least sample at every corner, and below it at all but slow_cold, where one sample of 30 falls 0.35 dB under it. The noise figure reads low by up to 0.48 dB at the cold corners. pytest holds the PSRR at tt and the noise figure at tt and slow_hot.
+
 ## Limits of the equations
 
 - The peak VCE2 at the first opposite bit reads 1.145 V at slow_cold_high against 1.300 V in an ngspice transient of the same edge. The formula of fatcasc architecture (section "Bias and voltage stack") takes VBE2 at the held off current and the dip C/(C + Cpi2 + Cmu2) of the emitter swing. In the transient the base dips while Q2 still carries the tail, so its emitter follows the base down and the device turns off later and harder. The upper bound with the emitter at its whole-tail level reads 1.438 V, which would reject the committed design. The test stays as a listed miss, and the row `fatcasc:stack_peak` is in `signoff/pending`, so the stress bench remains the only judge of this edge.
 - The small-signal model leaves out self-heating. Its response never rises, so peaking is always zero, while ngspice reads 0.02 to 0.11 dB from the electro-thermal term. The 0.25 dB band would not catch a real peak smaller than that.
 - The response also leaves out output conductance, quasi-saturation, the body capacitance of rppd and wiring beyond the allowance. The substrate network behind CCS (Rsub and Csub of the npn13G2 subcircuit) is copied from the kit's card into `amp.py`.
+- The PSRR holds the low end of the row's band only. Above about 100 MHz the mirror's gate capacitance filters the reference's ripple, and after extraction most samples have their least at 1 GHz, where the layout's asymmetry and the capacitive paths through CB2 and CCM set it (rx_amp datasheet, section "Supply rejection"). CCP's skew has no term, because it carries no supply current at 1 MHz, and ngspice puts its 3-sigma skew alone at 139 dB.
+- The noise figure leaves out the cascode, RB and the tail (0.02 of the noise factor at tt in ngspice), the correlation of the base and collector noise, and the collector shot noise that reaches the base above fT / beta. Its base resistances read 11 % below ngspice's contributions.
 - One stack takes 0.4 to 0.7 s, most of it in table lookups, which is far from the microseconds that an optimiser screen needs.

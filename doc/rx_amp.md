@@ -196,7 +196,7 @@ So at slow_hot the junctions sit 4 to 18 K above 125 degC, beyond the specificat
 
 ## Results
 
-The figures below are from `signoff run signoff/rx_amp.toml` (signoff 1.6c) on the commit that adds the boost study. DRC, LVS and extraction passed for rx_amp and rx_amp_c0, and the verdict was SIGNOFF OPEN, with psrr and the fault `coupling_tenth` pending. The fault `single_emitter` was caught at 7.75 mA per emitter at fast_cold, `catcher_divider_low` at 2.46 V of collector-emitter voltage in the power bench at slow_cold_high, and `coupling_same_side` at a boost of -28.9 % at slow_hot. Every figure is from the extracted netlist (241 fF of wiring in all, and 231 fF in rx_amp_c0).
+The figures below are from `signoff run signoff/rx_amp.toml` (signoff 1.6c) on the commit that adds the PSRR, noise and input-match benches. DRC, LVS and extraction passed for rx_amp and rx_amp_c0, and the verdict was SIGNOFF OPEN, with the fault `coupling_tenth` pending. The fault `single_emitter` was caught at 7.75 mA per emitter at fast_cold, `catcher_divider_low` at 2.46 V of collector-emitter voltage in the power bench at slow_cold_high, and `coupling_same_side` at a boost of -28.9 % at slow_hot. Every figure is from the extracted netlist (241 fF of wiring in all, and 231 fF in rx_amp_c0). The psrr row gives the least of 30 mismatch samples at each corner, and the other rows the corner without mismatch.
 
 | row | limit | tt | slow_hot | fast_cold | slow_cold | slow_cold_high |
 |---|---|---|---|---|---|---|
@@ -215,6 +215,10 @@ The figures below are from `signoff run signoff/rx_amp.toml` (signoff 1.6c) on t
 | veb_edge (own row) | at most 1.0 V | -0.463 | -0.369 | -0.526 | -0.502 | -0.510 |
 | power_veb (own row) | at most 1.0 V | 0.846 | 0.766 | 0.908 | 0.895 | 0.907 |
 | ic_density | at most 3.5 mA | 2.26 | 1.80 | 2.81 | 1.85 | 2.18 |
+| psrr, least of 30 samples | at least 30 dB | 46.88 | 46.21 | 47.83 | 45.06 | 47.73 |
+| cm_psr (stretch) | at least 30 dB | 13.97 | 11.56 | 15.78 | 14.42 | 15.21 |
+| input_noise (stretch) | at most 7 dB | 6.34 | 7.99 | 5.08 | 5.76 | 5.66 |
+| s11 (stretch) | at most -10 dB | -11.96 | -11.56 | -12.35 | -11.53 | -11.29 |
 | gd_ripple (stretch) | at most 3 ps | 1.86 | 2.15 | 1.75 | 2.22 | 2.28 |
 
 The clamps DQ2P and DQ2N carry VBE2 from collector to base, so `vcb` now reads about 1 V where it read 0.4 V before them. The catchers and the clamps cost 0.5 GHz of bandwidth at slow_hot (23.33 GHz before), mostly through the 2.2 fF of wiring and the collector capacitance that they add on XP and XN. At slow_cold, where the tail has the least room above the catchers' level, each catcher carries 39 uA with the input held.
@@ -238,12 +242,77 @@ The kit gives every npn13G2 instance the same spread of its area factor (10 % si
 
 `op.sp` refers the offset through the signed DC gain of a second operating point with 10 uA pushed into INP and out of INN. The offset includes the base currents of the pair flowing through the terminations, which is the right reference for an AC-coupled input. A first version divided by the AC gain at 100 MHz (4.77, the 13.56 dB of `ac.sp` at tt) and read 11 % high, because with the kit's self-heating ngspice gives 5.33 for the DC gain and 4.40 for the AC gain at 1 Hz (4.87 for both with `selft=0`). The AC gain at low frequency should equal the DC gain, so this looks like a fault in ngspice's small-signal treatment of VBIC self-heating, which we have not pursued further.
 
+## Supply rejection
+
+`benches/psrr.sp` drives rx_amp from the ac bench's source and load at the same operating point and runs two AC sweeps from 1 MHz to 1 GHz, one with the signal alone and one with 1 V of ripple on VCC alone. `psrr_db` is the least ratio of the differential gain (as `ac.gain_db` defines it) to the gain from VCC to the differential output, and `cm_psr_db` the same with the output common mode. A symmetric cell gives no differential output at all, so `db()` of zero stops the run with an error rather than printing infinity, and a stand-in test holds it to that. The schematic without mismatch reads 270 dB, and the extracted cell without mismatch 51.8 to 52.0 dB at 1 GHz, which is the layout's own asymmetry.
+
+The row `psrr` is judged on 30 mismatch samples at each of the five corners. It is met with 15 dB to spare, least at slow_cold (45.06 dB, sample 26), and the 150 samples spread from 45.1 to 56.6 dB. In the run of the table above the 150 samples and the five corners without mismatch took 90 s of ngspice time, 14 s from the first to the last on eight cores, and the whole run 8 min 9 s.
+
+![PSRR against frequency at tt, 30 mismatch samples](rx_amp_psrr.png)
+
+At low frequency the rejection is set by the input pair. RREF hangs from VCC, so the tail moves by S = 3.17 mS per volt of VCC at tt (the DC stack's slope, through the mirror ratio of 20 and MT's drain). A pair whose devices differ in area splits that change unequally, and RL turns the difference into a differential output:
+
+    v(OUTP) - v(OUTN) = -S (RLP rP - RLN rN) / (rP + rN) per volt of VCC,
+
+with rP and rN the terminal VBE per unit of collector current of Q1P and Q1N at their own currents. The kit gives every npn13G2 10 % of area sigma whatever its Nx, which also sets the offset. On the schematic at tt without mismatch, ngspice reads these figures with one part skewed by 3 sigma, against the formula (`tests/test_amp_psrr_noise.py`):
+
+| skew | ngspice | formula |
+|---|---|---|
+| Q1P area 1.3 | 46.76 dB | 45.60 dB |
+| Q1P area 0.7 | 42.97 dB | 42.97 dB |
+| RLP +1.24 % | 72.82 dB | 72.04 dB |
+| RLP -1.24 % | 72.71 dB | 72.04 dB |
+| CCP +0.6 % | 138.9 dB | no term |
+
+So the loads and the coupling hardly matter. `amp.psrr_db` skews Q1P and RLP together by 3 sigma in both signs and keeps the worse, 43.34 dB at tt (area 0.7). The least of signoff's 30 samples at tt reads 46.99 dB on the schematic (seed 14) and 46.88 dB after extraction (seed 22), within the test's 6 dB.
+
+Above about 100 MHz the gate capacitance of MT and MR filters the reference's ripple (GREF moves by 0.087 V per volt of VCC at 1 MHz and by 0.021 V at 1 GHz on the schematic at tt), so the pair's share falls, while CB2 and CCM carry more of the ripple onto VB2 and VCMI. Without mismatch the extracted cell reads 79.8 to 81.7 dB at 1 MHz and 51.8 to 52.0 dB at 1 GHz, so the layout's own asymmetry sets the top of the band. With mismatch the samples gather between 45.7 and 59.6 dB at 1 GHz, and 21 to 26 of each corner's 30 have their least there. The least sample of each corner has it at 1 MHz, where the pair's mismatch dominates, except at slow_cold_high, where it lies at 1 GHz (47.73 dB, against 47.78 dB for the least at 1 MHz). `amp.psrr_db` holds the low end only. We have not traced which extracted capacitances carry the ripple at 1 GHz.
+
+The common mode follows VCC through RL, because the cascode holds its collector current. Only the tail's slope pulls it back, so the common-mode supply gain is 1 - RL S / 2 = 0.90 at tt, and `cm_psr` reads 20 log10(4.78 / 0.90) = 14.5 dB by hand against 14.0 dB after extraction. The stretch row `cm_psr` is missed at every corner (11.6 to 15.8 dB). Meeting it needs the loads fed from a filtered supply, which is the supply filter that fatcasc architecture (section "Later") puts after the first release.
+
+## Noise
+
+`benches/noise.sp` keeps the ac bench's source, coupling and load, but takes the differential source from one voltage source V(S), which drives the two 50 ohm resistors in anti-phase through noiseless controlled sources. The resistors are declared noiseless (`noisy=0`), so the output noise of `.noise` is the DUT's own. An AC sweep over the same points gives the gain H from V(S) to the differential output, and the noise figure is
+
+    NF = 10 log10(1 + N_DUT / (|H|^2 4 k T0 100 ohm)),  T0 = 290 K,
+
+so the source's noise enters only as the reference, at T0, while the DUT's noise is at the corner's temperature. `nf_db` is the mean of NF over 191 equally spaced points from 1 GHz to 20 GHz, and a cell without gain divides by zero and fails. A stand-in with a matched 50 ohm termination and a noiseless gain reads 1 + T/T0, 3.09 dB at tt and 3.75 dB at slow_hot, to 0.01 dB (`tests/test_noise_bench.py`).
+
+The noise figure is nearly flat over the band (6.29 dB at 1 GHz and 6.34 dB mean at tt after extraction). `studies/noise_rx_amp.py` (`make studies`) splits ngspice's noise of the schematic from 1 GHz to 2 GHz by device, as parts of the noise factor. Its run on the committed design point:
+
+| source | tt | slow_hot |
+|---|---|---|
+| the source, the reference | 1 | 1 |
+| terminations RTP and RTN | 1.04 | 1.27 |
+| base resistances of Q1 (rbx, rbi and rbp) | 1.38 | 2.12 |
+| emitter resistance of Q1 | 0.29 | 0.41 |
+| collector shot noise of Q1 | 0.45 | 0.91 |
+| base shot noise of Q1 | 0.01 | 0.03 |
+| RLP and RLN | 0.22 | 0.57 |
+| cascodes, RB, tail and bias | 0.02 | 0.06 |
+| noise factor | 4.41 (6.44 dB) | 6.38 (8.05 dB) |
+
+`amp.noise_figure_db` sums the same terms for one side, with the termination and the base shot noise as noise currents at the input node and the rest in series with the base. It reads 6.27 dB at 1 GHz at tt and 7.75 dB at slow_hot, against the bench's 6.43 dB and 8.03 dB on the schematic (`tests/test_amp_psrr_noise.py`, within 1 dB). Its base resistances come out 11 % low against ngspice's, because the card's rbp adds more noise than its 2.75 ohm in series would. The stretch row `input_noise` is met at four corners and missed at slow_hot (7.99 dB), where every thermal term grows by T/T0 = 1.37. The termination alone sets a floor of 3.75 dB there. Meeting 7 dB needs less base resistance in Q1, that is a larger Q1, which costs bandwidth and input match (review finding 11). We leave that to the optimiser, and the row stays printed as unmet.
+
+## Input match
+
+`benches/sparam.sp` drives rx_amp from the ac bench's 1 V differential source behind 100 ohm and reads the differential reflection at the pins as 2 (V(INP) - V(INN)) - 1, the wave that returns over the one that arrives. `s11_db` is its largest value from 100 MHz to 20 GHz. The stretch row `s11` is met at every corner, least at slow_cold_high (-11.29 dB at 20 GHz). The terminations give 100 ohm at low frequency, and Q1's input capacitance with the pins' wiring sets the reflection at the top of the band, where every corner has its largest.
+
+## Solver message
+
+ngspice prints "The temperature limiting function received NaN" in every bench at tt, slow_hot and fast_cold, on the schematic and after extraction, and never at slow_cold or slow_cold_high. It comes from the first Newton attempt at the operating point, which ngspice drops before gmin stepping reaches the solution (in the power bench at fast_cold, from the operating point of the third ramp). We reran every bench at those three corners from a `.nodeset` of the converged operating point, which removes the message at tt and fast_cold:
+
+- ac, boost, sparam, stress and power printed the same figures to every digit, and noise and the supply current to 1e-9 relative;
+- node voltages and HBT junction temperatures agreed to 3.3 uV and 3.3 uK;
+- the offset after extraction at fast_cold moved from 84.92 uV to 85.42 uV, and with reltol = 1e-7 both runs read 84.92 uV, so that difference is the Newton tolerance of the rerun.
+
+So the message touches no figure of these benches. The trigger is the four clamps with the emitter on the base (DQD, DQ2P, DQ2N and DQK). A single npn13G2 connected that way gives the message at 27 degC and 125 degC, and with the four left out tt and fast_cold converge without it. slow_hot still shows it without them, so a second trigger exists there, which we have not found. The reruns were probes in a scratch folder and are not committed.
+
 ## Open items
 
 - The fault `coupling_tenth` is not caught. A tenth of C still gives 16.8 % to 18.6 % of boost after extraction, because the wiring slows rx_amp_c0 (boost study, Faults).
 - At equal current a plain cascode with its bases on VB2 is 12.8 % (tt) and 14.9 % (slow_hot) faster than rx_amp on the schematic (boost study). The sized rival and the stretch row `lead_over_cascode` are not built yet.
-- `psrr` has no bench yet.
 - The stretch rows `offset` and `offset_low` are missed, as above.
-- The stretch rows `input_noise`, `cm_psr` and `s11` have no bench yet and are only printed.
+- The stretch rows `cm_psr` (11.6 to 15.8 dB) and `input_noise` at slow_hot (7.99 dB) are missed, as above.
 - In a power-down the outputs follow VCC to 0 V while XP and XN stay one drop below the pins, so Q2 runs in reverse with about 1.24 V from emitter to collector (schematic, slow_cold_high, 10 us ramp). No row bounds a reverse collector-emitter voltage and the process specification's table gives none, so it is printed nowhere.
 - The power bench runs the two ends of the ramp range (100 ns and 10 us) with the source at rest. Ramps in between and supply events with a signal present are not run.
