@@ -268,7 +268,7 @@ So the loads and the coupling hardly matter. `amp.psrr_db` skews Q1P and RLP tog
 
 Above about 100 MHz the gate capacitance of MT and MR filters the reference's ripple (GREF moves by 0.087 V per volt of VCC at 1 MHz and by 0.021 V at 1 GHz on the schematic at tt), so the pair's share falls, while CB2 and CCM carry more of the ripple onto VB2 and VCMI. Without mismatch the extracted cell reads 79.8 to 81.7 dB at 1 MHz and 51.8 to 52.0 dB at 1 GHz, so the layout's own asymmetry sets the top of the band. With mismatch the samples gather between 45.7 and 59.6 dB at 1 GHz, and 21 to 26 of each corner's 30 have their least there. The least sample of each corner has it at 1 MHz, where the pair's mismatch dominates, except at slow_cold_high, where it lies at 1 GHz (47.73 dB, against 47.78 dB for the least at 1 MHz). `amp.psrr_db` holds the low end only. We have not traced which extracted capacitances carry the ripple at 1 GHz.
 
-The common mode follows VCC through RL, because the cascode holds its collector current. Only the tail's slope pulls it back, so the common-mode supply gain is 1 - RL S / 2 = 0.90 at tt, and `cm_psr` reads 20 log10(4.78 / 0.90) = 14.5 dB by hand against 14.0 dB after extraction. The stretch row `cm_psr` is missed at every corner (11.6 to 15.8 dB). Meeting it needs the loads fed from a filtered supply, which is the supply filter that fatcasc architecture (section "Later") puts after the first release.
+The common mode follows VCC through RL, because the cascode holds its collector current. Only the tail's slope pulls it back, so the common-mode supply gain is 1 - RL S / 2 = 0.90 at tt, and `cm_psr` reads 20 log10(4.78 / 0.90) = 14.5 dB by hand against 14.0 dB after extraction. The stretch row `cm_psr` is missed at every corner (11.6 to 15.8 dB). Meeting it needs the loads fed from a filtered supply, the replica-biased supply filter that fatcasc architecture (section "Later") puts after the first release.
 
 ## Noise
 
@@ -276,7 +276,7 @@ The common mode follows VCC through RL, because the cascode holds its collector 
 
     NF = 10 log10(1 + N_DUT / (|H|^2 4 k T0 100 ohm)),  T0 = 290 K,
 
-so the source's noise enters only as the reference, at T0, while the DUT's noise is at the corner's temperature. `nf_db` is the mean of NF over 191 equally spaced points from 1 GHz to 20 GHz, and a cell without gain divides by zero and fails. A stand-in with a matched 50 ohm termination and a noiseless gain reads 1 + T/T0, 3.09 dB at tt and 3.75 dB at slow_hot, to 0.01 dB (`tests/test_noise_bench.py`).
+so the source's noise enters only as the reference, at T0, while the DUT's noise is at the corner's temperature. `nf_db` is the mean of NF in dB over 191 equally spaced points from 1 GHz to 20 GHz, and a cell without gain divides by zero and fails. A stand-in with a matched 50 ohm termination and a noiseless gain reads 1 + T/T0, 3.09 dB at tt and 3.75 dB at slow_hot, to 0.01 dB (`tests/test_noise_bench.py`).
 
 The noise figure is nearly flat over the band (6.29 dB at 1 GHz and 6.34 dB mean at tt after extraction). `studies/noise_rx_amp.py` (`make studies`) splits ngspice's noise of the schematic from 1 GHz to 2 GHz by device, as parts of the noise factor. Its run on the committed design point:
 
@@ -296,15 +296,15 @@ The noise figure is nearly flat over the band (6.29 dB at 1 GHz and 6.34 dB mean
 
 ## Input match
 
-`benches/sparam.sp` drives rx_amp from the ac bench's 1 V differential source behind 100 ohm and reads the differential reflection at the pins as 2 (V(INP) - V(INN)) - 1, the wave that returns over the one that arrives. `s11_db` is its largest value from 100 MHz to 20 GHz. The stretch row `s11` is met at every corner, least at slow_cold_high (-11.29 dB at 20 GHz). The terminations give 100 ohm at low frequency, and Q1's input capacitance with the pins' wiring sets the reflection at the top of the band, where every corner has its largest.
+`benches/sparam.sp` drives rx_amp from the ac bench's 1 V differential source behind 100 ohm and reads the differential reflection at the pins as 2 (V(INP) - V(INN)) - 1, the wave that returns over the one that arrives. `s11_db` is its largest value from 100 MHz to 20 GHz. The stretch row `s11` is met at every corner, with the least margin at slow_cold_high (-11.29 dB at 20 GHz). The terminations give 100 ohm at low frequency, and Q1's input capacitance with the pins' wiring sets the reflection at the top of the band, where every corner has its largest.
 
 ## Solver message
 
 ngspice prints "The temperature limiting function received NaN" in every bench at tt, slow_hot and fast_cold, on the schematic and after extraction, and never at slow_cold or slow_cold_high. It comes from the first Newton attempt at the operating point, which ngspice drops before gmin stepping reaches the solution (in the power bench at fast_cold, from the operating point of the third ramp). We reran every bench at those three corners from a `.nodeset` of the converged operating point, which removes the message at tt and fast_cold:
 
-- ac, boost, sparam, stress and power printed the same figures to every digit, and noise and the supply current to 1e-9 relative;
-- node voltages and HBT junction temperatures agreed to 3.3 uV and 3.3 uK;
-- the offset after extraction at fast_cold moved from 84.92 uV to 85.42 uV, and with reltol = 1e-7 both runs read 84.92 uV, so that difference is the Newton tolerance of the rerun.
+- The ac, boost, sparam, stress and power benches printed the same figures to every digit, and the noise figure and the supply current agreed to 1e-9 relative.
+- Node voltages and HBT junction temperatures agreed to 3.3 uV and 3.3 uK.
+- The offset after extraction at fast_cold moved from 84.92 uV to 85.42 uV. With reltol = 1e-7 both runs read 84.92 uV, so that difference is the Newton tolerance of the rerun.
 
 So the message touches no figure of these benches. The trigger is the four clamps with the emitter on the base (DQD, DQ2P, DQ2N and DQK). A single npn13G2 connected that way gives the message at 27 degC and 125 degC, and with the four left out tt and fast_cold converge without it. slow_hot still shows it without them, so a second trigger exists there, which we have not found. The reruns were probes in a scratch folder and are not committed.
 
