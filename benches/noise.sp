@@ -26,7 +26,10 @@ noise v(outp,outn) vs lin 191 1G 20G
 ac lin 191 1G 20G
 
 * The DUT's output noise over the output that the source's own 4 k T0 100 ohm would give through the same gain.
-* A cell without gain divides by zero and fails rather than reading 0 dB.
+* A cell without gain divides by zero and fails rather than reading 0 dB. So does a DUT whose output noise is
+* zero or negative anywhere in the band: the floor below is then db(0), which ngspice refuses.
+let lowest = vecmin(noise1.onoise_spectrum)
+let floor = db(lowest + abs(lowest))
 let source = 4*1.380649e-23*290*100
 let nf = 10*log10(1 + noise1.onoise_spectrum/(mag(v(outp)-v(outn))^2*source))
 

@@ -1,3 +1,4 @@
+import math
 import re
 import sys
 from pathlib import Path
@@ -52,8 +53,11 @@ def contributions(log):
             totals[device] = totals.get(device, 0.0) + float(value)
         else:
             parts[(device, part.split()[0].lower())] = float(value)
-    if not totals:
-        raise StudyError("the run printed no noise summary")
+    missing = [device for devices in GROUPS.values() for device in devices if device not in totals]
+    missing += [f"{device} {kind}" for device in GROUPS["input pair"] for kinds in Q1_PARTS.values()
+                for kind in kinds if (device, kind) not in parts]
+    if missing:
+        raise StudyError(f"the noise summary has no {', '.join(missing)}")
     return totals, parts
 
 
@@ -66,17 +70,17 @@ def main():
         corner = kit.corner("rx_amp", name)
         totals, parts = contributions(spice.run(corner, body, [SCHEMATIC], WORK / name).log)
         factor = 1 + sum(totals.values()) / reference
-        print(f"\n{name}: noise factor {factor:.3f}, {amp.math.log10(factor) * 10:.2f} dB from "
+        print(f"\n{name}: noise factor {factor:.3f}, {10 * math.log10(factor):.2f} dB from "
               f"{BAND_HZ[0] / 1e9:g} to {BAND_HZ[1] / 1e9:g} GHz (equation at 1 GHz "
               f"{amp.noise_figure_db(point, corner, BAND_HZ[0]):.2f} dB)")
         print("  source, the reference".ljust(34) + "1.000")
         shown = set()
         for label, devices in GROUPS.items():
-            print(f"  {label}".ljust(34) + f"{sum(totals.get(device, 0.0) for device in devices) / reference:.3f}")
+            print(f"  {label}".ljust(34) + f"{sum(totals[device] for device in devices) / reference:.3f}")
             shown.update(devices)
             if label == "input pair":
                 for part, kinds in Q1_PARTS.items():
-                    value = sum(parts.get((device, kind), 0.0) for device in devices for kind in kinds)
+                    value = sum(parts[(device, kind)] for device in devices for kind in kinds)
                     print(f"    {part}".ljust(34) + f"{value / reference:.3f}")
         rest = sum(value for device, value in totals.items() if device not in shown)
         print("  everything else".ljust(34) + f"{rest / reference:.4f}")

@@ -1,7 +1,9 @@
-"""SPICE numbers with scale suffixes, and element values of the stand-ins in tests/cases."""
+"""SPICE numbers with scale suffixes, and element values and bench runs of the stand-ins in tests/cases."""
 
 import re
 from pathlib import Path
+
+from fatcasc import kit, spice
 
 CASES = Path(__file__).resolve().parent / "cases"
 SCALE = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9}
@@ -28,3 +30,9 @@ def element(case, name, cell=None):
         elif inside and fields and fields[0].lower() == name.lower():
             return number(fields[-1])
     raise KeyError(f"{name} is not in {cell or 'any cell'} of {case}")
+
+
+def bench_figures(bench, case, folder, corner, **params):
+    """Figures of benches/BENCH.sp on the stand-in tests/cases/CASE.spice, with its parameters set."""
+    body = spice.deck_body(kit.ROOT / "benches" / f"{bench}.sp")
+    return spice.run(corner, body, [CASES / f"{case}.spice"], folder, params=params or None).figures

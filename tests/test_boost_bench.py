@@ -3,12 +3,10 @@ import math
 import pytest
 
 import spice_values
-from fatcasc import kit, spice
+from fatcasc import spice
 
 pytestmark = pytest.mark.slow
 
-CASES = spice_values.CASES
-BENCH = kit.ROOT / "benches" / "boost.sp"
 
 # Load capacitances of rx_amp and rx_amp_c0 in boost_pair, so that each cell is the faster one in turn
 ORDERS = {"boost_pair": (20e-15, 25e-15), "boost_swapped": (25e-15, 20e-15)}
@@ -19,8 +17,8 @@ def pole_ghz(case, cell):
     return 1 / (2 * math.pi * spice_values.element("boost_pair", "RX", cell) * capacitance) / 1e9
 
 
-def run(folder, corner, case, params=None):
-    return spice.run(corner, spice.deck_body(BENCH), [CASES / f"{case}.spice"], folder, params=params).figures
+def run(folder, corner, case, **params):
+    return spice_values.bench_figures("boost", case, folder, corner, **params)
 
 
 @pytest.fixture(scope="module")
@@ -30,7 +28,7 @@ def ran(tmp_path_factory, tt):
     def result(case):
         if case not in found:
             dut, baseline = ORDERS[case]
-            found[case] = run(tmp_path_factory.mktemp(case), tt, "boost_pair", {"c_dut": dut, "c_c0": baseline})
+            found[case] = run(tmp_path_factory.mktemp(case), tt, "boost_pair", c_dut=dut, c_c0=baseline)
         return found[case]
     return result
 

@@ -7,7 +7,6 @@ from fatcasc import kit, spice
 
 pytestmark = pytest.mark.slow
 
-CASE = spice_values.CASES / "noise_amp.spice"
 BENCH = kit.ROOT / "benches" / "noise.sp"
 SOURCE_OHM = 50.0    # per side
 REFERENCE_K = 290.0
@@ -19,9 +18,8 @@ def termination_ohm(nf_db, temp_c):
     return SOURCE_OHM * (temp_c + 273.15) / REFERENCE_K / (10 ** (nf_db / 10) - 1)
 
 
-def run(folder, corner, r_term, gain=1.0):
-    params = {"r_term": r_term, "gain": gain}
-    return spice.run(corner, spice.deck_body(BENCH), [CASE], folder, params=params).figures
+def run(folder, corner, r_term, gain=1.0, noisy=1):
+    return spice_values.bench_figures("noise", "noise_amp", folder, corner, r_term=r_term, gain=gain, noisy=noisy)
 
 
 # MATCHED TERMINATION AT TWO TEMPERATURES
@@ -46,6 +44,11 @@ def test_noise_figure_on_either_side_of_the_row(tmp_path, tt, target_db):
 def test_cell_without_gain_fails(tmp_path, tt):
     with pytest.raises(spice.SpiceError, match="out of range"):
         run(tmp_path, tt, SOURCE_OHM, gain=0.0)
+
+
+def test_noiseless_cell_fails(tmp_path, tt):
+    with pytest.raises(spice.SpiceError, match="out of range for db"):
+        run(tmp_path, tt, SOURCE_OHM, noisy=0)
 
 
 def test_missing_cell_fails(tmp_path, tt):

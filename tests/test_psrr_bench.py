@@ -7,7 +7,6 @@ from fatcasc import kit, spice
 
 pytestmark = pytest.mark.slow
 
-CASE = spice_values.CASES / "psrr_amp.spice"
 BENCH = kit.ROOT / "benches" / "psrr.sp"
 GAIN = 2.0               # the stand-in's differential gain as the ac bench defines it
 HIGH_PASS_HZ = 100e6     # 1/(2 pi RHP CHP)
@@ -29,8 +28,7 @@ def gain_ratio(db):
 
 
 def run(folder, tt, k_dm, k_cm=0.01, k_hf=0.0):
-    params = {"k_dm": k_dm, "k_cm": k_cm, "k_hf": k_hf}
-    return spice.run(tt, spice.deck_body(BENCH), [CASE], folder, params=params).figures
+    return spice_values.bench_figures("psrr", "psrr_amp", folder, tt, k_dm=k_dm, k_cm=k_cm, k_hf=k_hf)
 
 
 # LIMITS

@@ -8,7 +8,6 @@ from fatcasc import kit, spice
 
 pytestmark = pytest.mark.slow
 
-CASE = spice_values.CASES / "s11_amp.spice"
 BENCH = kit.ROOT / "benches" / "sparam.sp"
 SYSTEM_OHM = 100.0   # differential
 BAND_HZ = (100e6, 20e9)
@@ -31,8 +30,7 @@ def resistance_for(s11_db):
 
 
 def run(folder, tt, r_in, c_series=SHORT_F, c_shunt=0.0):
-    params = {"r_in": r_in, "c_series": c_series, "c_shunt": c_shunt}
-    return spice.run(tt, spice.deck_body(BENCH), [CASE], folder, params=params).figures
+    return spice_values.bench_figures("sparam", "s11_amp", folder, tt, r_in=r_in, c_series=c_series, c_shunt=c_shunt)
 
 
 # LIMIT

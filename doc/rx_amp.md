@@ -276,7 +276,7 @@ The common mode follows VCC through RL, because the cascode holds its collector 
 
     NF = 10 log10(1 + N_DUT / (|H|^2 4 k T0 100 ohm)),  T0 = 290 K,
 
-so the source's noise enters only as the reference, at T0, while the DUT's noise is at the corner's temperature. `nf_db` is the mean of NF in dB over 191 equally spaced points from 1 GHz to 20 GHz, and a cell without gain divides by zero and fails. A stand-in with a matched 50 ohm termination and a noiseless gain reads 1 + T/T0, 3.09 dB at tt and 3.75 dB at slow_hot, to 0.01 dB (`tests/test_noise_bench.py`).
+so the source's noise enters only as the reference, at T0, while the DUT's noise is at the corner's temperature. `nf_db` is the mean of NF in dB over 191 equally spaced points from 1 GHz to 20 GHz, and a cell without gain divides by zero and fails, as does a cell whose output noise is zero or negative anywhere in the band. A stand-in with a matched 50 ohm termination and a noiseless gain reads 1 + T/T0, 3.09 dB at tt and 3.75 dB at slow_hot, to 0.01 dB (`tests/test_noise_bench.py`).
 
 The noise figure is nearly flat over the band (6.29 dB at 1 GHz and 6.34 dB mean at tt after extraction). `studies/noise_rx_amp.py` (`make studies`) splits ngspice's noise of the schematic from 1 GHz to 2 GHz by device, as parts of the noise factor. Its run on the committed design point:
 
