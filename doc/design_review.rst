@@ -79,7 +79,7 @@ First review
      - The optimiser and ``amp.py`` judge PSRR on a fixed 3-sigma skew of one side.
      - psrr bench with 30 samples at each corner, its symmetric stand-in failing plainly, the runner's parser
        refusing inf and nan, skewed figure against the least of 30 samples at tt
-     - yes (the optimiser is not built)
+     - yes; the optimiser screens on the skew and re-checks it in ngspice
    * - 8
      - Slow-corner gain and bandwidth squeeze the supply current (10.27 dB and 20.9 GHz at slow_hot, and
        8 fF of wiring uses up the bandwidth row).
@@ -196,4 +196,70 @@ run. The operating conditions of fatcasc architecture now name these cases, and 
        catchers carry the reverse bias and discharge the couplings.
      - power bench (VCC ramped down in 100 ns and 10 us with charged couplings) at five corners, own
        row ``power_veb``
+     - yes
+
+Review of the changes after the first landing
+---------------------------------------------
+
+One reviewer read the changed plan after rx_amp's first cut: the plain-cascode rival, the sampler's input
+network and switch body, and the optimiser's pool, progress, resume and benchmark. Findings 12 to 14 concern
+parts that are not built yet and stay in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 26 22 10
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+     - Exists
+   * - 12
+     - A compensated divider from the amplifier's 3.1 V output to the sampler's common mode scales the
+       signal by its level-shift ratio (-11 dB), and left uncompensated a long run settles to 31 % of its
+       first level.
+     - high
+     - A resistor per side with a matched shift current and the coupling capacitor across it, with the
+       shift current in the amplifier's budget.
+     - rx_th benches with a long run and the opposite bit (not built)
+     - no
+   * - 13
+     - Moving the sampler's switch body to VSS before the gate falls overstresses it, and after the gate
+       falls it steps the held node by about 44 mV at full scale.
+     - medium
+     - A fixed order of bottom plates, gate and body, and a full-scale DC input in the stress and
+       pedestal benches.
+     - rx_th stress and pedestal benches (not built)
+     - no
+   * - 14
+     - The cascode rival cannot be sized under rx_amp's rows, because boost, the 21 fF bound and the CC
+       skew name parts that it lacks.
+     - medium
+     - The rival gets its own design point, search space and rows, and ``lead_over_cascode`` compares the
+       two committed design points.
+     - ``fatcasc size rx_amp --topology cascode`` (not built)
+     - no
+   * - 15
+     - A process pool lives in one process, so a study and a sweep started in two shells each take every
+       core, and signoff starts its own runs.
+     - low
+     - Each command's pool (``spice.Pool``) is the size of its CPU affinity set, or ``--jobs`` if that is
+       fewer. Commands side by side are started on disjoint CPU sets. signoff keeps its own runner and runs
+       alone in ``make test``, after pytest. No scheduler is written.
+     - ``tests/test_optimise.py::test_pool_follows_the_affinity_set_and_jobs`` (one and two CPUs with
+       ``--jobs`` of 1, 4 and 8) and fault ``optimise_pool_ignores_jobs``
+     - yes
+   * - 16
+     - optuna's TPE sampler with seed 7, stopped after 4 trials and reopened with the same seed, repeats
+       the parameters of trials 0 to 3 and ends with 8 trials where 4 were meant, and a killed trial stays
+       RUNNING.
+     - low
+     - ``fatcasc size`` counts the trials in its storage and runs only the remainder, fails the RUNNING
+       trials of a stopped process of the same host, reseeds the sampler from the seed and the number of
+       finished trials, and records each resume in the study.
+     - ``tests/test_optimise.py::test_resumed_study_ends_at_the_count_and_repeats_nothing`` (4 trials,
+       then resumed to 12, twelve different parameter sets) and
+       ``test_resume_fails_a_trial_left_running_by_a_stopped_process``, faults
+       ``optimise_resume_same_sampler_seed`` and ``optimise_stale_trials_kept_running``
      - yes

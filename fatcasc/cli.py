@@ -5,7 +5,7 @@ import sys
 import time
 from pathlib import Path
 
-from . import design, figures, kit, spice, tables, views
+from . import design, figures, kit, optimise, spice, tables, views
 from .netlist import rx_amp
 from .studies import boost_sweep
 
@@ -63,6 +63,15 @@ def view(arguments):
     print(f"wrote {views.plot_psrr(curves, limit, output, title)}")
 
 
+def size(arguments):
+    start = time.monotonic()
+    corners = arguments.corners.split(",") if arguments.corners else None
+    study = optimise.size(arguments.block, arguments.trials, arguments.seed, arguments.storage, arguments.study,
+                          arguments.jobs, corners, arguments.output, arguments.design)
+    optimise.write_results(study, arguments.block, arguments.output, arguments.design, arguments.write)
+    print(f"sizing done in {time.monotonic() - start:.1f} s")
+
+
 def positive(text):
     value = int(text)
     if value < 1:
@@ -78,6 +87,18 @@ def main(argv=None):
     command.add_argument("--design", help="design point (default designs/BLOCK.toml)")
     command.add_argument("--output", help="netlist (default build/cells/BLOCK.spice)")
     command.set_defaults(action=netlist)
+    command = commands.add_parser("size", help="size a block with an optuna study, screened by the equations")
+    command.add_argument("block")
+    command.add_argument("--trials", type=positive, required=True, help="trials in the study, resumed ones included")
+    command.add_argument("--seed", type=int, required=True, help="the sampler's seed")
+    command.add_argument("--storage", help="optuna storage URL (default SQLite in build/size/studies.db)")
+    command.add_argument("--study", help="study name (default the block)")
+    command.add_argument("--jobs", type=positive, help="ngspice runs at once (default and ceiling: the CPU set)")
+    command.add_argument("--corners", help="comma-separated corners (default every corner of the limits file)")
+    command.add_argument("--design", help="base design point (default designs/BLOCK.toml)")
+    command.add_argument("--output", help="folder for runs, results and the default storage (default build/size)")
+    command.add_argument("--write", action="store_true", help="replace designs/BLOCK.toml with the best trial")
+    command.set_defaults(action=size)
     command = commands.add_parser("tables", help="characterise the kit's devices into data/")
     command.add_argument("--jobs", type=positive, help="ngspice runs at once (default and ceiling: the CPU set)")
     command.add_argument("--only", choices=sorted(tables.MAKERS), help="one table family")
@@ -102,7 +123,7 @@ def main(argv=None):
     try:
         arguments.action(arguments)
     except (design.DesignError, kit.KitError, tables.TableError, spice.SpiceError, figures.FigureError,
-            boost_sweep.StudyError, views.ViewError) as error:
+            boost_sweep.StudyError, views.ViewError, optimise.SizeError) as error:
         print(f"fatcasc: {error}", file=sys.stderr)
         return 2
     return 0

@@ -26,37 +26,43 @@ def load(path, fields, cell):
     except (tomllib.TOMLDecodeError, UnicodeDecodeError) as error:
         raise DesignError(f"{path}: not valid TOML ({error})") from None
 
+    return check(table, fields, cell, path)
+
+
+def check(table, fields, cell, where):
+    """table, once it names the kit and the cell and each group carries exactly the fields given within their
+    bounds. where names the design point in the messages."""
     try:
         kit.check_kit(table.get("kit", ""))
     except kit.KitError as error:
-        raise DesignError(f"{path}: {error}") from None
+        raise DesignError(f"{where}: {error}") from None
 
     if table.get("cell") != cell:
-        raise DesignError(f"{path}: cell = {table.get('cell')!r} where {cell!r} is expected")
+        raise DesignError(f"{where}: cell = {table.get('cell')!r} where {cell!r} is expected")
 
     known = {"cell", "kit"} | set(fields)
     unknown = sorted(set(table) - known)
     if unknown:
-        raise DesignError(f"{path}: unknown group(s) {', '.join(unknown)}")
+        raise DesignError(f"{where}: unknown group(s) {', '.join(unknown)}")
 
     for group, specs in fields.items():
         if group not in table or not isinstance(table[group], dict):
-            raise DesignError(f"{path}: group [{group}] is missing")
+            raise DesignError(f"{where}: group [{group}] is missing")
         entries = table[group]
         names = {spec[0] for spec in specs}
         extra = sorted(set(entries) - names)
         if extra:
-            raise DesignError(f"{path}: [{group}] has unknown field(s) {', '.join(extra)}")
+            raise DesignError(f"{where}: [{group}] has unknown field(s) {', '.join(extra)}")
         for name, kind, least, greatest in specs:
             if name not in entries:
-                raise DesignError(f"{path}: [{group}] is missing the field '{name}'")
+                raise DesignError(f"{where}: [{group}] is missing the field '{name}'")
             value = entries[name]
             if kind is int and (isinstance(value, bool) or not isinstance(value, int)):
-                raise DesignError(f"{path}: [{group}] {name} = {value!r} must be a whole number")
+                raise DesignError(f"{where}: [{group}] {name} = {value!r} must be a whole number")
             if kind is float and (isinstance(value, bool) or not isinstance(value, (int, float))):
-                raise DesignError(f"{path}: [{group}] {name} = {value!r} must be a number")
+                raise DesignError(f"{where}: [{group}] {name} = {value!r} must be a number")
             if not least <= value <= greatest:
-                raise DesignError(f"{path}: [{group}] {name} = {value} lies outside {least} to {greatest}")
+                raise DesignError(f"{where}: [{group}] {name} = {value} lies outside {least} to {greatest}")
     return table
 
 

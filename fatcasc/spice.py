@@ -142,17 +142,41 @@ def _job(arguments):
         return error
 
 
+class Pool:
+    """The one process pool of a command: as many workers as its CPU affinity set, or jobs if fewer.
+
+    Commands run side by side share the cores through disjoint CPU sets (taskset) or jobs, because a pool
+    lives in one process and caps nothing outside it.
+    """
+
+    def __init__(self, jobs=None):
+        if jobs is not None and (isinstance(jobs, bool) or not isinstance(jobs, int) or jobs < 1):
+            raise SpiceError(f"jobs must be at least 1, not {jobs}")
+        self.size = min(workers(), jobs or workers())
+        self._executor = None
+
+    def __enter__(self):
+        self._executor = ProcessPoolExecutor(max_workers=self.size)
+        return self
+
+    def __exit__(self, *failure):
+        self._executor.shutdown(cancel_futures=True)
+        self._executor = None
+
+    def run(self, runs, top):
+        """Run (corner, body, cells, seed, params) runs, each in top/jobN. Returns Results or SpiceErrors."""
+        if self._executor is None:
+            raise SpiceError("the pool is not open")
+        top = Path(top)
+        work = [(corner, body, cells, top / f"job{index}", seed, params)
+                for index, (corner, body, cells, seed, params) in enumerate(runs)]
+        return list(self._executor.map(_job, work))
+
+
 def run_many(runs, top, jobs=None):
-    """Run (corner, body, cells, seed, params) runs in parallel, each in top/jobN, on at most jobs workers
-    (default and ceiling: the affinity set). Returns Results or SpiceErrors."""
-    if jobs is not None and jobs < 1:
-        raise SpiceError(f"jobs must be at least 1, not {jobs}")
-    top = Path(top)
-    work = [(corner, body, cells, top / f"job{index}", seed, params)
-            for index, (corner, body, cells, seed, params) in enumerate(runs)]
-    size = min(workers(), jobs or workers(), len(work) or 1)
-    with ProcessPoolExecutor(max_workers=size) as pool:
-        return list(pool.map(_job, work))
+    """run_many of a pool of its own, for commands with a single batch of runs."""
+    with Pool(jobs) as pool:
+        return pool.run(runs, top)
 
 
 def run_all(runs, top, labels, jobs=None):

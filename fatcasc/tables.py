@@ -218,8 +218,17 @@ def _corner(value, curves, what):
     return value
 
 
+_OPTIONS = {}
+
+
 def _options(curves, fixed, position):
-    return sorted({group[position] for group in curves if group[:len(fixed)] == fixed})
+    # Kept with the curves themselves, so a table read anew is never answered from another's keys
+    kept, found = _OPTIONS.setdefault(id(curves), (curves, {}))
+    if kept is not curves:
+        kept, found = _OPTIONS[id(curves)] = (curves, {})
+    if (fixed, position) not in found:
+        found[fixed, position] = sorted({group[position] for group in curves if group[:len(fixed)] == fixed})
+    return found[fixed, position]
 
 
 # LOOKUPS

@@ -38,6 +38,7 @@ MOS_PITCH, MOS_STRIP = 0.88, 0.16
 
 # RPPD PCELL GEOMETRY: pads from the body's ends
 PAD_NEAR, PAD_FAR = 0.13, 0.43
+STRING_FLOOR = 2.19  # lowest bottom of RS3's body, which keeps its pad 0.76 um above the ring
 
 
 def snap(value):
@@ -168,7 +169,10 @@ def build(point, name, coupling):
     # FLOORPLAN
     cap_half = max(cc["w_um"], cc["l_um"]) / 2 + MIM_TO_M5 + 0.3 + TOP_METAL_WIDTH + 0.6
     centre = snap(cap_half + 2.0 + max(npn_half(q1), npn_half(q2) + 2.5))
-    y_q1 = 15.5
+    # RS2 and RS3 hang from QD towards the ring, so a longer string lifts every row above the mirror
+    qd_above_q1 = NPN_TOP + 1.2 - NPN_BOTTOM + 0.3
+    string_drop = 0.1 + rs2["l_um"] + 1.62 + rs3["l_um"]
+    y_q1 = snap(max(15.5, STRING_FLOOR + string_drop - qd_above_q1))
     y_q2 = snap(y_q1 + NPN_TOP + 1.2 - NPN_BOTTOM)
     finger = mt["w_um"] / mt["ng"]
     y_mos = 3.0
@@ -369,7 +373,8 @@ def build(point, name, coupling):
     canvas.rppd(rref, rref_left, rref_bottom)
     rref_low, rref_high = pads(rref, rref_bottom)
     canvas.box(METAL[1], gate_left, y_gate + 0.22, rref_left + rref["w_um"] - 0.02, y_gate + 0.51)
-    canvas.box(METAL[1], rref_left + 0.02, vcc_rail[0], rref_left + rref["w_um"] - 0.02, rref_high[1])
+    canvas.box(METAL[1], rref_left + 0.02, min(vcc_rail[0], rref_high[0]), rref_left + rref["w_um"] - 0.02,
+               max(vcc_rail[1], rref_high[1]))
 
     # BIAS COLUMN ON THE LEFT: RS1 over QD, DQD beside it
     qd_x = snap(-(rb_left + rb["w_um"] + 1.2 + npn_half(qd)))

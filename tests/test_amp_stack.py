@@ -40,6 +40,16 @@ def icc_ma(tmp_path_factory, schematic):
 
 
 @pytest.fixture(scope="module")
+def stress_edge_v(tmp_path_factory, schematic):
+    """vce_edge_v of the stress bench on the schematic at every corner."""
+    body = spice.deck_body(kit.ROOT / "benches" / "stress.sp")
+    names = [corner.name for corner in kit.corners("rx_amp")]
+    runs = [(kit.corner("rx_amp", name), body, [schematic], None, None) for name in names]
+    results = spice.run_all(runs, tmp_path_factory.mktemp("stress"), names)
+    return {name: spice.need(result.figures, ["vce_edge_v"], name)["vce_edge_v"] for name, result in results.items()}
+
+
+@pytest.fixture(scope="module")
 def edge_peak_v(tmp_path_factory, schematic):
     figures = spice.run_printing(kit.corner("rx_amp", "slow_cold_high"), spice.deck_body(EDGE_DECK), [schematic],
                                  ("vce2p_peak", "vce2n_peak"), tmp_path_factory.mktemp("edge"),
@@ -142,6 +152,39 @@ def test_peak_vce2_against_the_opposite_bit(edge_peak_v, committed_point):
 def test_whole_tail_bound_lies_above_the_opposite_bit(edge_peak_v, committed_point):
     hand = amp.peak_vce2(committed_point, kit.corner("rx_amp", "slow_cold_high"))
     assert hand["vce2_whole_tail_v"] >= edge_peak_v
+
+
+@pytest.mark.slow
+@pytest.mark.parametrize("name", [
+    "slow_cold_high", "fast_cold",
+    pytest.param("tt", marks=pytest.mark.xfail(strict=True, reason="case 5/6 reads 68 mV low: the off side creeps "
+                                                                  "for 1 ns only on the bench")),
+    pytest.param("slow_hot", marks=pytest.mark.xfail(strict=True, reason="case 5/6 reads 96 mV low, for the same "
+                                                                        "reason")),
+    pytest.param("slow_cold", marks=pytest.mark.xfail(strict=True, reason="case 5/6 reads 36 mV high")),
+])
+def test_edge_vce2_against_the_stress_bench(stress_edge_v, committed_point, name):
+    hand = amp.edge_vce2(committed_point, kit.corner("rx_amp", name))
+    assert hand["vce2_v"] == pytest.approx(stress_edge_v[name], abs=STACK_V)
+
+
+@pytest.mark.slow
+@pytest.mark.parametrize("name", [corner.name for corner in kit.corners("rx_amp")])
+def test_whole_tail_bound_lies_above_the_stress_bench(stress_edge_v, committed_point, name):
+    hand = amp.peak_vce2(committed_point, kit.corner("rx_amp", name))
+    assert hand["vce2_whole_tail_v"] >= stress_edge_v[name]
+
+
+def test_edge_vce2_takes_the_larger_case(committed_point):
+    found = amp.edge_vce2(committed_point, kit.corner("rx_amp", "slow_cold_high"))
+    assert found["vce2_v"] == max(found["run_vce2_v"], found["back_vce2_v"])
+    assert found["case"] == ("3/4" if found["run_vce2_v"] >= found["back_vce2_v"] else "5/6")
+    assert found["run_dxp_v"] < 0 and found["run_db2p_v"] < 0
+
+
+def test_edge_vce2_refuses_negative_wiring(committed_point):
+    with pytest.raises(ValueError, match="wiring"):
+        amp.edge_vce2(committed_point, kit.corner("rx_amp", "tt"), wiring_ff=-1e-6)
 
 
 def test_peak_vce2_refuses_negative_wiring(committed_point):

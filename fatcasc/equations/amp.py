@@ -1,5 +1,6 @@
 """Hand equations for rx_amp: bias, supply current, stack, gain and bandwidth."""
 
+import contextlib
 import dataclasses
 import math
 
@@ -187,12 +188,39 @@ def _string(corner, nx, ohm, vcc, load_ma, feed_ma):
     return vb2, vde, vde - 1e-3 * ohm["rs2"] * emitter, emitter
 
 
+_SOLVED = None
+
+
+@contextlib.contextmanager
+def remembered():
+    """Within the block, stack keeps every operating point that it solves, for a caller such as the optimiser's
+    screen that asks for the same ones many times. Outside it nothing is kept, so a changed table is always seen."""
+    global _SOLVED
+    outer = _SOLVED
+    if outer is None:
+        _SOLVED = {}
+    try:
+        yield
+    finally:
+        _SOLVED = outer
+
+
 def stack(point, corner, held_v=0.0, vcc_v=None):
     """DC operating point of rx_amp at a corner, INP held held_v above INN.
 
     Returns the node voltages (NAME_v), the collector and base currents (ic_NAME_ma, ib_NAME_ua) and the VCE and VCB
     of the pair and the cascode. The clamps DQD, DQ2P, DQ2N and DQK are reverse biased and left out.
     """
+    if _SOLVED is None:
+        return _stack(point, corner, held_v, vcc_v)
+    key = (tuple((name, tuple(sorted(entries.items()))) for name, entries in sorted(point.items())
+                 if isinstance(entries, dict)), corner, held_v, vcc_v)
+    if key not in _SOLVED:
+        _SOLVED[key] = _stack(point, corner, held_v, vcc_v)
+    return dict(_SOLVED[key])
+
+
+def _stack(point, corner, held_v, vcc_v):
     vcc = corner.vdd if vcc_v is None else vcc_v
     ohm = resistors_at(point, corner)
     nx = {name: _emitters(point, name) for name in ("q1", "q2", "qd", "qk")}
@@ -289,6 +317,15 @@ def ic_density_ma(point, corner, held_v=HELD_V):
     return figures.worst(per_emitter_ma(point, corner, held_v), "max")
 
 
+def whole_tail_per_emitter_ma(point, corner):
+    """The tail from the mirror's reference and width ratio, all on the smaller of Q1 and Q2, per emitter.
+
+    It needs no HBT table, so it still judges a point whose devices would run past the table's 3 mA per emitter.
+    MT's higher VDS adds a few percent, which it leaves out."""
+    tail = mirror_ratio(point) * mirror.point_reference(point, corner).current_ma
+    return tail / min(_emitters(point, "q1"), _emitters(point, "q2"))
+
+
 def peak_vce2(point, corner, held_v=HELD_V, wiring_ff=0.0):
     """VCE of the cascode that turns off at the peak of the largest input.
 
@@ -320,6 +357,168 @@ def peak_vce2(point, corner, held_v=HELD_V, wiring_ff=0.0):
             "vbe2_off_v": found[f"b2{off}_v"] - found[f"x{off}_v"], "swing_v": swing, "dip_v": dip,
             "held_vce2_v": held, "vce2_v": held + dip,
             "vce2_whole_tail_v": found["vcc_v"] - found[f"x{on}_v"] + dip}
+
+
+# FIRST OPPOSITE BIT AFTER A LONG RUN
+EDGE_S = 20e-12          # the stress bench's edge
+CHARGE_VCE_V = 1.0       # Q2's rows for its base-emitter charge, below quasi-saturation
+CHARGE_ROWS = 80
+SECANT_STEPS = 30
+SECANT_SETTLED_V = 1e-6
+
+
+def _base_charge(corner, nx, top_ma):
+    """Charge of Q2's cpi against terminal VBE, integrated over the core VBE from the table's first row."""
+    first = TABLE_FIRST_MA * nx * (1 + 1e-9)
+    last = min(1.3 * top_ma, TABLE_LAST_MA * nx * (1 - 1e-9))
+    rows = [npn_at(corner, nx, ic, CHARGE_VCE_V) for ic in np.geomspace(first, last, CHARGE_ROWS)]
+    terminal = np.array([row["vbe_v"] for row in rows])
+    core = np.array([row["vbe_core_v"] for row in rows])
+    cpi = np.array([row["cpi_ff"] for row in rows])
+    charge = np.concatenate([[0.0], np.cumsum(0.5 * (cpi[1:] + cpi[:-1]) * np.diff(core))])
+
+    def at(vbe_v):
+        if vbe_v < terminal[0]:
+            return cpi[0] * (vbe_v - terminal[0])
+        return float(np.interp(vbe_v, terminal, charge))
+    return at
+
+
+def _refilled(matrix_ff, rb_ohm, based, static_v):
+    """Node steps at the end of a charge that ramps in over EDGE_S while RB refills the bases.
+
+    For C dv/dt = q / T - G v from rest, v(T) = (M T)^-1 (1 - exp(-M T)) v_static with M = C^-1 G.
+    """
+    conductance = np.diag([1 / rb_ohm if node else 0.0 for node in based])
+    rate = np.linalg.solve(1e-15 * matrix_ff, conductance) * EDGE_S
+    values, vectors = np.linalg.eig(rate)
+    shares = np.array([1.0 if abs(x) < 1e-12 else (1 - np.exp(-x)) / x for x in values])
+    relief = (vectors @ np.diag(shares) @ np.linalg.inv(vectors)).real
+    return relief @ static_v
+
+
+def edge_vce2(point, corner, wiring_ff=0.0):
+    """Peak VCE of Q2 at the first opposite bit, the larger of the stress bench's two edge cases.
+
+    The bases and the emitter nodes are treated as a capacitive network that takes the switch's charge as a ramp
+    over the bench's 20 ps edge, while RB refills the bases through the network's own modes:
+        v(T) = (M T)^-1 (1 - exp(-M T)) C^-1 q,   M = C^-1 G,   G = 1 / RB on B2P and B2N.
+    Node steps run from the held operating point (amp.stack at HELD_V, Q2P carrying the tail, XN at its
+    crept-up off level) to the state at the peak. The junctions of Q1, the catcher and the clamp come from
+    half_circuit's rows at the centred operating point, and Q2's cmu, cbco and cbeo from its row at the table's
+    first current and VCE = 1 V, to keep quasi-saturation out. Q2's cpi enters as its charge, integrated over
+    the core VBE.
+
+    Case 3/4, a long run then the opposite bit. Q1P and Q2P turn off, so XP, B2P and B2N float, while Q2N turns
+    on and holds XN = B2N - VBE of the whole tail. The steps solve C dv = q with
+        XP:   xg dXP + xi (dXP - dINP) + CC (dXP - dB2N) - cbe (dB2P - dXP) = Qt
+        B2P:  gb dB2P + bo (dB2P - dOUTN) + CC (dB2P - dXN) + cbe (dB2P - dXP) = 0
+        B2N:  gb dB2N + bo (dB2N - dOUTP) + CC (dB2N - dXP) + bx dVBE2N + dQpi2N = 0
+    xg holds Q1's ccs and the catcher's junctions, xi Q1's cmu + cbco (INP steps by -HELD_V), gb the clamp's
+    ccs, bo Q2's cmu + cbco (OUTN rises to VCC, OUTP falls to the held on level) and bx Q2's cbeo and the
+    clamp's junction. cbe is bx plus the secant of Q2P's cpi charge from its on VBE to its VBE at the peak, and
+    dQpi2N is Q2N's cpi charge from its off VBE to its VBE at the whole tail. Q2P keeps the tail flowing into
+    XP for a moment after Q1P is off. That charge is
+        Qt = Ct n VT ln(1 + I_tail T / (Ct n VT)),
+    the follower discharging Ct (charge into XP per volt of Q2P's VBE with XN still held) over T = 20 ps.
+    Then VCE2P = VCC - (XP + dXP).
+
+    Case 5/6, back to the centre from a held bit. Both cascodes end at half the tail, so both emitter nodes
+    follow their bases and only B2P and B2N float. Their steps solve the same balances with X = B2 - VBE of
+    half the tail, and VCE2P = OUTN - XP at the centred operating point.
+
+    Left out: OUTN still short of VCC at the peak (39 mV at slow_cold_high), Q2N's VBE above its DC level
+    while it charges XN, the tail node's dip and the input's own time course. Case 5/6 takes the off side at
+    the DC held level, while on the bench it creeps for 1 ns only, further at hot corners, and its charge
+    arrives after the edge rather than over it. Case 5/6 is therefore no more than a rough figure, 60 to 100 mV
+    low at tt and slow_hot.
+    """
+    if wiring_ff < 0:
+        raise ValueError(f"the wiring on the signal nets cannot be negative, not {wiring_ff} fF")
+    with remembered():
+        return _edge(point, corner, wiring_ff)
+
+
+def _edge(point, corner, wiring_ff):
+    held = stack(point, corner, HELD_V)
+    centred = stack(point, corner, 0.0)
+    if held["ic_q2p_ma"] < held["ic_q2n_ma"]:
+        raise ValueError("the held state must have Q2P on")
+    nx = _emitters(point, "q2")
+    rb = resistors_at(point, corner)["rb"]
+    vcc = corner.vdd
+
+    # Capacitances
+    circuit = half_circuit(point, corner)
+    size = group(point, "cc")
+    cc = tables.cmim_ff(corner.cap, size["w_um"], size["l_um"])
+    junction = npn_at(corner, nx, TABLE_FIRST_MA * nx * (1 + 1e-9), CHARGE_VCE_V)
+    catcher, clamp = circuit.catcher, circuit.clamp
+    gb = clamp["ccs_ff"] + wiring_ff
+    bo = junction["cmu_ff"] + junction["cbco_ff"]
+    bx = junction["cbeo_ff"] + clamp["cmu_ff"] + clamp["cbco_ff"]
+    xg = 1e15 * circuit.input_pair.ccs + catcher["cmu_ff"] + catcher["cbco_ff"] + catcher["ccs_ff"] + wiring_ff
+    xi = 1e15 * (circuit.input_pair.cmu + circuit.input_pair.cbco)
+
+    # Base charge of Q2
+    charge = _base_charge(corner, nx, held["ic_q2p_ma"])
+    vbe_on = held["b2p_v"] - held["xp_v"]
+    vbe_off = held["b2n_v"] - held["xn_v"]
+    vbe_half = centred["b2p_v"] - centred["xp_v"]
+
+    # CASE 3/4
+    turn_on = vbe_on - vbe_off
+    out_n, out_p, in_p = vcc - held["outn_v"], held["outn_v"] - held["outp_v"], -HELD_V
+
+    def matrix(cbe, follows=True):
+        return np.array([[xg + xi + cc + cbe, -cbe, -cc],
+                         [-cbe, gb + bo + cc + cbe, -cc if follows else 0.0],
+                         [-cc, 0.0, gb + bo + cc]])
+
+    # Network with the secant of Q2P's charge, and the follower's charge while Q1P turns off
+    slope = NPN_NF * thermal_v(corner)
+    tail_a = 1e-3 * held["ic_q2p_ma"]
+    vbe_peak = vbe_on - 0.15
+    for _ in range(SECANT_STEPS):
+        secant = (charge(vbe_on) - charge(vbe_peak)) / (vbe_on - vbe_peak)
+        probe = np.linalg.solve(matrix(bx + secant, follows=False), [1.0, 0.0, 0.0])
+        follow_ff = 1 / (probe[0] - probe[1])
+        follower_fc = follow_ff * slope * math.log(1 + tail_a * EDGE_S / (1e-15 * follow_ff * slope))
+        network = matrix(bx + secant)
+        drive = np.array([xi * in_p + follower_fc,
+                          bo * out_n - cc * turn_on,
+                          bo * out_p - bx * turn_on - (charge(vbe_on) - charge(vbe_off))])
+        static = np.linalg.solve(network, drive)
+        steps = _refilled(network, rb, (False, True, True), static)
+        settled = vbe_on + steps[1] - steps[0]
+        if abs(settled - vbe_peak) < SECANT_SETTLED_V:
+            break
+        vbe_peak = settled
+    x_p, b2_p, b2_n = steps
+    run = {"vce2_v": vcc - held["xp_v"] - x_p, "dxp_v": x_p, "db2p_v": b2_p, "db2n_v": b2_n,
+           "dxn_v": b2_n - turn_on, "vbe2p_peak_v": vbe_peak, "follower_fc": follower_fc,
+           "follow_ff": follow_ff, "static_dxp_v": static[0]}
+
+    # CASE 5/6
+    fall_p, fall_n = vbe_half - vbe_on, vbe_half - vbe_off
+    network = np.array([[gb + bo + cc, -cc], [-cc, gb + bo + cc]])
+    drive = np.array([bo * (centred["outn_v"] - held["outn_v"]) - cc * fall_n - bx * fall_p
+                      - (charge(vbe_half) - charge(vbe_on)),
+                      bo * (centred["outp_v"] - held["outp_v"]) - cc * fall_p - bx * fall_n
+                      - (charge(vbe_half) - charge(vbe_off))])
+    static = np.linalg.solve(network, drive)
+    b2_p, b2_n = _refilled(network, rb, (True, True), static)
+    back = {"vce2_v": centred["outn_v"] - held["xp_v"] - (b2_p - fall_p), "dxp_v": b2_p - fall_p,
+            "db2p_v": b2_p, "db2n_v": b2_n, "dxn_v": b2_n - fall_n, "static_db2p_v": static[0]}
+
+    found = {"case": "3/4" if run["vce2_v"] >= back["vce2_v"] else "5/6",
+             "vce2_v": max(run["vce2_v"], back["vce2_v"]), "vcc_vb2_v": vcc - held["vb2_v"],
+             "vbe_on_v": vbe_on, "vbe_off_v": vbe_off, "vbe_half_v": vbe_half, "cc_ff": cc,
+             "ground_base_ff": gb, "base_out_ff": bo, "base_emitter_ff": bx, "ground_emitter_ff": xg,
+             "emitter_in_ff": xi}
+    found.update({f"run_{name}": value for name, value in run.items()})
+    found.update({f"back_{name}": value for name, value in back.items()})
+    return found
 
 
 # GAIN AND BANDWIDTH
@@ -633,6 +832,22 @@ def skewed_psrr_db(point, corner, sign, area_sigmas=PSRR_SIGMAS, load_sigmas=PSR
     if not supply_gain > 0:
         raise ValueError(f"the skewed pair gives no differential supply gain at {corner.name}")
     return float(20 * math.log10(gain / supply_gain))
+
+
+def skewed_parts(point, sign, sigmas=PSRR_SIGMAS):
+    """The skew of skewed_psrr_db for a netlist: ({"RLP": fields, "CCP": fields}, area of Q1P).
+
+    RLP is lengthened until its value moves by sign x sigmas of its own spread, the body alone carrying the
+    change, and CCP is widened by the same share of its own spread."""
+    if isinstance(sign, bool) or sign not in (1, -1):
+        raise ValueError(f"the skew's sign must be 1 or -1, not {sign!r}")
+    load, coupling = group(point, "rl"), group(point, "cc")
+    body_ohm = kit.RPPD_SHEET_OHM * load["l_um"] / (load["w_um"] + RPPD_WIDTH_GROWTH_UM)
+    moved_ohm = sign * sigmas * rppd_sigma(load["w_um"], load["l_um"]) * rppd_ohm(load["w_um"], load["l_um"])
+    length = load["l_um"] * (1 + moved_ohm / body_ohm)
+    width = coupling["w_um"] * (1 + sign * sigmas * cmim_sigma(coupling["w_um"], coupling["l_um"]))
+    parts = {"RLP": {"l_um": round(length, 6)}, "CCP": {"w_um": round(width, 6)}}
+    return parts, round(1 + sign * sigmas * NPN_AREA_SIGMA, 6)
 
 
 def psrr_db(point, corner):

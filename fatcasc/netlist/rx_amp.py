@@ -4,6 +4,7 @@ from .. import design, kit
 
 PORTS = ("VCC", "VSS", "INP", "INN", "OUTP", "OUTN")
 SIGNAL_NETS = ("INP", "INN", "XP", "XN", "B2P", "B2N", "OUTP", "OUTN")
+SKEWED = ("RLP", "CCP")
 
 _NPN = [("nx", int, 1, 10)]
 _RES = [("w_um", float, 0.5, 50.0), ("l_um", float, 0.5, 200.0)]
@@ -65,12 +66,19 @@ def _hv_nmos(name, drain, gate, source, group):
             f"ng={group['ng']} m=1")
 
 
-def cards(point, coupling=True, tied=False):
+def cards(point, coupling=True, tied=False, skew=None):
     """The device lines of rx_amp. coupling=False leaves out CCP and CCN (the C = 0 cell). tied=True also leaves
     out RBP and RBN and ties each base of Q2 to VB2: the same-size cell as a plain cascode with decoupled bases,
-    which the boost study compares and which is no library cell."""
+    which the boost study compares and which is no library cell. skew maps one of SKEWED to the fields that it
+    takes instead of its group's, for the optimiser's supply-rejection runs."""
     if tied and coupling:
         raise ValueError("a cascode with its bases tied to VB2 has no coupling capacitors")
+    skew = skew or {}
+    unknown = sorted(set(skew) - set(SKEWED))
+    if unknown:
+        raise ValueError(f"only {', '.join(SKEWED)} can be skewed, not {', '.join(unknown)}")
+    rlp = {**point["rl"], **skew.get("RLP", {})}
+    ccp = {**point["cc"], **skew.get("CCP", {})}
     b2p, b2n = ("VB2", "VB2") if tied else ("B2P", "B2N")
     lines = [
         "* INPUT PAIR",
@@ -83,7 +91,7 @@ def cards(point, coupling=True, tied=False):
     if coupling:
         lines += [
             "* CROSS-COUPLING, TOP PLATE ON THE BASE",
-            _cmim("CCP", "B2N", "XP", point["cc"]),
+            _cmim("CCP", "B2N", "XP", ccp),
             _cmim("CCN", "B2P", "XN", point["cc"]),
         ]
     if not tied:
@@ -93,7 +101,7 @@ def cards(point, coupling=True, tied=False):
         ]
     lines += [
         "* LOADS",
-        _rppd("RLP", "VCC", "OUTP", point["rl"]),
+        _rppd("RLP", "VCC", "OUTP", rlp),
         _rppd("RLN", "VCC", "OUTN", point["rl"]),
         "* TAIL MIRROR",
         _hv_nmos("MT", "TAIL", "GREF", "VSS", point["mt"]),
@@ -124,9 +132,9 @@ def cards(point, coupling=True, tied=False):
     return lines
 
 
-def subcircuit(point, name="rx_amp", coupling=True, wiring_ff=0.0, tied=False):
+def subcircuit(point, name="rx_amp", coupling=True, wiring_ff=0.0, tied=False, skew=None):
     """The subcircuit text. wiring_ff adds a pre-layout allowance on every signal net, for sizing runs only."""
-    body = cards(point, coupling, tied)
+    body = cards(point, coupling, tied, skew)
     if wiring_ff:
         nets = [net for net in SIGNAL_NETS if not (tied and net in ("B2P", "B2N"))]
         body += ["* PRE-LAYOUT WIRING ALLOWANCE"]

@@ -25,6 +25,10 @@ Both install the Python package and its test dependencies (`pip install -e '.[te
 | `make signoff` | `signoff run signoff/NAME.toml` on what was just built |
 | `make pytest` | the unit and comparison tests |
 
+## Sizing
+
+`fatcasc size rx_amp --trials N --seed S` sizes rx_amp with an optuna study. Each trial is screened by the hand equations at every corner and, if it survives, re-checked with the benches of `signoff/rx_amp.toml` on its schematic at every corner. The study is kept in `build/size/studies.db` unless `--storage` names another optuna storage URL, and running the same command again resumes it up to N trials. The best trial is written to `build/size/rx_amp.toml` with every trial in `build/size/rx_amp_trials.csv`, and `--write` also replaces `designs/rx_amp.toml` once that trial meets every binding row. `--jobs` caps the ngspice runs at once, which otherwise follow the CPU affinity set, so two commands side by side are started with `taskset` on disjoint CPUs. The screen, the objective and the last full study are described in `doc/optimiser.md`.
+
 ## Tools the project needs
 
 The machine image provides ngspice 45, KLayout, Magic, Netgen, the IHP SG13G2 kit under `PDK_ROOT` and the sign-off command `signoff`. `make setup` looks for each and stops if one is missing.
