@@ -123,6 +123,13 @@ def test_density_refuses_garbled_currents(monkeypatch, committed_point, tt, curr
         amp.ic_density_ma(committed_point, tt)
 
 
+def test_whole_tail_per_emitter_meets_the_stack(committed_point):
+    corner = kit.corner("rx_amp", "fast_cold")
+    device, stacked = amp.ic_density_ma(committed_point, corner)
+    assert device == "q2p"
+    assert amp.whole_tail_per_emitter_ma(committed_point, corner) == pytest.approx(stacked, rel=EMITTER_REL)
+
+
 # PEAK VCE2
 def test_peak_vce2_picks_the_off_side_in_both_signs(committed_point):
     corner = kit.corner("rx_amp", "slow_cold_high")

@@ -494,6 +494,8 @@ def _edge(point, corner, wiring_ff):
         if abs(settled - vbe_peak) < SECANT_SETTLED_V:
             break
         vbe_peak = settled
+    else:
+        raise ValueError(f"VBE of Q2P at the edge did not settle in {SECANT_STEPS} steps at {corner.name}")
     x_p, b2_p, b2_n = steps
     run = {"vce2_v": vcc - held["xp_v"] - x_p, "dxp_v": x_p, "db2p_v": b2_p, "db2n_v": b2_n,
            "dxn_v": b2_n - turn_on, "vbe2p_peak_v": vbe_peak, "follower_fc": follower_fc,
@@ -512,7 +514,7 @@ def _edge(point, corner, wiring_ff):
             "db2p_v": b2_p, "db2n_v": b2_n, "dxn_v": b2_n - fall_n, "static_db2p_v": static[0]}
 
     found = {"case": "3/4" if run["vce2_v"] >= back["vce2_v"] else "5/6",
-             "vce2_v": max(run["vce2_v"], back["vce2_v"]), "vcc_vb2_v": vcc - held["vb2_v"],
+             "vce2_v": float(max(run["vce2_v"], back["vce2_v"])), "vcc_vb2_v": vcc - held["vb2_v"],
              "vbe_on_v": vbe_on, "vbe_off_v": vbe_off, "vbe_half_v": vbe_half, "cc_ff": cc,
              "ground_base_ff": gb, "base_out_ff": bo, "base_emitter_ff": bx, "ground_emitter_ff": xg,
              "emitter_in_ff": xi}

@@ -55,6 +55,9 @@ Each figure below was made by the named test or study on the committed design po
 | PSRR, Q1P and RLP 3 sigma, worse sign, tt, against the least of 30 mismatch samples | 43.34 dB | 46.99 dB | 6 dB | `tests/test_amp_psrr_noise.py` |
 | spread of one rppd, 8 um x 1.6 um, against 200 samples | 0.414 % | 0.436 % | 15 % | `tests/test_amp_psrr_noise.py` |
 | noise figure at 1 GHz, tt and slow_hot, against the noise bench | 6.27 and 7.75 dB | 6.43 and 8.03 dB | 1 dB | `tests/test_amp_psrr_noise.py` |
+| peak VCE2 at the first opposite bit after a long run, slow_cold_high and fast_cold, against the stress bench's `vce_edge_v` | 1.326 and 1.255 V | 1.299 and 1.271 V | 30 mV | `tests/test_amp_stack.py` |
+| the whole-tail bound of that peak, every corner, against the same figure | 1.357 to 1.438 V | 1.245 to 1.304 V | must lie above | `tests/test_amp_stack.py` |
+| PSRR on the 3-sigma skew, tt: the equation against the optimiser's skewed schematic in the psrr bench | 43.34 dB | 43.29 dB | 2 dB | `tests/test_optimise.py` |
 
 Equation (3) as written misses at the design point, as review finding 1 predicts. ngspice reads 0.79 of it at 100 MHz and 0.65 at 10 GHz. The extended form is within 2.0 % to 4.0 % of ngspice from 100 MHz to 30 GHz. Below about 100 MHz the kit's self-heating adds an electro-thermal term to ngspice's AC result (the thermal time constant is a few nanoseconds), which operating-point values do not carry, so the comparison starts there.
 
@@ -88,9 +91,10 @@ The skew sits within 4.4 dB of the least sample at every corner, and below it at
 
 ## Limits of the equations
 
-- The peak VCE2 at the first opposite bit reads 1.145 V at slow_cold_high against 1.300 V in an ngspice transient of the same edge. The formula of fatcasc architecture (section "Bias and voltage stack") takes VBE2 at the held off current and the dip C/(C + Cpi2 + Cmu2) of the emitter swing. In the transient the base dips while Q2 still carries the tail, so its emitter follows the base down and the device turns off later and harder. The upper bound with the emitter at its whole-tail level reads 1.438 V, which would reject the committed design. The test stays as a listed miss, and the row `fatcasc:stack_peak` is in `signoff/pending`, so the stress bench remains the only judge of this edge.
+- The first opposite bit after a long run is estimated by `amp.edge_vce2`, a charge balance of the emitter nodes and the cascode bases over the bench's 20 ps edge, with RB refilling the bases through the network's own modes. It takes the larger of two cases: a long run held as DC followed by the opposite bit (cases 3 and 4 of `benches/stress.sp`), and a step back to the centre from a held bit (cases 5 and 6). At slow_cold_high the first case sets the bench's figure, and the estimate reads 1.326 V against 1.299 V, inside the 30 mV of fatcasc architecture (section "Bias and voltage stack"). Part of that agreement is two errors that cancel, because the base steps are overstated by the refill while OUTN, still 39 mV short of VCC at the peak, is taken at VCC. The second case reads 68 mV low at tt and 96 mV low at slow_hot, because the bench lets the off side creep for 1 ns only and the charge arrives after the edge rather than over it, and 36 mV high at slow_cold. These three corners stay as listed misses in `tests/test_amp_stack.py`.
+- The older formula of fatcasc architecture, VBE2 at the held off current plus the dip C/(C + Cpi2 + Cmu2) of the emitter swing, reads 1.145 V at slow_cold_high (`peak_vce2`), because in the transient the base dips while Q2 still carries the tail. Its bound with the emitter at its whole-tail level and the collector at VCC lies 60 to 140 mV above the bench at every corner, so the optimiser's screen prunes on that bound and not on the estimate (design review case 23). The row `fatcasc:stack_peak` stays in `signoff/pending` until the estimate holds at every corner.
 - The small-signal model leaves out self-heating. Its response never rises, so peaking is always zero, while ngspice reads 0.02 to 0.11 dB from the electro-thermal term. The 0.25 dB band would not catch a real peak smaller than that.
 - The response also leaves out output conductance, quasi-saturation, the body capacitance of rppd and wiring beyond the allowance. The substrate network behind CCS (Rsub and Csub of the npn13G2 subcircuit) is copied from the kit's card into `amp.py`.
 - The PSRR holds the low end of the row's band only. Above about 100 MHz the mirror's gate capacitance filters the reference's ripple, and after extraction most samples have their least at 1 GHz, where the layout's asymmetry and the capacitive paths through CB2 and CCM set it (rx_amp datasheet, section "Supply rejection"). CCP's skew has no term, because it carries no supply current at 1 MHz, and ngspice puts its 3-sigma skew alone at 139 dB.
 - The noise figure leaves out the cascode, RB and the tail (0.02 of the noise factor at tt in ngspice), the correlation of the base and collector noise, and the collector shot noise that reaches the base above fT / beta. Its base resistances read 11 % below ngspice's contributions.
-- One stack takes 0.4 to 0.7 s, most of it in table lookups, which is far from the microseconds that an optimiser screen needs.
+- One stack takes about 0.2 s, most of it in table lookups. Within `amp.remembered()` each operating point is solved once, so the optimiser's screen takes about 2.4 s a trial over the five corners, far from the microseconds of fatcasc architecture (section "Flow") but well under the re-check's ngspice time.

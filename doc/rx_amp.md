@@ -126,16 +126,29 @@ The collector-base junctions of the on side are forward biased at the signal pea
 
 ### First opposite bit from an uncentred baseline (design review case 18)
 
-After a run longer than the input coupling's time constant the pins sit at 0 V differential, and the first opposite bit steps them by the whole 0.4 V in one sign. The stress bench starts this step from the operating point, which is the limit of an infinitely long run, holds it for 1 ns and steps back to 0 V (cases 5 and 6 of `benches/stress.sp`). The coupling's decay over the 1 ns bit is left out, so the step stays whole. On the way out the tail rises by 0.2 V and the side that turns on charges it, and on the way back both Q1 devices are nearly off until MT has pulled the tail 0.2 V down. Both then turn on together, XP and XN fall together by about 0.45 V, and the cross-coupling takes both cascode bases down by about 0.3 V. The peak is on the way back, on Q2 of the side that turns off:
+After a run longer than the input coupling's time constant the pins sit at 0 V differential, and the first opposite bit steps them by the whole 0.4 V in one sign. The stress bench starts this step from the operating point, which is the limit of an infinitely long run, holds it for 1 ns and steps back to 0 V (cases 5 and 6 of `benches/stress.sp`). The coupling's decay over the 1 ns bit is left out, so the step stays whole. On the way out the tail rises by 0.2 V and the side that turns on charges it, and on the way back both Q1 devices are nearly off until MT has pulled the tail 0.2 V down. Both then turn on together, XP and XN fall together, and the cross-coupling takes both cascode bases down with them. Probe runs of the stress bench with each edge case alone (not committed) show which case sets `vce_edge_v` on the schematic:
+
+| corner | centred, cases 3 and 4 | uncentred, cases 5 and 6 | set by |
+|---|---|---|---|
+| tt | 1.204 V | 1.281 V | Q2, on the way back |
+| slow_hot | 1.133 V | 1.304 V | Q2, on the way back |
+| fast_cold | 1.257 V | 1.271 V | Q2, on the way back |
+| slow_cold | 1.245 V | 1.243 V | Q2, centred |
+| slow_cold_high | 1.299 V | 1.270 V | Q2P, centred |
+
+At slow_cold_high the way back peaks at 1.256 V on Q2 and 1.270 V on Q1, so the centred case sets the figure there. Its peak follows just after the 20 ps edge. XN falls 0.52 V from the level that it crept up to while off, B2P dips 0.34 V through CCN, and Q2P, nearly off, holds 0.82 V of VBE:
 
 | term | value at slow_cold_high |
 |---|---|
 | VCC - VB2 | 0.17 V |
-| VBE2 with the whole tail, at the terminals | 1.00 V |
-| common dip of the cascode bases at the moment of the peak, the remainder | 0.13 V |
+| dip of B2P | 0.34 V |
+| VBE2P at the peak | 0.82 V |
+| OUTN still below VCC | -0.04 V |
 | VCE2 | 1.30 V |
 
-The dip is the remainder of the bench's figure, not a hand estimate. The stress bench reads 1.30 V on the schematic at slow_cold_high and 1.26 V after extraction, through the own row `vce_edge`. Design review case 18 quotes 1.42 V after extraction and 1.55 V on the schematic for the same case on the previous design point. Probe runs of the same step on that design point, which are not committed (5 ps edges and 100 pF couplings at slow_cold_high), read 1.29 V after extraction and 1.35 V on the schematic, and 1.28 V after extraction with 1 ps edges. So we did not reproduce those figures, and the conditions of the probe may have differed from ours.
+`amp.edge_vce2` estimates both cases from the stack and the tables (Hand equations and device tables, section "Limits of the equations"). With the 10 fF wiring allowance on every signal net the bench reads 1.20 V at slow_cold_high, and Q1 on the way back sets the figure at every corner, because wiring on the bases shrinks the dip.
+
+The stress bench reads 1.30 V on the schematic at slow_cold_high and 1.26 V after extraction, through the own row `vce_edge`. Design review case 18 quotes 1.42 V after extraction and 1.55 V on the schematic for the same case on the previous design point. Probe runs of the same step on that design point, which are not committed (5 ps edges and 100 pF couplings at slow_cold_high), read 1.29 V after extraction and 1.35 V on the schematic, and 1.28 V after extraction with 1 ps edges. So we did not reproduce those figures, and the conditions of the probe may have differed from ours.
 
 ### Power-up with uncharged input couplings (design review case 17)
 
