@@ -379,9 +379,8 @@ def _cells(point, folder, netlister):
 def _post(command, folder, schematic):
     environment = dict(os.environ, SIGNOFF_DIR=str(folder), STRESS_SCHEMATIC=str(schematic))
     try:
-        done = subprocess.run(shlex.split(command), cwd=kit.ROOT, env=environment, capture_output=True,
-                              text=True, timeout=120)
-    except (OSError, subprocess.TimeoutExpired) as error:
+        done = subprocess.run(shlex.split(command), cwd=kit.ROOT, env=environment, capture_output=True, text=True)
+    except OSError as error:
         raise TrialFailed(f"post script {command!r} did not run: {error}") from None
     if done.returncode != 0:
         raise TrialFailed(f"post script {command!r} failed: {done.stderr.strip() or done.stdout.strip()}")

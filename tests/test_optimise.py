@@ -1,4 +1,3 @@
-import copy
 import math
 import os
 import socket
@@ -238,7 +237,7 @@ def test_write_refuses_a_best_trial_that_misses_a_row(monkeypatch, tmp_path, com
     with pytest.raises(optimise.SizeError, match="misses bandwidth at slow_hot"):
         optimise.write_results(study, "rx_amp", tmp_path / "size", write=True, say=quiet)
     assert design.read_text() == before
-    assert copy.deepcopy(rx_amp.read(tmp_path / "size" / "rx_amp.toml")) == committed_point
+    assert rx_amp.read(tmp_path / "size" / "rx_amp.toml") == committed_point
 
 
 # SKEWED SUPPLY REJECTION

@@ -57,7 +57,7 @@ The figure of merit is the least normalised margin over every row and corner, (v
 - drawn area of the resistors, capacitors and MOS, from 0 at the smallest point of the space to 1 at its largest,
 - C, likewise.
 
-The three costs together move the score by at most 0.006, less than 1 % of margin, so they only decide between points that hold every row with the goal's margin. The best trial is the completed trial of highest score.
+The three costs together move the score by at most 0.006, so below the goal they can only decide between points whose margins lie within 0.6 % of each other. The best trial is the completed trial of highest score.
 
 ## Pool, storage and resume
 
