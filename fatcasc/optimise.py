@@ -390,6 +390,15 @@ def _post(command, folder, schematic):
         raise TrialFailed(f"post script {command!r}: {error}") from None
 
 
+def q1p_area(body, area):
+    """A bench body whose control block first sets the area factor of Q1P's VBIC transistor, as the kit's
+    mismatch card does through qarea."""
+    skewed = body.replace(".control\n", f".control\nalter @q.xdut.xq1p.qnpn13g2[area] = {area}\n", 1)
+    if skewed == body:
+        raise TrialFailed("the bench has no .control block to set Q1P's area in")
+    return skewed
+
+
 def recheck(point, corners, rows_list, pool, folder, configuration, netlister, decks=None):
     """{(row, corner): figure} of the block's own benches on the candidate's schematics at every corner.
 
@@ -414,10 +423,7 @@ def recheck(point, corners, rows_list, pool, folder, configuration, netlister, d
             if name == "psrr":
                 for sign, label in ((1, "plus"), (-1, "minus")):
                     _, area = amp.skewed_parts(point, sign, SKEW_SIGMAS)
-                    skewed = body.replace(".control\n", f".control\nalter @q.xdut.xq1p.qnpn13g2[area] = {area}\n", 1)
-                    if skewed == body:
-                        raise TrialFailed(f"bench {name} has no .control block to skew Q1P in")
-                    runs.append((corner, skewed, [cells[f"rx_amp_{label}"]], None, None))
+                    runs.append((corner, q1p_area(body, area), [cells[f"rx_amp_{label}"]], None, None))
                     labels.append((name, corner.name, f"skew {label}"))
                 continue
             used = [cells["rx_amp"], cells["rx_amp_c0"]] if name == "boost" else [cells["rx_amp"]]

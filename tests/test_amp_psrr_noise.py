@@ -3,7 +3,7 @@ import statistics
 
 import pytest
 
-from fatcasc import kit, spice
+from fatcasc import kit, optimise, spice
 from fatcasc.equations import amp
 from fatcasc.netlist import rx_amp
 
@@ -36,21 +36,14 @@ def psrr_samples(tmp_path_factory, schematic, tt):
 
 
 def skewed_cell(folder, committed_point, load_sigmas=0.0, coupling_sigmas=0.0):
-    """The schematic with RLP lengthened and CCP widened by the given sigmas of their own spread."""
-    load, coupling = committed_point["rl"], committed_point["cc"]
-    body_ohm = kit.RPPD_SHEET_OHM * load["l_um"] / (load["w_um"] + amp.RPPD_WIDTH_GROWTH_UM)
-    extra_ohm = load_sigmas * amp.rppd_sigma(**RESISTOR) * amp.rppd_ohm(load["w_um"], load["l_um"])
-    length = load["l_um"] * (1 + extra_ohm / body_ohm)
-    width = coupling["w_um"] * (1 + coupling_sigmas * amp.cmim_sigma(coupling["w_um"], coupling["l_um"]))
-    text = original = rx_amp.subcircuit(committed_point)
-    text = text.replace(f"XRLP VCC OUTP VSS rppd w={load['w_um']:g}u l={load['l_um']:g}u",
-                        f"XRLP VCC OUTP VSS rppd w={load['w_um']:g}u l={length:.6g}u")
-    text = text.replace(f"XCCP B2N XP cap_cmim w={coupling['w_um']:g}u", f"XCCP B2N XP cap_cmim w={width:.6g}u")
-    assert (text.count(f"l={length:.6g}u") == 1) == (load_sigmas != 0)
-    assert (text.count(f"w={width:.6g}u") == 1) == (coupling_sigmas != 0)
-    assert (text != original) == (load_sigmas != 0 or coupling_sigmas != 0)
+    """The schematic with RLP and CCP moved by the given sigmas of their own spread, as the optimiser skews them."""
+    skew = {}
+    for part, sigmas in (("RLP", load_sigmas), ("CCP", coupling_sigmas)):
+        if sigmas:
+            parts, _ = amp.skewed_parts(committed_point, 1 if sigmas > 0 else -1, abs(sigmas))
+            skew[part] = parts[part]
     cell = folder / f"rx_amp_{load_sigmas:g}_{coupling_sigmas:g}.spice"
-    cell.write_text(text)
+    cell.write_text(rx_amp.subcircuit(committed_point, skew=skew))
     return cell
 
 
@@ -67,10 +60,7 @@ def part_skews(tmp_path_factory, committed_point, tt):
              "cc_up": ({}, skewed_cell(top, committed_point, coupling_sigmas=amp.PSRR_SIGMAS))}
     runs = []
     for name, (alter, cell) in cases.items():
-        body = bench
-        if alter:
-            body = bench.replace(".control\n", f".control\nalter @q.xdut.xq1p.qnpn13g2[area] = {alter['area']}\n", 1)
-        assert body.count("[area]") == len(alter)
+        body = optimise.q1p_area(bench, alter["area"]) if alter else bench
         runs.append((tt, body, [cell], None, None))
     found = spice.run_all(runs, top, list(cases))
     return {name: spice.need(result.figures, ["psrr_db"], name)["psrr_db"] for name, result in found.items()}

@@ -257,3 +257,20 @@ def test_recheck_psrr_against_the_skewed_equation(tmp_path, committed_point, tt)
                                  optimise.BLOCKS["rx_amp"].configuration, rx_amp)
     _, hand = amp.psrr_db(committed_point, tt)
     assert found["psrr", "tt"] == pytest.approx(hand, abs=PSRR_DB)
+
+
+def test_skew_changes_only_rlp_and_ccp(committed_point):
+    parts, _ = amp.skewed_parts(committed_point, 1, 3.0)
+    plain = rx_amp.subcircuit(committed_point).splitlines()
+    skewed = rx_amp.subcircuit(committed_point, skew=parts).splitlines()
+    changed = [line.split()[0] for line, other in zip(plain, skewed) if line != other]
+    assert changed == ["XCCP", "XRLP"]
+    with pytest.raises(ValueError, match="can be skewed"):
+        rx_amp.subcircuit(committed_point, skew={"RLN": {"l_um": 1.7}})
+
+
+def test_q1p_area_needs_a_control_block():
+    body = "Vcc vcc 0 3.3\n.control\nop\n.endc"
+    assert optimise.q1p_area(body, 1.3).splitlines()[2] == "alter @q.xdut.xq1p.qnpn13g2[area] = 1.3"
+    with pytest.raises(optimise.TrialFailed, match="no .control block"):
+        optimise.q1p_area(body.replace(".control\n", ""), 1.3)

@@ -804,6 +804,11 @@ def pair_resistances(corner, nx, pair_ma, vce_v, area):
     return resistance(ic_p / area) / area, resistance(pair_ma - ic_p)
 
 
+def _checked_sign(sign):
+    if isinstance(sign, bool) or sign not in (1, -1):
+        raise ValueError(f"the skew's sign must be 1 or -1, not {sign!r}")
+
+
 def skewed_psrr_db(point, corner, sign, area_sigmas=PSRR_SIGMAS, load_sigmas=PSRR_SIGMAS):
     """PSRR at PSRR_HZ with Q1P's area moved by sign x area_sigmas sigma and RLP by sign x load_sigmas.
 
@@ -814,8 +819,7 @@ def skewed_psrr_db(point, corner, sign, area_sigmas=PSRR_SIGMAS, load_sigmas=PSR
     current at this frequency, so its skew (0.6 % at 3 sigma) has no term here. That skew alone reads 139 dB in
     ngspice (tests/test_amp_psrr_noise.py).
     """
-    if isinstance(sign, bool) or sign not in (1, -1):
-        raise ValueError(f"the skew's sign must be 1 or -1, not {sign!r}")
+    _checked_sign(sign)
     for name, value in (("area_sigmas", area_sigmas), ("load_sigmas", load_sigmas)):
         if isinstance(value, bool) or not isinstance(value, (int, float)) or not 0 <= value < math.inf:
             raise ValueError(f"{name} must be a finite number of sigmas, zero or more, not {value!r}")
@@ -841,8 +845,7 @@ def skewed_parts(point, sign, sigmas=PSRR_SIGMAS):
 
     RLP is lengthened until its value moves by sign x sigmas of its own spread, the body alone carrying the
     change, and CCP is widened by the same share of its own spread."""
-    if isinstance(sign, bool) or sign not in (1, -1):
-        raise ValueError(f"the skew's sign must be 1 or -1, not {sign!r}")
+    _checked_sign(sign)
     load, coupling = group(point, "rl"), group(point, "cc")
     body_ohm = kit.RPPD_SHEET_OHM * load["l_um"] / (load["w_um"] + RPPD_WIDTH_GROWTH_UM)
     moved_ohm = sign * sigmas * rppd_sigma(load["w_um"], load["l_um"]) * rppd_ohm(load["w_um"], load["l_um"])
