@@ -62,6 +62,7 @@ studies: cells layout
 	$(PYTHON) studies/self_heating_rx_amp.py
 	$(PYTHON) studies/equations_rx_amp.py
 	$(PYTHON) studies/noise_rx_amp.py
+	$(PYTHON) studies/long_run_rx_amp.py --signs 1,-1
 	$(PYTHON) -m fatcasc sweep boost
 
 # DEVICE TABLES

@@ -1,8 +1,10 @@
-* rx_amp junction stress through supply ramps with the input couplings discharged and charged
+* rx_amp junction stress through supply ramps with the input couplings discharged and charged, the source at rest or live
 .param vdd=3.3
-.param up=1 ramp=100n ccoup=1n
+.param up=1 ramp=100n ccoup=1n emf=0 late=0
 * The trapezoidal rule stopped with a time step too small at a clamp during a fast ramp down at -56 C.
-.option method=gear
+* trtol is tightened from 7 to 1 for the fast ramp down with a live input at fast_cold, where Newton failed at
+* every step size once the Q1, catcher or clamp on the lowered pin turned back on after a step of over 2 ns.
+.option method=gear trtol=1
 
 * SUPPLY RAMP AND DUT
 Vcc vcc 0 pwl(0 {(1-up)*vdd} 10n {(1-up)*vdd} {10n+ramp} {up*vdd})
@@ -10,9 +12,14 @@ Xdut vcc 0 inp inn outp outn rx_amp
 Clp outp 0 50f
 Cln outn 0 50f
 
-* SOURCE AT REST, 50 OHM AND THE COUPLING PER SIDE
-Rsp sp 0 50
-Rsn sn 0 50
+* SOURCE, 50 OHM AND THE COUPLING PER SIDE
+* The source's EMF is emf per side through the operating point, so the coupling holds that level. It flips to
+* the other sign in 15 ps at the ramp's start, or at its end with late = 1. With 0.2 V per side the matched pins
+* see the largest input, and the flip moves each of them by 0.2 V.
+Vsp sq 0 pwl(0 {emf} {10n+late*ramp} {emf} {10n+late*ramp+15p} {-emf})
+Vsn sr 0 pwl(0 {-emf} {10n+late*ramp} {-emf} {10n+late*ramp+15p} {emf})
+Rsp sq sp 50
+Rsn sr sn 50
 Cbp sp inp {ccoup}
 Cbn sn inn {ccoup}
 
@@ -20,10 +27,11 @@ Cbn sn inn {ccoup}
 set vce_top = -10
 set vcb_top = -10
 set veb_top = -10
+set live = 0.2
 
 * RAMPS UP FROM AN UNCHARGED COUPLING, THEN DOWN FROM A CHARGED ONE
 * The short ramps run on a small coupling, which charges or empties within the run. The long ramps run on a
-* large coupling, which holds the pins through the ramp. The peaks do not depend on the coupling's size.
+* large coupling, which holds the pins through the ramp. At rest the peaks do not depend on the coupling's size.
 foreach case 1 2 3 4
   if $case = 1
     alterparam up = 1
@@ -43,6 +51,18 @@ foreach case 1 2 3 4
     alterparam ramp = 10u
     alterparam ccoup = 100n
   end
+
+  * SOURCE AT REST, THEN LIVE IN BOTH SIGNS WITH THE FLIP AT THE START AND AT THE END
+  * The run at rest takes a list of one flip time, because ngspice's continue in nested loops goes on with the
+  * next turn of the outermost one.
+  foreach sign 0 1 -1
+  set flips = ( 0 1 )
+  if $sign = 0
+    set flips = 0
+  end
+  foreach late $flips
+  alterparam emf = ($sign)*$live
+  alterparam late = $late
   reset
   tran 5n 30u
   let vce = vector(8)
@@ -72,12 +92,18 @@ foreach case 1 2 3 4
   let veb[3] = vecmax(v(xdut.xn)-v(xdut.b2n))
   let veb[4] = vecmax(v(xdut.vde)-v(xdut.vb2))
   let veb[5] = vecmax(v(xdut.tail)-v(xdut.vk))
-  let top = max(vecmax(vce), $vce_top)
+  let case_vce = vecmax(vce)
+  let case_vcb = vecmax(vcb)
+  let case_veb = vecmax(veb)
+  echo "ramp $case, source $sign, late $late: vce $&case_vce vcb $&case_vcb veb $&case_veb"
+  let top = max(case_vce, $vce_top)
   set vce_top = "$&top"
-  let top = max(vecmax(vcb), $vcb_top)
+  let top = max(case_vcb, $vcb_top)
   set vcb_top = "$&top"
-  let top = max(vecmax(veb), $veb_top)
+  let top = max(case_veb, $veb_top)
   set veb_top = "$&top"
+end
+end
 end
 
 * FIGURES

@@ -1,6 +1,6 @@
 * rx_amp junction stress and current per emitter at the largest input
 .param vdd=3.3
-.param held=0 sine=0 fsine=1e9 edge=0 step=0
+.param held=0 sine=0 fsine=1e9
 
 * SUPPLY AND DUT
 Vcc vcc 0 {vdd}
@@ -12,12 +12,7 @@ Cln outn 0 50f
 * It is centred on the pins' own common mode, so it passes DC as a long run of equal bits does
 * through large DC blocks. Its EMF is twice the 400 mV peak-to-peak wanted at the matched pins.
 Vheld dheld 0 dc {held}
-Vsine dsine dheld dc 0 sin(0 {sine} {fsine})
-Vedge dedge dsine dc 0 pwl(0 0 100p {edge} 30n {edge} 30.02n {-edge})
-* After a run longer than the input coupling's time constant the pins sit at 0 V differential, and the first
-* opposite bit steps them by the whole peak-to-peak in one sign. The step starts from the operating point,
-* which is that run's limit, and the coupling's decay over the 1 ns bit is left out.
-Vstep drive dedge dc 0 pwl(0 0 1n 0 1.02n {step} 2n {step} 2.02n 0)
+Vsine drive dheld dc 0 sin(0 {sine} {fsine})
 Bhp hp 0 V = (v(inp)+v(inn))/2 + v(drive)/2
 Bhn hn 0 V = (v(inp)+v(inn))/2 - v(drive)/2
 Rhp hp inp 50
@@ -29,9 +24,6 @@ set vce_top = -10
 set vcb_top = -10
 set vcb_low = 10
 set veb_top = -10
-set vce_edge = -10
-set vcb_edge = -10
-set veb_edge = -10
 * Every current maximum starts at -1000 mA, which the post script refuses as never read.
 set ic_q1p = -1000
 set ic_q1n = -1000
@@ -110,9 +102,8 @@ foreach level 0 $peak -$peak
 end
 alterparam held = 0
 
-* MOVING INPUT: SINES AT 1 GHZ AND 10 GHZ, A LONG RUN AND THE OPPOSITE BIT IN BOTH SIGNS, THEN THE FIRST
-* OPPOSITE BIT FROM AN UNCENTRED BASELINE IN BOTH SIGNS
-foreach case 1 2 3 4 5 6
+* MOVING INPUT: SINES AT 1 GHZ AND 10 GHZ
+foreach case 1 2
   if $case = 1
     alterparam sine = $peak
     alterparam fsine = 1e9
@@ -123,28 +114,6 @@ foreach case 1 2 3 4 5 6
     alterparam fsine = 10e9
     reset
     tran 0.5p 3n 1n
-  end
-  if $case = 3
-    alterparam sine = 0
-    alterparam edge = $peak
-    reset
-    tran 2p 35n
-  end
-  if $case = 4
-    alterparam edge = -$peak
-    reset
-    tran 2p 35n
-  end
-  if $case = 5
-    alterparam edge = 0
-    alterparam step = 2*$peak
-    reset
-    tran 1p 3n
-  end
-  if $case = 6
-    alterparam step = -2*$peak
-    reset
-    tran 1p 3n
   end
   let vce = vector(8)
   let vce[0] = vecmax(v(xdut.xp)-v(xdut.tail))
@@ -178,23 +147,14 @@ foreach case 1 2 3 4 5 6
   let veb[3] = vecmax(v(xdut.xn)-v(xdut.b2n))
   let veb[4] = vecmax(v(xdut.vde)-v(xdut.vb2))
   let veb[5] = vecmax(v(xdut.tail)-v(xdut.vk))
-  if $case < 3
-    let top = max(vecmax(vce), $vce_top)
-    set vce_top = "$&top"
-    let top = max(vecmax(vcb), $vcb_top)
-    set vcb_top = "$&top"
-    let low = min(vecmin(vcb_low_case), $vcb_low)
-    set vcb_low = "$&low"
-    let top = max(vecmax(veb), $veb_top)
-    set veb_top = "$&top"
-  else
-    let top = max(vecmax(vce), $vce_edge)
-    set vce_edge = "$&top"
-    let top = max(vecmax(vcb), $vcb_edge)
-    set vcb_edge = "$&top"
-    let top = max(vecmax(veb), $veb_edge)
-    set veb_edge = "$&top"
-  end
+  let top = max(vecmax(vce), $vce_top)
+  set vce_top = "$&top"
+  let top = max(vecmax(vcb), $vcb_top)
+  set vcb_top = "$&top"
+  let low = min(vecmin(vcb_low_case), $vcb_low)
+  set vcb_low = "$&low"
+  let top = max(vecmax(veb), $veb_top)
+  set veb_top = "$&top"
 end
 
 * FIGURES
@@ -204,9 +164,6 @@ let vce_max_v = $vce_top
 let vcb_max_v = $vcb_top
 let vcb_min_v = $vcb_low
 let veb_max_v = $veb_top
-let vce_edge_v = $vce_edge
-let vcb_edge_v = $vcb_edge
-let veb_edge_v = $veb_edge
 let ic_q1p_ma = $ic_q1p
 let ic_q1n_ma = $ic_q1n
 let ic_q2p_ma = $ic_q2p
@@ -218,7 +175,7 @@ let ic_dqd_ma = $ic_dqd
 let ic_dq2p_ma = $ic_dq2p
 let ic_dq2n_ma = $ic_dq2n
 let ic_dqk_ma = $ic_dqk
-print vce_max_v vcb_max_v vcb_min_v veb_max_v vce_edge_v vcb_edge_v veb_edge_v
+print vce_max_v vcb_max_v vcb_min_v veb_max_v
 print ic_q1p_ma ic_q1n_ma ic_q2p_ma ic_q2n_ma ic_qd_ma ic_qkp_ma ic_qkn_ma
 print ic_dqd_ma ic_dq2p_ma ic_dq2n_ma ic_dqk_ma
 .endc

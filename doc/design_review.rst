@@ -38,7 +38,7 @@ First review
        trusted, C kept at 21 fF or more and costed for area. The C = 0 cell is never weakened.
      - ``fatcasc sweep boost`` (the boost study), the boost row after extraction at all five corners, faults
        ``coupling_tenth`` and ``coupling_same_side``. ``coupling_tenth`` is not caught after extraction
-       (16.8 % at the least) and stays open in ``signoff/pending``.
+       (17.9 % at the least) and stays open in ``signoff/pending``.
      - yes
    * - 3
      - ``stress.veb_max_v`` is about -0.8 V and ``ac.peaking_db`` about -1e-5 dB on a healthy circuit,
@@ -183,9 +183,13 @@ run. The operating conditions of fatcasc architecture now name these cases, and 
        at slow_cold_high. A probe run of the same step on that extracted netlist (5 ps edges, 100 pF
        couplings, not committed) read 1.29 V, so the quoted figure was not reproduced.
      - medium
-     - The stress bench steps the pins from 0 V to 0.4 V and back, in both signs, from the operating
-       point, and the edge figures hold all three breakdown limits.
-     - stress bench cases 5 and 6, own rows ``vce_edge``, ``vcb_edge`` and ``veb_edge``
+     - The first fix stepped the pins from 0 V to 0.4 V and back in the stress bench, holding the opposite bit
+       for 1 ns and returning exactly to 0 V. It missed the case itself, which is the return edge after an
+       opposite run long enough for the off side's emitter node to creep up, crossing zero by what the
+       coupling has lost (case 20). The stress bench's edge cases are gone, and the edge bench starts every
+       edge from a settled baseline.
+     - edge bench (``benches/edge.sp``) and own rows ``vce_edge``, ``vcb_edge`` and ``veb_edge`` at five
+       corners after extraction (see case 20)
      - yes
    * - 19
      - Power-down with charged couplings reverse-biased the emitter junctions of Q2 (1.7 V) and QD
@@ -262,4 +266,94 @@ parts that are not built yet and stay in ``signoff/pending``.
        then resumed to 12, twelve different parameter sets) and
        ``test_resume_fails_a_trial_left_running_by_a_stopped_process``, faults
        ``optimise_resume_same_sampler_seed`` and ``optimise_stale_trials_kept_running``
+     - yes
+
+Cases from probing the mended rx_amp
+------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 26 22 10
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+     - Exists
+   * - 20
+     - The return edge after a long opposite run passed BVCEO: 1.46 to 1.49 V on Q2 after extraction and
+       1.61 V on the schematic at slow_cold_high, 100 nF couplings, against 1.4 V. The edge bench reads 1.41
+       to 1.56 V on the cell as landed after extraction, over the row at every corner. During the run the off
+       side's emitter node creeps up, because the off cascode's current dies away as the node charges.
+       The long-run study on the cell as landed read 40 to 42 mV of rise per decade of time against
+       VT ln 10 = 46 mV, with the same creep at ``selft=0``, so self-heating is not the slow node.
+     - high
+     - Floor resistors RFP and RFN (12.3 kohm) from XP and XN to TAIL keep about 70 uA in the off cascode,
+       so its emitter node settles within picoseconds. The edge bench holds the pins at each baseline that
+       the coupling allows (0 to 400 mV, both signs) from the operating point, the settled end of a run of
+       any length, and steps them by 400 mV.
+     - edge bench and own rows ``vce_edge``, ``vcb_edge`` and ``veb_edge`` at five corners after
+       extraction; ``studies/long_run_rx_amp.py`` (100 nF couplings, slow_cold_high, 0.7 and 2.2 us in both
+       signs, outside CI), which checks that the bench lies at or above the long runs; fault
+       ``floor_resistors_left_out`` (spec:vce_edge); stand-in tests ``tests/test_edge_bench.py`` with faults
+       ``edge_falling_edges_only``, ``edge_settled_end_left_out`` and ``edge_step_from_zero``
+     - yes
+
+Review of the change for case 20
+--------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 26 22 10
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+     - Exists
+   * - 21
+     - Power-up with a live input passed BVEBO of Q1. While the couplings charge Q1 is off, the catchers
+       hold TAIL, and a source flipped against the coupling's charge takes one pin 0.2 V lower. The power
+       bench kept its source at rest. The power bench with the live input reads 1.032, 1.106 and 1.073 V on
+       the cell as landed after extraction at tt, fast_cold and slow_cold_high.
+     - high
+     - The three junctions from OUTN to the low pin (VCE of Q2, VCE of Q1, reverse VEB of Q1) share about
+       3.45 V against 3.8 V of limits, so the mend moves stress between them. RI went from 3 to 1.5 um, so
+       VB2 sags deeper while the couplings charge and takes XP and TAIL down with it, and the catcher
+       divider went from 16/28 to 17.5/26.5 um, which lowers TAIL. The power bench drives the largest
+       input through the couplings in every ramp, in both signs, flipping at the ramp's start and end.
+     - power bench and own rows ``power_vce``, ``power_vcb`` and ``power_veb`` at five corners after
+       extraction; fault ``power_up_feed_as_landed`` (spec:power_veb); stand-in tests
+       ``tests/test_power_bench.py``
+     - yes
+   * - 22
+     - Return-edge transients to microseconds do not fit in CI: about 46 minutes a sign and corner on the
+       extracted deck.
+     - high
+     - The edge bench starts each case from an operating point, which bounds the creep from above, and
+       runs 2 ns past the edge. One long transient outside CI checks the bound.
+     - edge bench (about 50 s a corner on the extracted cell, one thread); ``studies/long_run_rx_amp.py``
+     - yes
+   * - 23
+     - The stack screen's peak VCE lay below the edge, and the npn13G2 table stopped at 1 nA, above the
+       15 pA that the off Q1 carries at -40 degC.
+     - medium
+     - The cold curves of the npn13G2 table start at 1 pA per emitter. ``amp.edge_vce`` starts from the hand
+       stack at the 400 mV baseline in both signs and solves the signal nodes through the step. It meets the
+       edge bench at slow_cold_high (1.202 V against 1.207 V on the schematic) but lies 3 to 6 mV below it at
+       three corners and 45 mV above it at slow_hot, so the screen keeps judging ``vce_edge`` on the
+       whole-tail bound, which lies 122 to 227 mV above the bench. ``fatcasc:stack_peak`` stays pending.
+     - ``tests/test_amp_stack.py`` against the edge bench at five corners (strict xfails for the misses),
+       fault ``edge_vce_from_centred_baseline``; a cold row of ``tests/test_tables.py`` against a second
+       ngspice run
+     - yes
+   * - 24
+     - Read literally, the coupling row allowed a rising edge from +300 to +700 mV.
+     - low
+     - The range is given for each edge direction: before a falling edge the pins lie between 0 and
+       +400 mV, before a rising edge between -400 and 0 mV. The edge bench steps every baseline towards
+       the other sign only.
+     - ``tests/test_edge_bench.py`` (a step towards the same sign reads a different figure on the stand-in)
      - yes

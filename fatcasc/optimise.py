@@ -21,9 +21,10 @@ from .netlist import rx_amp
 # Pre-layout wiring on each signal net of a candidate, as the architecture's sizing allowance
 WIRING_FF = 10.0
 # A trial is pruned without simulation once an equation misses a binding row by more than this share of the
-# limit. At the design point the equations meet ngspice within 0.05 dB of gain, 1 % of bandwidth, 0.4 % of supply
-# current and 4 mV of stack (doc/equations.md). Away from it they may stray further, so the screen leaves 5 %,
-# which is 1 GHz of bandwidth, 70 mV of VCE and 0.5 mA of supply current.
+# limit. At the design point the equations meet ngspice within 0.06 dB of gain, 1.3 % of bandwidth, 0.6 % of supply
+# current and 4 mV of stack (Hand equations and device tables, section "Comparisons with ngspice"). Away from it
+# they may stray further, so the screen leaves 5 %, which is 1 GHz of bandwidth, 70 mV of VCE and 0.5 mA of supply
+# current.
 SCREEN_MARGIN = 0.05
 # Least normalised margin sought before the costs count. 3 % is 42 mV on the 1.4 V rows, 0.6 GHz of bandwidth.
 MARGIN_GOAL = 0.03
@@ -34,7 +35,7 @@ C_LEAST_FF = 21.0
 SKEW_SIGMAS = amp.PSRR_SIGMAS
 # Benches also run on the schematic without the allowance, keeping the worse figure. Wiring on the cascode bases
 # shrinks the coupled dip, so the allowance alone reads vce_edge 0.10 V low at slow_cold_high.
-BARE_BENCHES = ("stress",)
+BARE_BENCHES = ("stress", "edge")
 STALE_REASON = "left running by a process that stopped"
 
 
@@ -336,8 +337,9 @@ def screen(point, corners, rows_by_name):
                     return found, least
             bias = amp.operating_point(point, corner)
             held = [amp.stack(point, corner, sign * amp.HELD_V) for sign in (1, -1)]
-            # Peaks of the stack without wiring, whose dip is the larger. The first opposite bit is judged on the
-            # whole-tail bound, because amp.edge_vce2 reads up to 0.1 V below the stress bench at tt and slow_hot.
+            # Peaks of the stack without wiring, whose dip is the larger. The edge row is judged on the whole-tail
+            # bound, which lies above the edge bench at every corner, and not on amp.edge_vce, which reads a few mV
+            # below it at the cold corners (design review case 23).
             peak = amp.peak_vce2(point, corner)
             here = {
                 "gain": amp.gain_db(point, corner, wiring_f, bias),

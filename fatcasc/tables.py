@@ -33,8 +33,11 @@ CAP_CORNERS = ("typ", "wcs", "bcs")
 
 NX = (1, 2, 3, 4, 6, 8, 10, 12)
 VCE_V = (0.4, 0.7, 1.0, 1.3, 1.6)
-IC_FIRST_MA = 1e-6  # per emitter
-IC_LAST_MA = 3.0  # per emitter
+# Collector current per emitter at the ends of each curve. At -40 C the off Q1 of rx_amp carries 8 to 12 pA per
+# emitter with 400 mV on the pins, so the cold curves start three decades lower. Hot rows at 1 nA already carry a
+# negative base current, so the other temperatures start at 1 nA.
+IC_FIRST_MA = {-40.0: 1e-9, 27.0: 1e-6, 125.0: 1e-6}
+IC_LAST_MA = 3.0
 IC_PER_DECADE = 4
 IC_TOLERANCE = 0.005  # simulated collector current against its grid value
 
@@ -255,6 +258,15 @@ def npn(corner, temp_c, nx, ic_ma, vce_v):
     return {"ic_ma": current, "vce_v": vce, **_combine(found, spec.logarithmic)}
 
 
+def npn_first_ma(corner, temp_c, nx):
+    """Least whole-device collector current that every VCE curve of npn13G2 holds at the corner and temperature."""
+    curves = _table("npn")
+    corner = _corner(corner, curves, "HBT")
+    temp_c = _member(temp_c, _options(curves, (corner,), 1), "temperature", " C")
+    nx = _member(nx, _options(curves, (corner, temp_c), 2), "Nx")
+    return max(float(curves[(corner, temp_c, nx, vce)][0][0]) for vce in _options(curves, (corner, temp_c, nx), 3))
+
+
 def _mos(device, corner, temp_c, l_um, vds_v, pick):
     if device not in MOS_DEVICES:
         raise TableError(f"unknown MOS device {device!r} (known: {', '.join(MOS_DEVICES)})")
@@ -330,9 +342,10 @@ def cmim_ff(corner, w_um, l_um):
 
 
 # CHARACTERISATION
-def _grid_ma():
-    steps = math.floor(math.log10(IC_LAST_MA / IC_FIRST_MA) * IC_PER_DECADE + 1e-6)
-    grid = [IC_FIRST_MA * 10 ** (step / IC_PER_DECADE) for step in range(steps + 1)]
+def _grid_ma(temp_c):
+    first = IC_FIRST_MA[temp_c]
+    steps = math.floor(math.log10(IC_LAST_MA / first) * IC_PER_DECADE + 1e-6)
+    grid = [first * 10 ** (step / IC_PER_DECADE) for step in range(steps + 1)]
     if grid[-1] < IC_LAST_MA * (1 - 1e-9):
         grid.append(IC_LAST_MA)
     return grid
@@ -372,7 +385,7 @@ def _text(value):
         raise TableError(f"refusing to write {value}")
 
     # Exponents lose their padding and fractions their leading zero (1e-6, .611832), which keeps
-    # npn13g2.csv under 1.5 MB at six significant digits.
+    # npn13g2.csv under 2 MB at six significant digits.
     mantissa, _, exponent = format(value, ".6g").partition("e")
     if mantissa.startswith(("0.", "-0.")):
         mantissa = mantissa.replace("0.", ".", 1)
@@ -528,16 +541,16 @@ def _npn_rows(label, figures, corner, temp_c, nx, vce_v, grid):
 
 
 def make_npn(jobs=None):
-    grid = _grid_ma()
     runs = []
     for corner, temp_c, nx, vce_v in itertools.product(HBT_CORNERS, TEMPS_C, NX, VCE_V):
         label = f"npn13G2 at {corner}, {temp_c:g} C, Nx {nx}, VCE {vce_v:g} V"
         runs.append((label, _kit_corner(label, temp_c, hbt=corner), "npn.sp",
-                     {"nx": nx, "vce_v": vce_v, "first_a": IC_FIRST_MA * 1e-3, "last_a": IC_LAST_MA * 1e-3,
+                     {"nx": nx, "vce_v": vce_v, "first_a": IC_FIRST_MA[temp_c] * 1e-3, "last_a": IC_LAST_MA * 1e-3,
                       "per_decade": IC_PER_DECADE}))
     rows = []
     for (label, result), (_, corner, _, params) in zip(_simulate("npn", runs, jobs), runs):
-        rows += _npn_rows(label, result.figures, corner.hbt, corner.temp, params["nx"], params["vce_v"], grid)
+        rows += _npn_rows(label, result.figures, corner.hbt, corner.temp, params["nx"], params["vce_v"],
+                          _grid_ma(corner.temp))
     return [_write("npn", rows)]
 
 

@@ -36,8 +36,10 @@ BASE_BAR_Y = (-1.26, -1.02)
 # HV NMOS PCELL GEOMETRY
 MOS_PITCH, MOS_STRIP = 0.88, 0.16
 
-# RPPD PCELL GEOMETRY: pads from the body's ends
+# RPPD PCELL GEOMETRY: pads from the body's ends, EXTBlock beyond the body's sides
 PAD_NEAR, PAD_FAR = 0.13, 0.43
+RPPD_SIDE = 0.2
+EXTBLOCK_TO_PSD = 0.31  # EXTB.c, against the pSD that fills each npn13G2 cell
 STRING_FLOOR = 2.19  # lowest bottom of RS3's body, which keeps its pad 0.76 um above the ring
 
 
@@ -83,6 +85,11 @@ class Canvas:
     def rppd(self, group, left, bottom):
         """An rppd whose body spans x from left to left + w and y from bottom to bottom + l."""
         self.pcell("rppd", {"w": um(group["w_um"]), "l": um(group["l_um"]), "b": "0"}, left, bottom)
+
+    def rppd_across(self, group, left, bottom):
+        """An rppd lying along x, whose body spans x from left to left + l and y from bottom to bottom + w."""
+        self.pcell("rppd", {"w": um(group["w_um"]), "l": um(group["l_um"]), "b": "0"}, left + group["l_um"], bottom,
+                   90)
 
     def vias(self, level, x1, y1, x2, y2):
         size, space, enclosure = VIA_SIZE[level], VIA_SPACE[level], VIA_ENCLOSURE[level]
@@ -138,6 +145,9 @@ class Side:
     def rppd(self, group, left, bottom):
         self.canvas.rppd(group, left if self.sign > 0 else -left - group["w_um"], bottom)
 
+    def rppd_across(self, group, left, bottom):
+        self.canvas.rppd_across(group, left if self.sign > 0 else -left - group["l_um"], bottom)
+
 
 def um(value):
     return f"{value:g}u"
@@ -163,17 +173,23 @@ def build(point, name, coupling):
     q1, q2, qd, qk, dq = (point[group]["nx"] for group in ("q1", "q2", "qd", "qk", "dq"))
     cc, rb, rl, rt = point["cc"], point["rb"], point["rl"], point["rt"]
     rref, rs1, rs2, rs3, ri = point["rref"], point["rs1"], point["rs2"], point["rs3"], point["ri"]
-    rk1, rk2 = point["rk1"], point["rk2"]
+    rk1, rk2, rf = point["rk1"], point["rk2"], point["rf"]
     mt, mr = point["mt"], point["mr"]
 
     # FLOORPLAN
     cap_half = max(cc["w_um"], cc["l_um"]) / 2 + MIM_TO_M5 + 0.3 + TOP_METAL_WIDTH + 0.6
     centre = snap(cap_half + 2.0 + max(npn_half(q1), npn_half(q2) + 2.5))
+    # RF lies along x between the input row and the cascode row, clear of the pSD of Q1 and QK below and of the
+    # flipped clamp DQ2 above, whose cell reaches NPN_TOP under the Q2 row.
+    rf_band = 2 * EXTBLOCK_TO_PSD + 2 * RPPD_SIDE + rf["w_um"]
+    q2_above_q1 = snap(max(NPN_TOP + 1.2 - NPN_BOTTOM, 2 * NPN_TOP + rf_band))
+
     # RS2 and RS3 hang from QD towards the ring, so a longer string lifts every row above the mirror
-    qd_above_q1 = NPN_TOP + 1.2 - NPN_BOTTOM + 0.3
+    qd_above_q1 = q2_above_q1 + 0.3
     string_drop = 0.1 + rs2["l_um"] + 1.62 + rs3["l_um"]
     y_q1 = snap(max(15.5, STRING_FLOOR + string_drop - qd_above_q1))
-    y_q2 = snap(y_q1 + NPN_TOP + 1.2 - NPN_BOTTOM)
+    y_q2 = snap(y_q1 + q2_above_q1)
+    y_rf = snap(y_q1 + NPN_TOP + EXTBLOCK_TO_PSD + RPPD_SIDE)  # RF body bottom
     finger = mt["w_um"] / mt["ng"]
     y_mos = 3.0
     y_gate = y_mos + finger
@@ -185,7 +201,13 @@ def build(point, name, coupling):
     dq2_x = snap(q2_outer + npn_half(dq))
     rt_left = snap(qk_x + npn_half(qk) + 1.0)
     rb_left = snap(dq2_x + npn_half(dq) + 1.0)
-    column_right = max(rt_left + rt["w_um"], rb_left + rb["w_um"], centre + rl["w_um"] / 2)
+
+    # RF starts under the X strap, so its X end needs no wire of its own
+    _, q2_right = emitter_span(q2, centre)
+    rf_left = snap(q2_right + 0.08)
+    rf_right = rf_left + rf["l_um"]
+    rf_tail = (rf_right + 0.08, rf_right + 0.48)   # TAIL drop from RF's outer pad
+    column_right = max(rt_left + rt["w_um"], rb_left + rb["w_um"], centre + rl["w_um"] / 2, rf_tail[1])
 
     # Y LEVELS ABOVE THE CASCODE
     y_vb2 = snap(y_q2 + NPN_TOP + 0.9)            # VB2 bus centre
@@ -221,6 +243,15 @@ def build(point, name, coupling):
         side.box(METAL[1], q1_right, y_q1 + COLLECTOR_BAR_Y[0], qk_left + 0.1, y_q1 + 1.46)
         side.box(METAL[2], q1_right - 0.1, y_q1 + EMITTER_BAR_Y[0], qk_left + 0.1, y_q1 + 0.2)
         side.box(METAL[1], qk_x - 0.4, vk_rail[0], qk_x + 0.4, y_q1 + BASE_BAR_Y[1])
+
+        # RF: X pad under the X strap, TAIL pad dropped on M2 to the catcher's emitter
+        # The drop's run stays 0.29 um above RT's upper pad stack, which ends 0.69 um below the input row.
+        side.rppd_across(rf, rf_left, y_rf)
+        rf_low, rf_high = pads(rf, rf_left)
+        side.stack(1, 2, rf_low[0] - 0.02, y_rf + 0.02, rf_low[1], y_rf + rf["w_um"] - 0.02)
+        side.stack(1, 2, rf_high[0], y_rf + 0.02, rf_high[1] + 0.02, y_rf + rf["w_um"] - 0.02)
+        side.box(METAL[2], rf_tail[0], y_q1 - 0.4, rf_tail[1], y_rf + rf["w_um"] - 0.02)
+        side.box(METAL[2], qk_right - 0.1, y_q1 - 0.4, rf_tail[1], y_q1 + 0.1)
 
         # OUT: Q2 collector to RL
         (rl_low, rl_high) = pads(rl, y_rl)

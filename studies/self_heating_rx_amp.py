@@ -16,7 +16,7 @@ DECK = ROOT / "studies" / "self_heating_rx_amp.sp"
 WORK = ROOT / "build" / "studies" / "self_heating"
 POWERS = ("p1_quiet_mw", "p2_quiet_mw", "p1_held_mw", "p2_held_mw")
 COLD_AMBIENT = -56.0  # brings Q2 to about -40 C at the cold corners
-BREAKDOWN = ("stress.vce_max_v", "stress.vce_edge_v", "stress.veb_edge_v", "power.vce_max_v", "power.veb_max_v")
+BREAKDOWN = ("stress.vce_max_v", "edge.vce_edge_v", "edge.veb_edge_v", "power.vce_max_v", "power.veb_max_v")
 
 
 class StudyError(Exception):
@@ -35,7 +35,7 @@ def rises_k(point, powers):
 
 def breakdown(corner, folder):
     found = {}
-    for bench in ("stress", "power"):
+    for bench in ("stress", "edge", "power"):
         names = [name.split(".", 1)[1] for name in BREAKDOWN if name.startswith(f"{bench}.")]
         figures = spice.run_printing(corner, spice.deck_body(ROOT / "benches" / f"{bench}.sp"), [SCHEMATIC], names,
                                      folder / bench)

@@ -36,3 +36,20 @@ def bench_figures(bench, case, folder, corner, **params):
     """Figures of benches/BENCH.sp on the stand-in tests/cases/CASE.spice, with its parameters set."""
     body = spice.deck_body(kit.ROOT / "benches" / f"{bench}.sp")
     return spice.run(corner, body, [CASES / f"{case}.spice"], folder, params=params or None).figures
+
+
+def broken_run_log(folder, corner, bench, case, target, old, new):
+    """The log of a bench run on its stand-in with old replaced by new in one of them (target "bench" or "case").
+    The run must raise SpiceError. The log is read whole, because on a garbled line ngspice sometimes first names
+    a parameter that is not in the deck (seen once in 16 runs as [bov]) before its fatal error."""
+    texts = {"bench": Path(bench).read_text(), "case": Path(case).read_text()}
+    if old not in texts[target]:
+        raise ValueError(f"{old!r} is not in the {target}")
+    texts[target] = texts[target].replace(old, new)
+    (folder / Path(bench).name).write_text(texts["bench"])
+    (folder / Path(case).name).write_text(texts["case"])
+    try:
+        spice.run(corner, spice.deck_body(folder / Path(bench).name), [folder / Path(case).name], folder / "run")
+    except spice.SpiceError:
+        return (folder / "run" / "run.log").read_text()
+    raise AssertionError(f"the {target} with {new!r} for {old!r} ran without an error")

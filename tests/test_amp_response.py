@@ -28,7 +28,7 @@ PEAKING_DB = 0.25
 TAU_REL = 0.20
 
 # Operating point of the schematic at tt, rounded from this file's op deck, for the tests that run no ngspice
-TT_BIAS = {"tail_ma": 6.82, "vce1_v": 0.904, "vce2_v": 0.855, "catcher_ma": 1.4e-3}
+TT_BIAS = {"tail_ma": 6.83, "vce1_v": 0.896, "vce2_v": 0.854, "catcher_ma": 1.9e-5}
 
 OP_LINES = """Vcc vcc 0 {vdd}
 Xdut vcc 0 inp inn outp outn rx_amp
@@ -38,7 +38,7 @@ Rsn inn sn 50
 Csn sn 0 1u
 .control
 op
-let tail_ma = 2*(@q.xdut.xq1p.qnpn13g2[ic] + @q.xdut.xq1p.qnpn13g2[ib] + @q.xdut.xqkp.qnpn13g2[ic] + @q.xdut.xqkp.qnpn13g2[ib])*1e3
+let tail_ma = @n.xdut.xmt.nsg13_hv_nmos[ids]*1e3
 let catcher_ma = @q.xdut.xqkp.qnpn13g2[ic]*1e3
 let vce1_v = v(xdut.xp) - v(xdut.tail)
 let vce2_v = v(outn) - v(xdut.xp)

@@ -9,7 +9,7 @@ from fatcasc.equations import amp
 DECK = kit.ROOT / "tests" / "cases" / "stack_op.sp"
 EDGE_DECK = kit.ROOT / "tests" / "cases" / "stack_edge.sp"
 EXTREMES = ("slow_hot", "fast_cold", "slow_cold", "slow_cold_high")
-CASES = {"quiet": 0.0, "held": amp.HELD_V}
+CASES = {"quiet": 0.0, "held": amp.HELD_V, "baseline": amp.EDGE_BASELINE_V}
 NODES = amp.STACK_NODES
 JUNCTIONS = [f"{kind}_{name}" for name in amp.STACK_JUNCTIONS for kind in ("vce", "vcb")]
 
@@ -24,10 +24,22 @@ SUPPLY_REL = 0.03
 # NGSPICE OPERATING POINTS
 @pytest.fixture(scope="module")
 def operating_points(tmp_path_factory, schematic):
+    """Figures of the deck at each extreme corner, with the baseline case's from a second run at that input."""
     body = spice.deck_body(DECK)
-    runs = [(kit.corner("rx_amp", name), body, [schematic], None, {"held": amp.HELD_V}) for name in EXTREMES]
-    results = spice.run_all(runs, tmp_path_factory.mktemp("stack"), EXTREMES)
-    return {name: result.figures for name, result in results.items()}
+    runs, cases = [], []
+    for name in EXTREMES:
+        for case in ("held", "baseline"):
+            runs.append((kit.corner("rx_amp", name), body, [schematic], None, {"held": CASES[case]}))
+            cases.append((name, case))
+    results = spice.run_all(runs, tmp_path_factory.mktemp("stack"), [f"{name} {case}" for name, case in cases])
+    found = {name: {} for name in EXTREMES}
+    for (name, case), result in zip(cases, results.values()):
+        if case == "held":
+            found[name].update(result.figures)
+        else:
+            found[name].update({key.replace("_held", "_baseline"): value for key, value in result.figures.items()
+                                if key.endswith("_held")})
+    return found
 
 
 @pytest.fixture(scope="module")
@@ -40,13 +52,18 @@ def icc_ma(tmp_path_factory, schematic):
 
 
 @pytest.fixture(scope="module")
-def stress_edge_v(tmp_path_factory, schematic):
-    """vce_edge_v of the stress bench on the schematic at every corner."""
-    body = spice.deck_body(kit.ROOT / "benches" / "stress.sp")
+def edge_bench_v(tmp_path_factory, schematic):
+    """vce_edge_v of the edge bench on the schematic at every corner."""
+    body = spice.deck_body(kit.ROOT / "benches" / "edge.sp")
     names = [corner.name for corner in kit.corners("rx_amp")]
     runs = [(kit.corner("rx_amp", name), body, [schematic], None, None) for name in names]
-    results = spice.run_all(runs, tmp_path_factory.mktemp("stress"), names)
+    results = spice.run_all(runs, tmp_path_factory.mktemp("edge_bench"), names)
     return {name: spice.need(result.figures, ["vce_edge_v"], name)["vce_edge_v"] for name, result in results.items()}
+
+
+@pytest.fixture(scope="module")
+def edge_hand(committed_point):
+    return {corner.name: amp.edge_vce(committed_point, corner) for corner in kit.corners("rx_amp")}
 
 
 @pytest.fixture(scope="module")
@@ -148,8 +165,6 @@ def test_base_dip_deepens_the_peak(committed_point):
 
 
 @pytest.mark.slow
-@pytest.mark.xfail(strict=True, reason="the base dips while the device still carries the tail: hand 1.145 V against "
-                                      "1.300 V from ngspice at slow_cold_high")
 def test_peak_vce2_against_the_opposite_bit(edge_peak_v, committed_point):
     hand = amp.peak_vce2(committed_point, kit.corner("rx_amp", "slow_cold_high"))
     assert hand["vce2_v"] == pytest.approx(edge_peak_v, abs=STACK_V)
@@ -162,36 +177,68 @@ def test_whole_tail_bound_lies_above_the_opposite_bit(edge_peak_v, committed_poi
 
 
 @pytest.mark.slow
+@pytest.mark.parametrize("name", [corner.name for corner in kit.corners("rx_amp")])
+def test_whole_tail_bound_lies_above_the_edge_bench(edge_bench_v, committed_point, name):
+    hand = amp.peak_vce2(committed_point, kit.corner("rx_amp", name))
+    assert hand["vce2_whole_tail_v"] >= edge_bench_v[name]
+
+
+# EDGE AFTER A SETTLED RUN
+@pytest.mark.slow
 @pytest.mark.parametrize("name", [
-    "slow_cold_high", "fast_cold",
-    pytest.param("tt", marks=pytest.mark.xfail(strict=True, reason="case 5/6 reads 68 mV low: the off side creeps "
-                                                                  "for 1 ns only on the bench")),
-    pytest.param("slow_hot", marks=pytest.mark.xfail(strict=True, reason="case 5/6 reads 96 mV low, for the same "
-                                                                        "reason")),
-    pytest.param("slow_cold", marks=pytest.mark.xfail(strict=True, reason="case 5/6 reads 36 mV high")),
+    "slow_cold_high", "tt", "fast_cold", "slow_cold",
+    pytest.param("slow_hot", marks=pytest.mark.xfail(strict=True, reason="Q2P reads 65 mV above the bench at the "
+                                                                        "400 mV baseline, and the bench's largest "
+                                                                        "figure comes from the 350 mV baseline")),
 ])
-def test_edge_vce2_against_the_stress_bench(stress_edge_v, committed_point, name):
-    hand = amp.edge_vce2(committed_point, kit.corner("rx_amp", name))
-    assert hand["vce2_v"] == pytest.approx(stress_edge_v[name], abs=STACK_V)
+def test_edge_vce_against_the_edge_bench(edge_bench_v, edge_hand, name):
+    assert edge_hand[name]["vce_v"] == pytest.approx(edge_bench_v[name], abs=STACK_V)
+
+
+# The optimiser's screen leaves the estimate out until it lies at or above the bench at every corner
+BELOW_THE_BENCH = pytest.mark.xfail(strict=True, reason="the off Q1 reads 3 to 6 mV below the bench")
 
 
 @pytest.mark.slow
-@pytest.mark.parametrize("name", [corner.name for corner in kit.corners("rx_amp")])
-def test_whole_tail_bound_lies_above_the_stress_bench(stress_edge_v, committed_point, name):
-    hand = amp.peak_vce2(committed_point, kit.corner("rx_amp", name))
-    assert hand["vce2_whole_tail_v"] >= stress_edge_v[name]
+@pytest.mark.parametrize("name", [
+    "slow_hot",
+    pytest.param("tt", marks=BELOW_THE_BENCH),
+    pytest.param("fast_cold", marks=BELOW_THE_BENCH),
+    pytest.param("slow_cold", marks=BELOW_THE_BENCH),
+    pytest.param("slow_cold_high", marks=BELOW_THE_BENCH),
+])
+def test_edge_vce_lies_at_or_above_the_edge_bench(edge_bench_v, edge_hand, name):
+    assert edge_hand[name]["vce_v"] >= edge_bench_v[name]
 
 
-def test_edge_vce2_takes_the_larger_case(committed_point):
-    found = amp.edge_vce2(committed_point, kit.corner("rx_amp", "slow_cold_high"))
-    assert found["vce2_v"] == max(found["run_vce2_v"], found["back_vce2_v"])
-    assert found["case"] == ("3/4" if found["run_vce2_v"] >= found["back_vce2_v"] else "5/6")
-    assert found["run_dxp_v"] < 0 and found["run_db2p_v"] < 0
+def test_edge_vce_picks_the_off_input_device_in_both_signs(committed_point):
+    corner = kit.corner("rx_amp", "slow_cold_high")
+    with amp.remembered():
+        positive = amp._edge(committed_point, corner, 1, 0.0)
+        negative = amp._edge(committed_point, corner, -1, 0.0)
+    assert (positive["device"], negative["device"]) == ("q1n", "q1p")
+    assert positive["vce_v"] == pytest.approx(negative["vce_v"], abs=1e-3)
+    assert positive["vce_v"] == max(positive[f"vce_{name}_v"] for name in amp.STACK_JUNCTIONS)
 
 
-def test_edge_vce2_refuses_negative_wiring(committed_point):
+@pytest.mark.parametrize("peaks", [{1: 1.2, -1: 1.1}, {1: 1.1, -1: 1.2}], ids=["plus_larger", "minus_larger"])
+def test_edge_vce_takes_the_larger_sign_in_both_orders(monkeypatch, committed_point, peaks):
+    monkeypatch.setattr(amp, "_edge", lambda point, corner, sign, wiring_ff: {"vce_v": peaks[sign], "sign": sign})
+    found = amp.edge_vce(committed_point, kit.corner("rx_amp", "tt"))
+    assert found == {"vce_v": 1.2, "sign": max(peaks, key=peaks.get)}
+
+
+def test_edge_vce_wiring_lowers_the_peak(committed_point):
+    corner = kit.corner("rx_amp", "slow_cold_high")
+    with amp.remembered():
+        bare = amp._edge(committed_point, corner, 1, 0.0)
+        wired = amp._edge(committed_point, corner, 1, 100.0)
+    assert wired["vce_v"] < bare["vce_v"]
+
+
+def test_edge_vce_refuses_negative_wiring(committed_point):
     with pytest.raises(ValueError, match="wiring"):
-        amp.edge_vce2(committed_point, kit.corner("rx_amp", "tt"), wiring_ff=-1e-6)
+        amp.edge_vce(committed_point, kit.corner("rx_amp", "tt"), wiring_ff=-1e-6)
 
 
 def test_peak_vce2_refuses_negative_wiring(committed_point):
@@ -208,7 +255,7 @@ def test_collector_current_past_the_last_row_fails(tt):
 
 
 def test_collector_current_below_the_first_row_follows_the_ideal_law(tt):
-    first_ma = amp.TABLE_FIRST_MA * 2 * (1 + 1e-9)
+    first_ma = amp.table_first_ma(tt, 2)
     first = tables.npn(tt.hbt, tt.temp, 2, first_ma, 1.0)
     decade_v = amp.NPN_NF * amp.thermal_v(tt) * math.log(10)
     assert amp.collector_ma(tt, 2, first["vbe_v"] - 1e-4, 1.0) < first_ma

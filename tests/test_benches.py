@@ -178,23 +178,18 @@ def test_op_rc_offset_on_inp_reads_positive_with_outp_above_outn(op_rc):
 
 
 # STRESS ON SET LEVELS
-# In stress_amp the pins sit at 2 V +/- u/2. u is +/-0.2 V held or at the peaks of the sines and the centred
-# edges, and 0 V stepping to +/-0.4 V for the uncentred first opposite bit. u1, u2 and u3 are u 1 ns, 25 ps
-# and 5 ns late, and uh follows u only when it is held. XP = 2.25 + u1/2, TAIL = 1.45 - uh/4,
-# OUTN = 3 + (u - u3 + uh)/2, B2P = 2.87 + u2/2, VB2 = 2.58 + 3u/4 and VDE = VK = 2, with the N side mirrored
-# about its own levels (stress_amp holds each). A 1 ns delay is a whole number of periods of both sines, and
-# 25 ps is a quarter period at 10 GHz, so the least collector-base voltage comes from the moving input alone.
+# In stress_amp the pins sit at 2 V +/- u/2. u is +/-0.2 V held or at the peaks of the sines. u1, u2 and u3 are
+# u 1 ns, 25 ps and 5 ns late, and uh follows u only when it is held. XP = 2.25 + u1/2, TAIL = 1.45 - uh/4,
+# OUTN = 3 + u/2, B2P = 2.87 + u2/2, VB2 = 2.58 and VDE = VK = 2, with the N side mirrored about its own levels
+# (stress_amp holds each). A 1 ns delay is a whole number of periods of both sines, and 25 ps is a quarter period
+# at 10 GHz, so the least collector-base voltage comes from the moving input alone.
 SWING = 0.2
-STEP = 2 * SWING  # the uncentred first opposite bit
 QUARTER = SWING / math.sqrt(2)  # (u - u2)/2 at 10 GHz
 STRESS_FIGURES = {
     "vce_max_v": 2.25 + SWING / 2 - (1.45 - SWING / 4),  # Q1P held, XP - TAIL, above its 0.9 V at a sine peak
-    "vce_edge_v": 3 + SWING - (2.25 - SWING / 2),  # Q2P after the centred edge up: u and u3 apart by 0.4 V
     "vcb_max_v": 2.87 - 2.25 + QUARTER,  # DQ2P at 10 GHz, B2P - XP
     "vcb_min_v": 3 - 2.87 - QUARTER,  # Q2P at 10 GHz, OUTN - B2P
-    "vcb_edge_v": 2.58 - 2 + 0.75 * STEP,  # QD in the uncentred step up, VB2 - VDE; 0.82 V without the steps
     "veb_max_v": 1.45 + SWING / 4 - (2 - SWING / 2),  # Q1P held low, TAIL - INP
-    "veb_edge_v": 2 - 2.58 + 0.75 * STEP,  # QD in the uncentred step down, VDE - VB2; -0.37 V without the steps
     "ic_q1p_ma": 1.5 + 5 * SWING,  # each the set current plus its G source at the held peaks
     "ic_q1n_ma": 1.5 + 4 * SWING,
     "ic_q2p_ma": 1.2 + 3 * SWING,
@@ -207,15 +202,14 @@ STRESS_FIGURES = {
     "ic_dq2n_ma": 0.02 + 0.05 * SWING,
     "ic_dqk_ma": 0.01,
 }
-HELD_PARTNER = {"vce_edge_v": "vce_max_v", "vcb_edge_v": "vcb_max_v", "veb_edge_v": "veb_max_v"}
 
 # With lift=1 the cascode bases sit 0.35 V and 0.3 V higher, B2N also falls by u/2, and
-# VK = 0.9 + u - u1/2 - u3/2, so the catchers' and the clamps' junctions lead.
+# VK = 0.9 + u - u1/2 - u3/2, so the catchers' and the clamps' junctions lead. VK does not move while the input
+# is held, so the catchers lead in a sine before u3 moves.
 LIFTED_FIGURES = {
     "vce_max_v": 3.22 - 2.25 + QUARTER,  # DQ2P at 10 GHz, B2P - XP
     "vcb_max_v": 2.25 - 0.9 + SWING,  # QKN at a sine's low peak before u3 moves, XN - VK
     "veb_max_v": 1.45 - 0.9 + SWING / 2,  # the catchers at the same peak, TAIL - VK
-    "vcb_edge_v": 2.25 - 0.9 + 2 * SWING + SWING / 2,  # QKP after the centred edge down, XP - VK
 }
 
 
@@ -231,11 +225,6 @@ def test_stress_figure_on_set_levels(stress, name):
 @pytest.mark.parametrize("name", sorted(LIFTED_FIGURES))
 def test_stress_catcher_and_clamp_figure_on_lifted_levels(stress_lifted, name):
     assert stress_lifted[name] == pytest.approx(LIFTED_FIGURES[name], abs=1e-3)
-
-
-@pytest.mark.parametrize("edge, held", sorted(HELD_PARTNER.items()))
-def test_stress_edge_figure_lies_above_the_held_one(stress, edge, held):
-    assert stress[edge] > stress[held] + 0.02
 
 
 def test_stress_least_vcb_comes_from_a_sine(stress):

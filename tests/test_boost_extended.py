@@ -4,7 +4,7 @@ import math
 import pytest
 
 from fatcasc import kit, spice, tables
-from fatcasc.equations import boost, hbt
+from fatcasc.equations import amp, boost, hbt
 
 CASE = kit.ROOT / "tests" / "cases" / "equation3_rx_amp_point.spice"
 CELL = kit.ROOT / "cells" / "rx_amp.spice"
@@ -26,14 +26,23 @@ EQUATION3_MISS = 0.90
 
 @pytest.fixture(scope="module")
 def q2_bias(tmp_path_factory, tt):
+    """Operating point of the committed cell at tt, with RFP fed through a zero-volt source to read its current."""
+    folder = tmp_path_factory.mktemp("rx_amp_op")
+    text = CELL.read_text()
+    floor = "XRFP XP TAIL "
+    if text.count(floor) != 1:
+        raise ValueError(f"{CELL} holds no single line starting {floor!r}")
+    cell = folder / "rx_amp_probed.spice"
+    cell.write_text(text.replace(floor, "VRFP XP RFP_PROBE 0\nXRFP RFP_PROBE TAIL "))
     lines = ["Vcc vcc 0 {vdd}", "Xdut vcc 0 inp inn outp outn rx_amp", ".control", "op",
              "let tail_ma = -(@q.xdut.xq1p.qnpn13g2[ie] + @q.xdut.xq1n.qnpn13g2[ie]"
              " + @q.xdut.xqkp.qnpn13g2[ie] + @q.xdut.xqkn.qnpn13g2[ie])*1e3",
+             "let floor_ma = i(v.xdut.vrfp)*1e3",
              "let ie_ma = -@q.xdut.xq2p.qnpn13g2[ie]*1e3",
              "let vb2_v = v(xdut.vb2)", "let outn_v = v(outn)", "let vce_v = v(outn) - v(xdut.xp)",
-             "print tail_ma ie_ma vb2_v outn_v vce_v", ".endc"]
-    names = ["tail_ma", "ie_ma", "vb2_v", "outn_v", "vce_v"]
-    return spice.run_printing(tt, "\n".join(lines), [CELL], names, tmp_path_factory.mktemp("rx_amp_op"))
+             "print tail_ma floor_ma ie_ma vb2_v outn_v vce_v", ".endc"]
+    names = ["tail_ma", "floor_ma", "ie_ma", "vb2_v", "outn_v", "vce_v"]
+    return spice.run_printing(tt, "\n".join(lines), [cell], names, folder / "run")
 
 
 @pytest.fixture(scope="module")
@@ -73,9 +82,17 @@ def test_bench_carries_q2_bias(bench, q2_bias):
 
 
 @pytest.mark.slow
-def test_q2_carries_half_the_tail(q2_bias):
-    # Only the base currents of Q1 and the catchers are missing from Q2's emitter, well under 2 % of the tail.
-    assert q2_bias["ie_ma"] == pytest.approx(q2_bias["tail_ma"] / 2, rel=0.02)
+def test_q2_carries_half_the_pair_and_the_floor_current(q2_bias):
+    # Q2P's emitter feeds Q1P, QKP and RFP. tail_ma counts the emitters of the pair and the catchers, so only
+    # their base currents are missing, well under 2 % of the tail, while the floor current (73 uA) is 2.2 %.
+    assert q2_bias["ie_ma"] == pytest.approx(q2_bias["tail_ma"] / 2 + q2_bias["floor_ma"], rel=0.02)
+
+
+@pytest.mark.slow
+def test_floor_current_against_the_stack(q2_bias, committed_point, tt):
+    # VCE1 over RFP from the rppd table, which holds RREF to 0.6 %. Half the current or RF at the wrong corner
+    # misses by far more than 3 %.
+    assert amp.stack(committed_point, tt)["i_rfp_ma"] == pytest.approx(q2_bias["floor_ma"], rel=0.03)
 
 
 # EXTENDED FORM AGAINST NGSPICE

@@ -19,7 +19,7 @@ GROUPS = {
     "q1": NPN, "q2": NPN, "qd": NPN, "qk": NPN, "dq": NPN,
     "cc": CAP,
     "rb": RES, "rl": RES, "rt": RES, "rref": RES, "rs1": RES, "rs2": RES, "rs3": RES,
-    "ri": RES, "rk1": RES, "rk2": RES,
+    "ri": RES, "rk1": RES, "rk2": RES, "rf": RES,
     "mt": MOS, "mr": MOS,
     "cb2": BANK, "ccm": BANK,
 }

@@ -24,6 +24,7 @@ PLAN = {
     "RREF": ("rppd", "rref"),
     "RS1": ("rppd", "rs1"), "RS2": ("rppd", "rs2"), "RS3": ("rppd", "rs3"),
     "RI": ("rppd", "ri"), "RK1": ("rppd", "rk1"), "RK2": ("rppd", "rk2"),
+    "RFP": ("rppd", "rf"), "RFN": ("rppd", "rf"),
     "MT": ("sg13_hv_nmos", "mt"), "MR": ("sg13_hv_nmos", "mr"),
     "CB2": ("cap_cmim", "cb2"), "CCM": ("cap_cmim", "ccm"),
 }

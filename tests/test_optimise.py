@@ -119,6 +119,19 @@ def test_screen_passes_the_committed_point(committed_point):
     assert {corner for _, corner in screened} == {corner.name for corner in kit.corners("rx_amp")}
 
 
+def test_screen_prunes_the_edge_row_on_the_whole_tail_bound(monkeypatch, committed_point):
+    def unused(*arguments, **options):
+        raise AssertionError("the screen asked for amp.edge_vce")
+
+    monkeypatch.setattr(amp, "edge_vce", unused)
+    corners = kit.corners("rx_amp")
+    screened, pruned = optimise.screen(committed_point, corners, BY_NAME)
+    assert pruned is None
+    for corner in corners:
+        bound = amp.peak_vce2(committed_point, corner)["vce2_whole_tail_v"]
+        assert screened["vce_edge", corner.name] == bound
+
+
 # POOL
 def pool_sizes(cpus, jobs):
     code = f"from fatcasc import spice; print(spice.Pool().size, spice.Pool({jobs}).size)"

@@ -3,6 +3,7 @@ import re
 import numpy as np
 import pytest
 
+import spice_values
 from fatcasc import kit, spice
 
 pytestmark = pytest.mark.slow
@@ -13,8 +14,13 @@ BENCH = kit.ROOT / "benches" / "power.sp"
 # BENCH AND STAND-IN
 # The bench's four runs as (ramp up, ramp time, coupling per side), each ramp starting at 10 ns, all to 30 us.
 RUNS = [(True, 100e-9, 1e-9), (True, 10e-6, 100e-9), (False, 100e-9, 10e-9), (False, 10e-6, 100e-9)]
+# Each ramp runs with the source at rest and then live as (sign, late): the P side's EMF starts at sign*EMF and
+# flips at the ramp's start (late 0) or at its end (late 1).
+SOURCES = [(0, 0), (1, 0), (1, 1), (-1, 0), (-1, 1)]
 START = 10e-9
 STOP = 30e-6
+EMF = 0.2  # per side
+EDGE = 15e-12
 R_SOURCE = 50.0  # Rsp and Rsn
 R_TERMINATION = 50.0  # RTP and RTN of the stand-in
 INTEGRAL_S = 10e-6  # the stand-in's pin integrals QP and QN scale by 1/(10 us)
@@ -34,16 +40,31 @@ def pin_deviation(t, ramp, coupling, vdd, up):
     return np.where(late <= ramp, during, during * np.exp(-(late - ramp) / tau))
 
 
-def hand_run(vdd, up, ramp, coupling, pin_p=0, pin_n=0, charge_p=0, charge_n=0, stop=STOP):
-    """The three figures of one ramp of power.sp on power_amp, on a fine time grid."""
-    t = np.unique(np.concatenate([np.linspace(0, START + ramp, 200001), np.linspace(START + ramp, stop, 200001)]))
+def flip_deviation(t, flip, coupling):
+    """The P pin's move when its EMF flips from +EMF to -EMF at flip. The coupling holds the EMF from the
+    operating point, so the pin falls by the termination's share of the flip and then decays back."""
+    tau = (R_TERMINATION + R_SOURCE) * coupling
+    step = -2 * EMF * R_TERMINATION / (R_TERMINATION + R_SOURCE)
+    after = np.clip(t - flip - EDGE, 0, None)
+    return np.where(t >= flip + EDGE, step * np.exp(-after / tau), 0)
+
+
+def hand_run(vdd, up, ramp, coupling, sign=0, late=0, pin_p=0, pin_n=0, charge_p=0, charge_n=0, stop=STOP):
+    """The three figures of one run of power.sp on power_amp, on a fine time grid."""
+    flip = START + late * ramp
+    t = np.unique(np.concatenate([np.linspace(0, START + ramp, 200001), np.linspace(START + ramp, stop, 200001),
+                                  [flip + EDGE]]))
     fraction = np.clip((t - START) / ramp, 0, 1)
     vcc = vdd * (fraction if up else 1 - fraction)
     net = {name: share * vcc for name, share in SHARE.items()}
-    dp = dn = pin_deviation(t, ramp, coupling, vdd, up)
-    integral = np.concatenate([[0], np.cumsum((dp[1:] + dp[:-1]) / 2 * np.diff(t))]) / INTEGRAL_S
-    bp = np.maximum(pin_p * dp + charge_p * integral, 0)
-    bn = np.maximum(pin_n * dn + charge_n * integral, 0)
+    common = pin_deviation(t, ramp, coupling, vdd, up)
+    moved = sign * flip_deviation(t, flip, coupling)
+    dp, dn = common + moved, common - moved
+
+    def integral(deviation):
+        return np.concatenate([[0], np.cumsum((deviation[1:] + deviation[:-1]) / 2 * np.diff(t))]) / INTEGRAL_S
+    bp = np.maximum(pin_p * dp + charge_p * integral(dp), 0)
+    bn = np.maximum(pin_n * dn + charge_n * integral(dn), 0)
     net["inp"], net["inn"] = net["vcmi"] + dp, net["vcmi"] + dn
     net["outn"], net["outp"] = net["outn"] + bp, net["outp"] + bn
     net["b2p"], net["b2n"] = net["b2p"] - bp, net["b2n"] - bn
@@ -58,24 +79,32 @@ def hand_run(vdd, up, ramp, coupling, pin_p=0, pin_n=0, charge_p=0, charge_n=0, 
     return {"vce_max_v": top(vce), "vcb_max_v": top(vcb), "veb_max_v": top(veb)}
 
 
+def hand_cases(vdd, **params):
+    """{(run, sign, late): figures} for the bench's twenty runs."""
+    return {(index, sign, late): hand_run(vdd, *run, sign, late, **params)
+            for index, run in enumerate(RUNS) for sign, late in SOURCES}
+
+
 def hand_figures(vdd, **params):
-    """The bench's figures: each the greatest over its four runs, and the run that gives each."""
-    runs = [hand_run(vdd, *run, **params) for run in RUNS]
-    figures = {name: max(found[name] for found in runs) for name in runs[0]}
-    leader = {name: max(range(len(runs)), key=lambda index: runs[index][name]) for name in runs[0]}
-    return figures, leader
+    """The bench's figures, each the greatest over its twenty runs."""
+    cases = hand_cases(vdd, **params)
+    return {name: max(found[name] for found in cases.values()) for name in next(iter(cases.values()))}
 
 
 # BUMPS THAT LEAD IN EACH ORDER
-# Without bumps the ramp up leads (a pin held low by its coupling below XP), with them the ramp down
-# (OUTN pushed up and B2P down as a pin lifts). (3, 2) and (2, 3) make the P side and then the N side lead.
+# Without bumps a ramp up leads (a pin held low by its coupling below XP, and lower still after the flip at the
+# end). With pin bumps the 100 ns ramp down leads, flipped at its end, where OUTN is pushed up and B2P down as a
+# pin rises: (3, 2) and (2, 3) make the P side lead in sign -1 and the N side in sign +1. With a charge bump the
+# 10 us ramp down leads, flipped at its start, because an early flip adds more to the pin's integral by 30 us.
 SETTINGS = {
     "no_bump": {},
     "p_leads": {"pin_p": 3, "pin_n": 2},
     "n_leads": {"pin_p": 2, "pin_n": 3},
     "charge": {"charge_p": 1},
+    "charge_n": {"charge_n": 1},
 }
-LEADING_RUN = {"no_bump": 0, "p_leads": 2, "n_leads": 2, "charge": 3}
+# The run (ramp, sign, late) that sets vcb_max_v in each setting with bumps
+LEADING_CASE = {"p_leads": (2, -1, 1), "n_leads": (2, 1, 1), "charge": (3, -1, 0), "charge_n": (3, 1, 0)}
 
 
 @pytest.fixture(scope="module")
@@ -96,15 +125,26 @@ def test_stand_in_holds_the_shares_of_the_hand_figures():
         assert re.search(rf"^b\w+\s+{name}\s+vss\s+v\s*=\s*{share}\*v\(vcc\)", text, re.M), name
 
 
-@pytest.mark.parametrize("setting", sorted(SETTINGS))
-def test_hand_worst_comes_from_the_named_run(tt, setting):
-    _, leader = hand_figures(tt.vdd, **SETTINGS[setting])
-    assert leader["vcb_max_v"] == LEADING_RUN[setting]
+@pytest.mark.parametrize("setting", sorted(LEADING_CASE))
+def test_hand_worst_comes_from_the_named_case(tt, setting):
+    """The named run leads the next one by more than the figures' tolerance, so a bench that leaves it out fails."""
+    cases = hand_cases(tt.vdd, **SETTINGS[setting])
+    ranked = sorted(cases, key=lambda case: cases[case]["vcb_max_v"], reverse=True)
+    assert ranked[0] == LEADING_CASE[setting]
+    assert cases[ranked[0]]["vcb_max_v"] - cases[ranked[1]]["vcb_max_v"] > 0.02
+
+
+def test_hand_ramp_up_leads_after_the_late_flip(tt):
+    """Without bumps the two ramps up tie within 0.1 mV, so only the source's case is named."""
+    cases = hand_cases(tt.vdd)
+    late = max(cases[(run, 1, 1)]["vcb_max_v"] for run in (0, 1))
+    others = max(found["vcb_max_v"] for case, found in cases.items() if case[1:] != (1, 1))
+    assert late - others > 0.01
 
 
 @pytest.mark.parametrize("setting", sorted(SETTINGS))
 def test_power_figures_on_the_stand_in(ran, tt, setting):
-    figures, _ = hand_figures(tt.vdd, **SETTINGS[setting])
+    figures = hand_figures(tt.vdd, **SETTINGS[setting])
     assert ran(setting) == {name: pytest.approx(value, abs=1e-3) for name, value in figures.items()}
 
 
@@ -121,20 +161,11 @@ def test_power_long_ramp_down_is_read_to_the_end(tt):
                  id="bench_node"),
     pytest.param("bench", "print vce_max_v vcb_max_v veb_max_v", "print vce_max_v vcb_max_v veb_top_v", "veb_top_v",
                  id="printed_vector"),
+    pytest.param("bench", "alterparam emf = ($sign)*$live", "alterparam emf = ($sign)*$lve", "lve",
+                 id="unset_source_level"),
     pytest.param("case", "BVK VK VSS V = 0.47*v(vcc)\n", "", "xdut.vk", id="stand_in_without_vk"),
     pytest.param("case", "BVDE VDE VSS V = 0.52*v(vcc)", "BVDE VDE VSS V = 0.52*v(vcc", "fatal error in ngspice",
                  id="garbled_line"),
 ])
 def test_broken_power_run_raises(tmp_path, tt, target, old, new, reason):
-    bench, case = BENCH.read_text(), CASE.read_text()
-    text = bench if target == "bench" else case
-    assert old in text
-    text = text.replace(old, new)
-    (tmp_path / "power.sp").write_text(text if target == "bench" else bench)
-    (tmp_path / "power_amp.spice").write_text(text if target == "case" else case)
-    with pytest.raises(spice.SpiceError):
-        spice.run(tt, spice.deck_body(tmp_path / "power.sp"), [tmp_path / "power_amp.spice"], tmp_path / "run")
-    # The reason is looked for in the whole log. On the garbled line ngspice sometimes first names a parameter
-    # that is not in the deck (seen once in 16 runs as [bov]) before its fatal error, so the runner's first
-    # error line is not always the same.
-    assert reason in (tmp_path / "run" / "run.log").read_text()
+    assert reason in spice_values.broken_run_log(tmp_path, tt, BENCH, CASE, target, old, new)

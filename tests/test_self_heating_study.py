@@ -49,7 +49,7 @@ def test_missing_power_raises(point):
 
 
 def test_breakdown_needs_every_figure(monkeypatch, tt, tmp_path):
-    printed = {"vce_max_v": 1.1, "vce_edge_v": 1.2, "veb_max_v": 0.9}  # stress lacks veb_edge_v
+    printed = {"vce_max_v": 1.1, "vce_edge_v": 1.2, "veb_max_v": 0.9}  # the edge bench lacks veb_edge_v
     monkeypatch.setattr(study.spice, "run", lambda *arguments, **options: spice.Result(printed, "", tmp_path))
     with pytest.raises(spice.SpiceError, match="printed no veb_edge_v"):
         study.breakdown(tt, tmp_path)

@@ -16,7 +16,9 @@ X1 c b 0 0 npn13G2 Nx={nx} le=900n we=70n
 * A few bias points give a singular matrix on the first Newton step, after which the thermal node holds NaN
 * and every homotopy fails, depending also on the rise left by the previous analysis. The 1e15 ohm shunt on
 * each node removes the singularity and adds under 2 fA, and the nodeset starts every solve from no rise.
-.option rshunt=1e15
+* gmin is lowered from its 1e-12 S because the junction shunts would carry about 3 pA at 1 V of VCE, more than
+* the device itself at the first rows of the cold curves.
+.option rshunt=1e15 gmin=1e-15
 .nodeset v(x1.t)=0
 
 .control

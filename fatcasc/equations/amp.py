@@ -5,7 +5,7 @@ import dataclasses
 import math
 
 import numpy as np
-from scipy import optimize
+from scipy import integrate, optimize
 
 from .. import figures, kit, tables
 from . import group, hbt, mirror, positive
@@ -64,15 +64,14 @@ def rth_k_per_w(nx):
 
 # BIAS, SUPPLY CURRENT AND STACK
 HELD_V = 0.2                  # V across the pins, the peak of the largest input held as DC
-TABLE_FIRST_MA = 1e-6         # collector current per emitter at the ends of the npn table
-TABLE_LAST_MA = 3.0
+TABLE_LAST_MA = 3.0           # collector current per emitter at the top of the npn table
 NPN_NF = 1.018                # forward ideality of npn13G2 (sg13g2_hbt_mod.lib)
 BOLTZMANN_EV_PER_K = 8.617333e-5
 STACK_SETTLED_V = 1e-6
 STACK_STEPS = 60
 INVERSION_SETTLED_V = 1e-7
 INVERSION_STEPS = 40
-BIAS_RESISTORS = ("rb", "rl", "rt", "rref", "rs1", "rs2", "rs3", "ri", "rk1", "rk2")
+BIAS_RESISTORS = ("rb", "rl", "rt", "rref", "rs1", "rs2", "rs3", "ri", "rk1", "rk2", "rf")
 STACK_NODES = ("vb2", "vcmi", "tail", "xp", "xn", "outp", "outn", "b2p", "b2n")
 # Group, base and collector of the devices on the tail
 PAIR = {"q1p": ("q1", "inp", "xp"), "q1n": ("q1", "inn", "xn"), "qkp": ("qk", "vk", "xp"), "qkn": ("qk", "vk", "xn")}
@@ -103,13 +102,19 @@ def thermal_v(corner):
     return BOLTZMANN_EV_PER_K * (corner.temp + 273.15)
 
 
+def table_first_ma(corner, nx):
+    """Least collector current of an npn13G2 that the table holds at the corner, a hair above its first row."""
+    return tables.npn_first_ma(corner.hbt, corner.temp, nx) * (1 + 1e-9)
+
+
 def npn_at(corner, nx, ic_ma, vce_v):
     """Table row of an npn13G2 at its collector current, with the ideal law below the table.
 
-    Below the first row (1 nA per emitter) the current follows exp(VBE / (NF VT)) from that row, and the
-    base current keeps that row's beta. re and rb drop microvolts there, so the terminal VBE is the core's.
+    Below the first row (1 pA per emitter at -40 C, 1 nA elsewhere) the current follows exp(VBE / (NF VT)) from
+    that row, and the base current keeps that row's beta. re and rb drop microvolts there, so the terminal VBE is
+    the core's.
     """
-    first_ma = TABLE_FIRST_MA * nx * (1 + 1e-9)
+    first_ma = table_first_ma(corner, nx)
     if ic_ma >= first_ma:
         return tables.npn(corner.hbt, corner.temp, nx, ic_ma, vce_v)
     if not ic_ma > 0:
@@ -126,7 +131,7 @@ def inverted(corner, nx, vbe_v, vce_v, guess_ma=None):
     The search is a secant in log current. Its first step takes the slope from the row's gm, re and rb, and the
     secant then picks up the self-heating that the row's gm leaves out.
     """
-    low, high = math.log(TABLE_FIRST_MA * nx * (1 + 1e-9)), math.log(TABLE_LAST_MA * nx * (1 - 1e-9))
+    low, high = math.log(table_first_ma(corner, nx)), math.log(TABLE_LAST_MA * nx * (1 - 1e-9))
     x = min(high, max(low, math.log(guess_ma) if guess_ma else 0.5 * (low + high)))
     before = None
     for _ in range(INVERSION_STEPS):
@@ -178,7 +183,7 @@ def _string(corner, nx, ohm, vcc, load_ma, feed_ma):
         return (vde - 1e-3 * ohm["rs2"] * emitter) / ohm["rs3"] * 1e3 + feed_ma - emitter
 
     guess = 1e3 * (vcc - VBE_NPN) / (ohm["rs1"] + ohm["rs2"] + ohm["rs3"])
-    first = max(guess / 4, TABLE_FIRST_MA * nx * (1 + 1e-9))
+    first = max(guess / 4, table_first_ma(corner, nx))
     last = min(4 * guess, TABLE_LAST_MA * nx * (1 - 1e-9))
     if not first < last or error(first) * error(last) > 0:
         raise tables.TableError(f"the current of QD lies outside {first:.4g} to {last:.4g} mA, the part of the "
@@ -208,8 +213,9 @@ def remembered():
 def stack(point, corner, held_v=0.0, vcc_v=None):
     """DC operating point of rx_amp at a corner, INP held held_v above INN.
 
-    Returns the node voltages (NAME_v), the collector and base currents (ic_NAME_ma, ib_NAME_ua) and the VCE and VCB
-    of the pair and the cascode. The clamps DQD, DQ2P, DQ2N and DQK are reverse biased and left out.
+    Returns the node voltages (NAME_v), the collector and base currents (ic_NAME_ma, ib_NAME_ua), the currents of
+    the floor resistors RFP and RFN (i_rfp_ma, i_rfn_ma) and the VCE and VCB of the pair and the cascode. The clamps
+    DQD, DQ2P, DQ2N and DQK are reverse biased and left out.
     """
     if _SOLVED is None:
         return _stack(point, corner, held_v, vcc_v)
@@ -252,11 +258,15 @@ def _stack(point, corner, held_v, vcc_v):
         top = max(v["inp"], v["inn"])
         side = "xp" if v["inp"] >= v["inn"] else "xn"
 
+        def floor_ma(tail_v):
+            return {p: 1e3 * (v[f"x{p}"] - tail_v) / ohm["rf"] for p in "pn"}
+
         def surplus(tail_v):
             for name, (group, base, collector) in PAIR.items():
                 rows[name] = inverted(corner, nx[group], v[base] - tail_v, v[collector] - tail_v,
                                       rows[name]["ic_ma"] if name in rows else None)
-            return sum(row["ic_ma"] * (1 + 1 / row["beta"]) for row in rows.values()) - tail_ma
+            return (sum(row["ic_ma"] * (1 + 1 / row["beta"]) for row in rows.values())
+                    + sum(floor_ma(tail_v).values()) - tail_ma)
 
         vce = v[side] - v["tail"]
         low = top - npn_at(corner, nx["q1"], min(1.05 * tail_ma, TABLE_LAST_MA * nx["q1"]), vce)["vbe_v"]
@@ -266,12 +276,13 @@ def _stack(point, corner, held_v, vcc_v):
         v["tail"] = optimize.brentq(surplus, low, high, xtol=1e-9)
         surplus(v["tail"])
 
-        # Pair, catchers and cascode
+        # Pair, catchers, floor resistors and cascode
         ic = {name: row["ic_ma"] for name, row in rows.items()}
         ib.update({name: 1e3 * row["ic_ma"] / row["beta"] for name, row in rows.items()})
+        floor = floor_ma(v["tail"])
         for p in "pn":
             x, out, base = f"x{p}", f"out{'n' if p == 'p' else 'p'}", f"b2{p}"
-            emitter = ic[f"q1{p}"] + ic[f"qk{p}"]
+            emitter = ic[f"q1{p}"] + ic[f"qk{p}"] + floor[p]
             ic[f"q2{p}"] = emitter
             for _ in range(3):
                 row = npn_at(corner, nx["q2"], ic[f"q2{p}"], v[out] - v[x])
@@ -289,6 +300,7 @@ def _stack(point, corner, held_v, vcc_v):
     found = {f"{name}_v": value for name, value in v.items()}
     found.update({f"ic_{name}_ma": value for name, value in ic.items()})
     found.update({f"ib_{name}_ua": ib[name] for name in ic})
+    found.update({f"i_rf{p}_ma": value for p, value in floor.items()})
     for name, (collector, base, emitter) in STACK_JUNCTIONS.items():
         found[f"vce_{name}_v"] = v[collector] - v[emitter]
         found[f"vcb_{name}_v"] = v[collector] - v[base]
@@ -330,17 +342,17 @@ def peak_vce2(point, corner, held_v=HELD_V, wiring_ff=0.0):
     """VCE of the cascode that turns off at the peak of the largest input.
 
     device names the cascode that is off with the input held. The other one reaches the same peak at the
-    opposite bit, because the two sides are equal. The peak is (VCC - VB2) + VBE2 at the off current + the base dip, taken from the held operating point. The
-    dip is the swing of the opposite emitter node coupled onto the off side's base through C:
+    opposite bit, because the two sides are equal. The peak is (VCC - VB2) + VBE2 at the off current + the base
+    dip, taken from the held operating point. The dip is the swing of the opposite emitter node coupled onto the
+    off side's base through C:
         dip = (X_off - X_on) C / (C + Cpi2 + Cmu2 + wiring),
     with Cpi2 and Cmu2 of Q2 at its off current. It leaves out the discharge of the base through RB during the
     edge, the edge's own rate, the motion of the off side's emitter node through Cpi2, and the clamp DQ2's
-    junctions, and it takes the smallest base capacitance, so it is the largest dip of a complete switch.
+    junctions, and it takes the smallest base capacitance, so it is the largest dip of a complete switch. The off
+    cascode carries the floor current of RFP or RFN, so its emitter node sits at a settled level.
 
-    In ngspice the base dips while the device still carries the tail, so its emitter follows the base down from
-    the on level, and the transient peak lies above this figure. vce2_whole_tail_v bounds it from above with the
-    emitter at its level with the whole tail and the collector at VCC, as the rx_amp datasheet (section "Stack
-    at the signal peak") budgets it.
+    vce2_whole_tail_v bounds the peak from above with the emitter at its level with the whole tail and the
+    collector at VCC, as the rx_amp datasheet (section "Stack at the signal peak") budgets it.
     """
     if wiring_ff < 0:
         raise ValueError(f"the wiring on the base cannot be negative, not {wiring_ff} fF")
@@ -359,168 +371,211 @@ def peak_vce2(point, corner, held_v=HELD_V, wiring_ff=0.0):
             "vce2_whole_tail_v": found["vcc_v"] - found[f"x{on}_v"] + dip}
 
 
-# FIRST OPPOSITE BIT AFTER A LONG RUN
-EDGE_S = 20e-12          # the stress bench's edge
-CHARGE_VCE_V = 1.0       # Q2's rows for its base-emitter charge, below quasi-saturation
-CHARGE_ROWS = 80
-SECANT_STEPS = 30
-SECANT_SETTLED_V = 1e-6
+# EDGE AFTER A SETTLED RUN
+EDGE_BASELINE_V = 2 * HELD_V   # V across the pins at the settled end of a run, the edge bench's largest baseline
+EDGE_STEP_V = 2 * HELD_V       # the whole largest input
+EDGE_S = 15e-12                # the edge bench's step
+EDGE_WINDOW_S = 200e-12        # solved from the start of the step, past the recovery of the bases
+EDGE_MOST_STEP_S = 1e-12       # the edge bench's time step
+EDGE_ROWS = 80
+# Drain junction and gate-drain overlap (cjd + cgdol) of sg13_hv_nmos per um of width with 7 um fingers, from MT's
+# operating point near 1.35 V of VDS: 0.40 to 0.42 fF per um over the five corners. The tables hold no drain
+# capacitance.
+DRAIN_HV_NMOS_FF_PER_UM = 0.40
 
 
-def _base_charge(corner, nx, top_ma):
-    """Charge of Q2's cpi against terminal VBE, integrated over the core VBE from the table's first row."""
-    first = TABLE_FIRST_MA * nx * (1 + 1e-9)
-    last = min(1.3 * top_ma, TABLE_LAST_MA * nx * (1 - 1e-9))
-    rows = [npn_at(corner, nx, ic, CHARGE_VCE_V) for ic in np.geomspace(first, last, CHARGE_ROWS)]
-    terminal = np.array([row["vbe_v"] for row in rows])
-    core = np.array([row["vbe_core_v"] for row in rows])
-    cpi = np.array([row["cpi_ff"] for row in rows])
-    charge = np.concatenate([[0.0], np.cumsum(0.5 * (cpi[1:] + cpi[:-1]) * np.diff(core))])
+@dataclasses.dataclass(frozen=True)
+class _Law:
+    """Collector current, beta and cpi of one npn13G2 along its core VBE, from table rows at one VCE."""
+    core_v: np.ndarray
+    log_ic: np.ndarray
+    beta: np.ndarray
+    cpi_f: np.ndarray
+    slope_v: float
 
-    def at(vbe_v):
-        if vbe_v < terminal[0]:
-            return cpi[0] * (vbe_v - terminal[0])
-        return float(np.interp(vbe_v, terminal, charge))
-    return at
+    def at(self, vbe_v):
+        """(collector current in A, beta, cpi in F) at a core VBE, along the ideal law past either end."""
+        core = self.core_v
+        if vbe_v <= core[0] or vbe_v >= core[-1]:
+            end = 0 if vbe_v <= core[0] else -1
+            return math.exp(self.log_ic[end] + (vbe_v - core[end]) / self.slope_v), self.beta[end], self.cpi_f[end]
+        index = int(np.searchsorted(core, vbe_v)) - 1
+        share = (vbe_v - core[index]) / (core[index + 1] - core[index])
 
-
-def _refilled(matrix_ff, rb_ohm, based, static_v):
-    """Node steps at the end of a charge that ramps in over EDGE_S while RB refills the bases.
-
-    For C dv/dt = q / T - G v from rest, v(T) = (M T)^-1 (1 - exp(-M T)) v_static with M = C^-1 G.
-    """
-    conductance = np.diag([1 / rb_ohm if node else 0.0 for node in based])
-    rate = np.linalg.solve(1e-15 * matrix_ff, conductance) * EDGE_S
-    values, vectors = np.linalg.eig(rate)
-    shares = np.array([1.0 if abs(x) < 1e-12 else (1 - np.exp(-x)) / x for x in values])
-    relief = (vectors @ np.diag(shares) @ np.linalg.inv(vectors)).real
-    return relief @ static_v
+        def mixed(values):
+            return float(values[index] + share * (values[index + 1] - values[index]))
+        return math.exp(mixed(self.log_ic)), mixed(self.beta), mixed(self.cpi_f)
 
 
-def edge_vce2(point, corner, wiring_ff=0.0):
-    """Peak VCE of Q2 at the first opposite bit, the larger of the stress bench's two edge cases.
+def _on_table(vce_v):
+    """VCE brought within the npn table's curves, for devices whose VCE leaves them only slightly."""
+    return min(max(vce_v, tables.VCE_V[0]), tables.VCE_V[-1])
 
-    The bases and the emitter nodes are treated as a capacitive network that takes the switch's charge as a ramp
-    over the bench's 20 ps edge, while RB refills the bases through the network's own modes:
-        v(T) = (M T)^-1 (1 - exp(-M T)) C^-1 q,   M = C^-1 G,   G = 1 / RB on B2P and B2N.
-    Node steps run from the held operating point (amp.stack at HELD_V, Q2P carrying the tail, XN at its
-    crept-up off level) to the state at the peak. The junctions of Q1, the catcher and the clamp come from
-    half_circuit's rows at the centred operating point, and Q2's cmu, cbco and cbeo from its row at the table's
-    first current and VCE = 1 V, to keep quasi-saturation out. Q2's cpi enters as its charge, integrated over
-    the core VBE.
 
-    Case 3/4, a long run then the opposite bit. Q1P and Q2P turn off, so XP, B2P and B2N float, while Q2N turns
-    on and holds XN = B2N - VBE of the whole tail. The steps solve C dv = q with
-        XP:   xg dXP + xi (dXP - dINP) + CC (dXP - dB2N) - cbe (dB2P - dXP) = Qt
-        B2P:  gb dB2P + bo (dB2P - dOUTN) + CC (dB2P - dXN) + cbe (dB2P - dXP) = 0
-        B2N:  gb dB2N + bo (dB2N - dOUTP) + CC (dB2N - dXP) + bx dVBE2N + dQpi2N = 0
-    xg holds Q1's ccs and the catcher's junctions, xi Q1's cmu + cbco (INP steps by -HELD_V), gb the clamp's
-    ccs, bo Q2's cmu + cbco (OUTN rises to VCC, OUTP falls to the held on level) and bx Q2's cbeo and the
-    clamp's junction. cbe is bx plus the secant of Q2P's cpi charge from its on VBE to its VBE at the peak, and
-    dQpi2N is Q2N's cpi charge from its off VBE to its VBE at the whole tail. Q2P keeps the tail flowing into
-    XP for a moment after Q1P is off. That charge is
-        Qt = Ct n VT ln(1 + I_tail T / (Ct n VT)),
-    the follower discharging Ct (charge into XP per volt of Q2P's VBE with XN still held) over T = 20 ps.
-    Then VCE2P = VCC - (XP + dXP).
+def _law(corner, nx, vce_v, top_ma):
+    first = table_first_ma(corner, nx)
+    last = min(1.5 * top_ma, TABLE_LAST_MA * nx * (1 - 1e-9))
+    rows = [npn_at(corner, nx, current, _on_table(vce_v)) for current in np.geomspace(first, last, EDGE_ROWS)]
+    return _Law(np.array([row["vbe_core_v"] for row in rows]), np.log([1e-3 * row["ic_ma"] for row in rows]),
+                np.array([row["beta"] for row in rows]), np.array([1e-15 * row["cpi_ff"] for row in rows]),
+                NPN_NF * thermal_v(corner))
 
-    Case 5/6, back to the centre from a held bit. Both cascodes end at half the tail, so both emitter nodes
-    follow their bases and only B2P and B2N float. Their steps solve the same balances with X = B2 - VBE of
-    half the tail, and VCE2P = OUTN - XP at the centred operating point.
 
-    Left out: OUTN still short of VCC at the peak (39 mV at slow_cold_high), Q2N's VBE above its DC level
-    while it charges XN, the tail node's dip and the input's own time course. Case 5/6 takes the off side at
-    the DC held level, while on the bench it creeps for 1 ns only, further at hot corners, and its charge
-    arrives after the edge rather than over it. Case 5/6 is therefore no more than a rough figure, 60 to 100 mV
-    low at tt and slow_hot.
+def _clamp_row(corner, nx, vbe2_v):
+    """Row of a clamp DQ2, which is off with its base on its emitter, below the table's currents, where the hot
+    rows even carry a negative base current. Its junction capacitances follow VCB alone, so it is looked up at the
+    lowest current with VCE set for its VCB, which is VBE2."""
+    clamp_ma = table_first_ma(corner, nx)
+    lowest = tables.npn(corner.hbt, corner.temp, nx, clamp_ma, 1.0)
+    return tables.npn(corner.hbt, corner.temp, nx, clamp_ma, vbe2_v + lowest["vbe_v"])
+
+
+class _EdgeCircuit:
+    """rx_amp's signal nodes from a held operating point, with the pins driven by the edge bench's source."""
+
+    def __init__(self, point, corner, held, wiring_ff):
+        ohm = resistors_at(point, corner)
+        nx = {name: _emitters(point, name) for name in ("q1", "q2", "qk", "dq")}
+        self.fixed = {"vcc": corner.vdd, "vb2": held["vb2_v"], "vk": held["vk_v"], "vcmi": held["vcmi_v"]}
+        self.nodes = ["inp", "inn", "tail", "xp", "xn", "b2p", "b2n", "outp", "outn"]
+        self.resistors, self.devices, capacitors = [], [], []
+        guess = {name: held[f"{name}_v"] for name in self.nodes}
+
+        # Input pair and cascode, each with rb and re outside its core
+        for name, (collector, base, emitter) in STACK_JUNCTIONS.items():
+            kind = name[:2]
+            current, vce = held[f"ic_{name}_ma"], held[f"vce_{name}_v"]
+            row = npn_at(corner, nx[kind], current, _on_table(vce))
+            top = max(held[f"ic_{kind}p_ma"], held[f"ic_{kind}n_ma"])
+            inner_base, inner_emitter = f"{name}_b", f"{name}_e"
+            self.nodes += [inner_base, inner_emitter]
+            emitter_ma = current * (1 + 1 / row["beta"])
+            guess[inner_base] = held[f"{base}_v"] - 1e-3 * row["rb_ohm"] * current / row["beta"]
+            guess[inner_emitter] = held[f"{emitter}_v"] + 1e-3 * row["re_ohm"] * emitter_ma
+            self.resistors += [(base, inner_base, row["rb_ohm"]), (inner_emitter, emitter, row["re_ohm"])]
+            self.devices.append((collector, inner_base, inner_emitter, _law(corner, nx[kind], vce, top)))
+            capacitors += [(inner_base, collector, row["cmu_ff"]), (base, collector, row["cbco_ff"]),
+                           (base, emitter, row["cbeo_ff"]), (collector, None, row["ccs_ff"])]
+
+        # Catchers and clamps, which stay off
+        for p in "pn":
+            catcher = npn_at(corner, nx["qk"], held[f"ic_qk{p}_ma"], _on_table(held[f"vce_q1{p}_v"]))
+            clamp = _clamp_row(corner, nx["dq"], held[f"b2{p}_v"] - held[f"x{p}_v"])
+            capacitors += [(f"x{p}", "vk", catcher["cmu_ff"] + catcher["cbco_ff"]), (f"x{p}", None, catcher["ccs_ff"]),
+                           ("tail", "vk", catcher["cpi_ff"] + catcher["cbeo_ff"]),
+                           (f"b2{p}", f"x{p}", clamp["cmu_ff"] + clamp["cbco_ff"]), (f"b2{p}", None, clamp["ccs_ff"])]
+
+        # Passives, load, wiring and the tail's drain
+        coupling = group(point, "cc")
+        cc_ff = tables.cmim_ff(corner.cap, coupling["w_um"], coupling["l_um"])
+        capacitors += [("xp", "b2n", cc_ff), ("xn", "b2p", cc_ff), ("outp", None, 1e15 * LOAD_F),
+                       ("outn", None, 1e15 * LOAD_F),
+                       ("tail", None, DRAIN_HV_NMOS_FF_PER_UM * group(point, "mt")["w_um"])]
+        capacitors += [(node, None, wiring_ff) for node in ("inp", "inn", "xp", "xn", "b2p", "b2n", "outp", "outn")]
+        for p in "pn":
+            self.resistors += [(f"x{p}", "tail", ohm["rf"]), (f"b2{p}", "vb2", ohm["rb"]),
+                               (f"out{p}", "vcc", ohm["rl"]), (f"in{p}", "vcmi", ohm["rt"])]
+        self.tail_a = 1e-3 * held["tail_ma"]
+
+        self.index = {name: number for number, name in enumerate(self.nodes)}
+        self.linear = np.zeros((len(self.nodes), len(self.nodes)))
+        for one, two, value_ff in capacitors:
+            self._stamp(self.linear, one, two, 1e-15 * value_ff)
+        self.guess = np.array([guess[name] for name in self.nodes])
+
+    def _stamp(self, matrix, one, two, value):
+        for node, other in ((one, two), (two, one)):
+            if node in self.index:
+                matrix[self.index[node], self.index[node]] += value
+                if other in self.index:
+                    matrix[self.index[node], self.index[other]] -= value
+
+    def voltage(self, v, node):
+        return v[self.index[node]] if node in self.index else self.fixed[node]
+
+    def currents(self, v, difference_v):
+        """Currents into each node, and the capacitance matrix, with the source aiming the pins at difference_v."""
+        found = np.zeros(len(self.nodes))
+        matrix = self.linear.copy()
+
+        def into(node, value):
+            if node in self.index:
+                found[self.index[node]] += value
+
+        for one, two, ohm in self.resistors:
+            flow = (self.voltage(v, one) - self.voltage(v, two)) / ohm
+            into(one, -flow)
+            into(two, flow)
+        for collector, base, emitter, law in self.devices:
+            current, beta, cpi = law.at(self.voltage(v, base) - self.voltage(v, emitter))
+            into(collector, -current)
+            into(base, -current / beta)
+            into(emitter, current * (1 + 1 / beta))
+            self._stamp(matrix, base, emitter, cpi)
+        into("tail", -self.tail_a)
+
+        # Floating source of 50 ohm a side, centred on the pins' own common mode
+        source = (difference_v - (self.voltage(v, "inp") - self.voltage(v, "inn")) / 2) / SOURCE_OHM
+        into("inp", source)
+        into("inn", -source)
+        return found, matrix
+
+
+def _edge(point, corner, sign, wiring_ff):
+    """Peak VCE of each HBT when the pins step from sign x EDGE_BASELINE_V by EDGE_STEP_V towards the other sign."""
+    held = stack(point, corner, sign * EDGE_BASELINE_V)
+    circuit = _EdgeCircuit(point, corner, held, wiring_ff)
+
+    def difference_v(t):
+        return sign * (EDGE_BASELINE_V - EDGE_STEP_V * min(max(t / EDGE_S, 0.0), 1.0))
+
+    rest = optimize.root(lambda v: circuit.currents(v, difference_v(0.0))[0], circuit.guess, method="hybr",
+                         options={"xtol": 1e-13})
+    if not rest.success or np.max(np.abs(circuit.currents(rest.x, difference_v(0.0))[0])) > 1e-9:
+        raise ValueError(f"the held state before the edge did not settle at {corner.name}: {rest.message}")
+
+    def rate(t, v):
+        found, matrix = circuit.currents(v, difference_v(t))
+        return np.linalg.solve(matrix, found)
+
+    run = integrate.solve_ivp(rate, (0.0, EDGE_WINDOW_S), rest.x, method="Radau", max_step=EDGE_MOST_STEP_S,
+                              rtol=1e-6, atol=1e-7)
+    if not run.success:
+        raise ValueError(f"the edge at {corner.name} did not solve: {run.message}")
+
+    peaks = {}
+    for name, (collector, _, emitter) in STACK_JUNCTIONS.items():
+        peaks[name] = float(np.max([circuit.voltage(v, collector) - circuit.voltage(v, emitter) for v in run.y.T]))
+    device, peak = figures.worst(peaks, "max")
+    found = {"device": device, "vce_v": peak, "baseline_v": sign * EDGE_BASELINE_V}
+    found.update({f"vce_{name}_v": value for name, value in peaks.items()})
+    return found
+
+
+def edge_vce(point, corner, wiring_ff=0.0):
+    """Peak VCE of any HBT of the stack at the edge after a settled run, the edge bench's case at its largest
+    baseline, the larger of the two signs.
+
+    The pins start held at EDGE_BASELINE_V (amp.stack at that input) and step by EDGE_STEP_V in EDGE_S through
+    the bench's floating 50 ohm source. The signal nodes (pins, tail, emitter nodes, cascode bases and outputs)
+    are solved in time as a circuit of their own: Q1 and Q2 with their core current, beta and cpi along the table
+    and rb and re outside the core, the other junction capacitances at the held state, the catchers and clamps as
+    capacitances, MT as a constant current with DRAIN_HV_NMOS_FF_PER_UM of drain, and VB2, VK and VCMI held. The
+    off side's Q1 peaks at the end of the step, because the tail follows the falling pin while the pair's current
+    goes into the tail's capacitance and the emitter nodes and bases float up together through CC. The on side's
+    Q2 peaks some 20 ps later, when the pair recovers and pulls the bases down.
+
+    Left out: quasi-saturation, the substrate network, MT's output conductance and the motion of VB2, VK, VCMI and
+    MT's gate. Other baselines are not solved, although the bench's largest Q2 figure at slow_hot comes from 350
+    mV. How the estimate reads against the bench is given in Hand equations and device tables, section "The edge
+    after a settled run".
     """
     if wiring_ff < 0:
         raise ValueError(f"the wiring on the signal nets cannot be negative, not {wiring_ff} fF")
     with remembered():
-        return _edge(point, corner, wiring_ff)
-
-
-def _edge(point, corner, wiring_ff):
-    held = stack(point, corner, HELD_V)
-    centred = stack(point, corner, 0.0)
-    if held["ic_q2p_ma"] < held["ic_q2n_ma"]:
-        raise ValueError("the held state must have Q2P on")
-    nx = _emitters(point, "q2")
-    rb = resistors_at(point, corner)["rb"]
-    vcc = corner.vdd
-
-    # Capacitances
-    circuit = half_circuit(point, corner)
-    size = group(point, "cc")
-    cc = tables.cmim_ff(corner.cap, size["w_um"], size["l_um"])
-    junction = npn_at(corner, nx, TABLE_FIRST_MA * nx * (1 + 1e-9), CHARGE_VCE_V)
-    catcher, clamp = circuit.catcher, circuit.clamp
-    gb = clamp["ccs_ff"] + wiring_ff
-    bo = junction["cmu_ff"] + junction["cbco_ff"]
-    bx = junction["cbeo_ff"] + clamp["cmu_ff"] + clamp["cbco_ff"]
-    xg = 1e15 * circuit.input_pair.ccs + catcher["cmu_ff"] + catcher["cbco_ff"] + catcher["ccs_ff"] + wiring_ff
-    xi = 1e15 * (circuit.input_pair.cmu + circuit.input_pair.cbco)
-
-    # Base charge of Q2
-    charge = _base_charge(corner, nx, held["ic_q2p_ma"])
-    vbe_on = held["b2p_v"] - held["xp_v"]
-    vbe_off = held["b2n_v"] - held["xn_v"]
-    vbe_half = centred["b2p_v"] - centred["xp_v"]
-
-    # CASE 3/4
-    turn_on = vbe_on - vbe_off
-    out_n, out_p, in_p = vcc - held["outn_v"], held["outn_v"] - held["outp_v"], -HELD_V
-
-    def matrix(cbe, follows=True):
-        return np.array([[xg + xi + cc + cbe, -cbe, -cc],
-                         [-cbe, gb + bo + cc + cbe, -cc if follows else 0.0],
-                         [-cc, 0.0, gb + bo + cc]])
-
-    # Network with the secant of Q2P's charge, and the follower's charge while Q1P turns off
-    slope = NPN_NF * thermal_v(corner)
-    tail_a = 1e-3 * held["ic_q2p_ma"]
-    vbe_peak = vbe_on - 0.15
-    for _ in range(SECANT_STEPS):
-        secant = (charge(vbe_on) - charge(vbe_peak)) / (vbe_on - vbe_peak)
-        probe = np.linalg.solve(matrix(bx + secant, follows=False), [1.0, 0.0, 0.0])
-        follow_ff = 1 / (probe[0] - probe[1])
-        follower_fc = follow_ff * slope * math.log(1 + tail_a * EDGE_S / (1e-15 * follow_ff * slope))
-        network = matrix(bx + secant)
-        drive = np.array([xi * in_p + follower_fc,
-                          bo * out_n - cc * turn_on,
-                          bo * out_p - bx * turn_on - (charge(vbe_on) - charge(vbe_off))])
-        static = np.linalg.solve(network, drive)
-        steps = _refilled(network, rb, (False, True, True), static)
-        settled = vbe_on + steps[1] - steps[0]
-        if abs(settled - vbe_peak) < SECANT_SETTLED_V:
-            break
-        vbe_peak = settled
-    else:
-        raise ValueError(f"VBE of Q2P at the edge did not settle in {SECANT_STEPS} steps at {corner.name}")
-    x_p, b2_p, b2_n = steps
-    run = {"vce2_v": vcc - held["xp_v"] - x_p, "dxp_v": x_p, "db2p_v": b2_p, "db2n_v": b2_n,
-           "dxn_v": b2_n - turn_on, "vbe2p_peak_v": vbe_peak, "follower_fc": follower_fc,
-           "follow_ff": follow_ff, "static_dxp_v": static[0]}
-
-    # CASE 5/6
-    fall_p, fall_n = vbe_half - vbe_on, vbe_half - vbe_off
-    network = np.array([[gb + bo + cc, -cc], [-cc, gb + bo + cc]])
-    drive = np.array([bo * (centred["outn_v"] - held["outn_v"]) - cc * fall_n - bx * fall_p
-                      - (charge(vbe_half) - charge(vbe_on)),
-                      bo * (centred["outp_v"] - held["outp_v"]) - cc * fall_p - bx * fall_n
-                      - (charge(vbe_half) - charge(vbe_off))])
-    static = np.linalg.solve(network, drive)
-    b2_p, b2_n = _refilled(network, rb, (True, True), static)
-    back = {"vce2_v": centred["outn_v"] - held["xp_v"] - (b2_p - fall_p), "dxp_v": b2_p - fall_p,
-            "db2p_v": b2_p, "db2n_v": b2_n, "dxn_v": b2_n - fall_n, "static_db2p_v": static[0]}
-
-    found = {"case": "3/4" if run["vce2_v"] >= back["vce2_v"] else "5/6",
-             "vce2_v": float(max(run["vce2_v"], back["vce2_v"])), "vcc_vb2_v": vcc - held["vb2_v"],
-             "vbe_on_v": vbe_on, "vbe_off_v": vbe_off, "vbe_half_v": vbe_half, "cc_ff": cc,
-             "ground_base_ff": gb, "base_out_ff": bo, "base_emitter_ff": bx, "ground_emitter_ff": xg,
-             "emitter_in_ff": xi}
-    found.update({f"run_{name}": value for name, value in run.items()})
-    found.update({f"back_{name}": value for name, value in back.items()})
-    return found
+        cases = {sign: _edge(point, corner, sign, wiring_ff) for sign in (1, -1)}
+    sign, _ = figures.worst({sign: case["vce_v"] for sign, case in cases.items()}, "max")
+    return cases[sign]
 
 
 # GAIN AND BANDWIDTH
@@ -531,7 +586,7 @@ GAIN_HZ = 100e6
 SWEEP_HZ = np.logspace(8, 11, 301)     # 100 MHz to 100 GHz at 100 points a decade, as the ac bench
 TAU_HZ = 20e9                          # the bandwidth row's limit
 BIAS = ("tail_ma", "vce1_v", "vce2_v", "catcher_ma")
-GROUPS = ("q1", "q2", "qk", "dq", "cc", "rb", "rl", "rt")
+GROUPS = ("q1", "q2", "qk", "dq", "cc", "rb", "rl", "rt", "rf")
 
 # Nodes of one side in differential mode, with the inner collectors of Q1 and Q2 behind rc
 INPUT, EMITTER, BASE, OUTPUT, INNER_Q1, INNER_Q2 = range(6)
@@ -549,6 +604,7 @@ class HalfCircuit:
     rl_ohm: float
     cc_f: float
     wiring_f: float
+    rf_ohm: float                      # floor resistor from XP to TAIL, which is at AC ground
 
 
 # NPN13G2 PARTS OUTSIDE THE TABLES
@@ -586,7 +642,11 @@ def _checked_bias(bias):
 
 
 def half_circuit(point, corner, wiring_f=0.0, bias=None):
-    """Devices and passives of one side at a corner, at the operating point given or else the DC stack's."""
+    """Devices and passives of one side at a corner, at the operating point given or else the DC stack's.
+
+    tail_ma is MT's current. The catcher and the floor resistor RFP (VCE1 across it) take their share of the side's
+    half before Q1P, and all three feed the cascode.
+    """
     _checked(point, corner, wiring_f)
     if bias is None:
         bias = operating_point(point, corner)
@@ -594,25 +654,25 @@ def half_circuit(point, corner, wiring_f=0.0, bias=None):
     nx = {group: point[group]["nx"] for group in ("q1", "q2", "qk", "dq")}
     side_ma = bias["tail_ma"] / 2
 
-    def npn(group, ic_ma, vce_v):
-        return hbt.device(corner.hbt, corner.temp, nx[group], ic_ma, vce_v)
-
-    input_pair = npn("q1", side_ma - bias["catcher_ma"], bias["vce1_v"])
-    cascode = npn("q2", side_ma, bias["vce2_v"])
-    catcher = tables.npn(corner.hbt, corner.temp, nx["qk"], bias["catcher_ma"], bias["vce1_v"])
-
-    # The clamp DQ2P is off with its base on its emitter, below the table's currents, where the hot rows even
-    # carry a negative base current. Its junction capacitances follow VCB alone, so it is looked up at the lowest
-    # current with VCE set for its VCB, which is VBE2.
-    clamp_ma = TABLE_FIRST_MA * nx["dq"]
-    lowest = tables.npn(corner.hbt, corner.temp, nx["dq"], clamp_ma, 1.0)
-    clamp = tables.npn(corner.hbt, corner.temp, nx["dq"], clamp_ma, cascode.vbe + lowest["vbe_v"])
-
     def rppd(group):
         return tables.rppd_ohm(corner.res, corner.temp, point[group]["w_um"], point[group]["l_um"])
 
+    def npn(group, ic_ma, vce_v):
+        return hbt.device(corner.hbt, corner.temp, nx[group], ic_ma, vce_v)
+
+    floor_ohm = rppd("rf")
+    pair_ma = side_ma - bias["catcher_ma"] - 1e3 * bias["vce1_v"] / floor_ohm
+    if not pair_ma > 0:
+        raise ValueError(f"the catcher and the floor resistor take the whole of the side's {side_ma:.4g} mA")
+    input_pair = npn("q1", pair_ma, bias["vce1_v"])
+    cascode = npn("q2", side_ma, bias["vce2_v"])
+    catcher = npn_at(corner, nx["qk"], bias["catcher_ma"], bias["vce1_v"])
+
+    clamp = _clamp_row(corner, nx["dq"], cascode.vbe)
+
     cc_f = tables.cmim_ff(corner.cap, point["cc"]["w_um"], point["cc"]["l_um"]) * 1e-15
-    return HalfCircuit(input_pair, cascode, catcher, clamp, nx, rppd("rt"), rppd("rb"), rppd("rl"), cc_f, wiring_f)
+    return HalfCircuit(input_pair, cascode, catcher, clamp, nx, rppd("rt"), rppd("rb"), rppd("rl"), cc_f, wiring_f,
+                       floor_ohm)
 
 
 def _branch(matrix, one, two, admittance):
@@ -674,8 +734,9 @@ def nodal(circuit, f_hz):
     _cross(matrix, EMITTER, BASE, s * circuit.cc_f)
     _cross(matrix, BASE, EMITTER, s * circuit.cc_f)
 
-    # Base bias, load and wiring
+    # Base bias, floor resistor, load and wiring
     _branch(matrix, BASE, None, 1 / circuit.rb_ohm)
+    _branch(matrix, EMITTER, None, 1 / circuit.rf_ohm)
     _branch(matrix, OUTPUT, None, 1 / circuit.rl_ohm + s * LOAD_F)
     for node in (INPUT, EMITTER, BASE, OUTPUT):
         _branch(matrix, node, None, s * circuit.wiring_f)
@@ -874,8 +935,8 @@ def noise_figure_db(point, corner, f_hz):
     Noise currents at the input node refer to the source through Rs whatever the node's impedance, and noise in
     series with the base through (Rs + Zp) / Zp, where Zp is the termination beside Q1's input. The sources are
     the termination, Q1's base shot noise, rbx + rbi + rbp + re, Q1's collector shot noise over its core gm, and
-    RL over the pair's transconductance. The cascode, RB and the tail cancel or stay small, and the collector
-    shot noise that reaches the base above fT / beta is left out.
+    RL over the pair's transconductance. The cascode, RB, the floor resistor and the tail cancel or stay small, and
+    the collector shot noise that reaches the base above fT / beta is left out.
     """
     _frequencies(f_hz)
     circuit = half_circuit(point, corner)

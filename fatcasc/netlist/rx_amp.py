@@ -29,6 +29,7 @@ FIELDS = {
     "ri": _RES,      # VCMS to VCMI, the terminations' feed
     "rk1": _RES,     # VB2 to VK, the catchers' bases
     "rk2": _RES,     # VK to VSS
+    "rf": _RES,      # XP and XN to TAIL, the floor current of the off cascode
     "mt": _MOS,      # tail
     "mr": _MOS,      # reference diode
     "cb2": _BANK,    # VB2 decoupling to VCC
@@ -123,6 +124,9 @@ def cards(point, coupling=True, tied=False, skew=None):
         _npn("QKN", "XN", "VK", "TAIL", point["qk"]),
         _rppd("RK1", "VB2", "VK", point["rk1"]),
         _rppd("RK2", "VK", "VSS", point["rk2"]),
+        "* FLOOR RESISTORS, WHICH KEEP THE OFF CASCODE CONDUCTING THROUGH A LONG RUN",
+        _rppd("RFP", "XP", "TAIL", point["rf"]),
+        _rppd("RFN", "XN", "TAIL", point["rf"]),
         "* EMITTER-BASE CLAMPS FOR POWER-DOWN, BASE-COLLECTOR DIODES WITH THE EMITTER ON THE BASE",
         _clamp("DQD", "VB2", "VDE", point["dq"]),
         _clamp("DQ2P", b2p, "XP", point["dq"]),

@@ -10,7 +10,9 @@ VCM VCM VSS 2
 EU U VSS INP INN 1
 TU1 U VSS U1 VSS Z0=50 TD=1n
 RU1 U1 VSS 50
-TU2 U VSS U2 VSS Z0=50 TD=25p
+* REL=2 keeps the sine runs going. With the line's default, ngspice stopped both at a low peak with a time
+* step too small.
+TU2 U VSS U2 VSS Z0=50 TD=25p REL=2
 RU2 U2 VSS 50
 TU3 U VSS U3 VSS Z0=50 TD=5n
 RU3 U3 VSS 50
@@ -24,10 +26,10 @@ BTAIL TAIL VSS V = 1.45 - 0.25*v(uh)
 BXP XP VSS V = 2.25 + 0.5*v(u1)
 BXN XN VSS V = 2.25 - 0.5*v(u1)
 BOUTP OUTP VSS V = 3 - 0.5*v(u)
-BOUTN OUTN VSS V = 3 + 0.5*v(u) - 0.5*v(u3) + 0.5*v(uh)
+BOUTN OUTN VSS V = 3 + 0.5*v(u)
 BB2P B2P VSS V = 2.87 + 0.35*lift + 0.5*v(u2)
 BB2N B2N VSS V = 2.82 + 0.3*lift - 0.5*v(u2) - 0.5*lift*v(u)
-BVB2 VB2 VSS V = 2.58 + 0.75*v(u)
+VVB2 VB2 VSS 2.58
 VVDE VDE VSS 2
 BVK VK VSS V = 2 + lift*(v(u) - 0.5*v(u1) - 0.5*v(u3) - 1.1)
 

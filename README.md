@@ -21,7 +21,7 @@ Both install the Python package and its test dependencies (`pip install -e '.[te
 | `make layout` | runs `layout/NAME.py` in `klayout -zz -r` with the SG13_dev PCells and writes `build/gds/NAME.gds`, and `rx_amp_c0.gds` from the same script |
 | `make views` | draws `doc/NAME.png` from the built layout and `doc/rx_amp_psrr.png` from the last `signoff run` (`fatcasc view psrr`), for the datasheet |
 | `make tables` | characterises npn13G2, sg13_hv_nmos, sg13_lv_nmos, rppd and cap_cmim into `data/` (`fatcasc tables`, about 2.5 minutes on four cores); the tables are committed, so neither CI nor `make test` runs it |
-| `make studies` | the operating points behind the hand calculation, the offset study of rx_amp, which writes `doc/rx_amp_offset.csv`, the self-heating study, the hand equations against the benches at each corner, the noise contributions of rx_amp by device, and the boost study (`fatcasc sweep boost`, about 25 s on four cores), which writes `doc/boost_study.csv` and `doc/boost_study.png` |
+| `make studies` | the operating points behind the hand calculation, the offset study of rx_amp, which writes `doc/rx_amp_offset.csv`, the self-heating study, the hand equations against the benches at each corner, the noise contributions of rx_amp by device, the long opposite run and its return edge through 100 nF couplings at slow_cold_high, and the boost study (`fatcasc sweep boost`, about 25 s on four cores), which writes `doc/boost_study.csv` and `doc/boost_study.png` |
 | `make signoff` | `signoff run signoff/NAME.toml` on what was just built |
 | `make pytest` | the unit and comparison tests |
 

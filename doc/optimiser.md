@@ -25,7 +25,7 @@ Nx takes only the values where the npn13G2 table has curves. RB stops at 5 um be
 
 ## Screen
 
-Each trial is first judged by the equations of `fatcasc/equations/amp.py`, corner by corner. The screen stops at the first corner where a binding row misses by more than `SCREEN_MARGIN`, 5 % of the row's limit, and the trial is pruned without simulation. At the design point the equations meet ngspice within 0.05 dB of gain, 1 % of bandwidth, 0.4 % of supply current and 4 mV of stack (Hand equations and device tables, section "Comparisons with ngspice"), so 5 % leaves room for points further away.
+Each trial is first judged by the equations of `fatcasc/equations/amp.py`, corner by corner. The screen stops at the first corner where a binding row misses by more than `SCREEN_MARGIN`, 5 % of the row's limit, and the trial is pruned without simulation. At the design point the equations meet ngspice within 0.06 dB of gain, 1.3 % of bandwidth, 0.6 % of supply current and 4 mV of stack (Hand equations and device tables, section "Comparisons with ngspice"), so 5 % leaves room for points further away.
 
 | row | screen figure |
 |---|---|
@@ -33,17 +33,17 @@ Each trial is first judged by the equations of `fatcasc/equations/amp.py`, corne
 | `gain`, `bandwidth` | the small-signal half circuit with 10 fF of wiring on each signal net |
 | `supply_current` | the DC stack with no signal |
 | `vce` | the largest VCE of the held stack in both signs, and the held VCE2 plus the coupled dip |
-| `vce_edge` | the whole-tail bound of the first opposite bit, VCC less the emitter node with the whole tail plus the dip |
+| `vce_edge` | the whole-tail bound of the cascode's peak, VCC less the emitter node with the whole tail plus the dip |
 | `psrr` | the 3-sigma skew of Q1P's area and RLP in both signs, the worse kept |
 
-The mirror-only figure for current per emitter comes first because the HBT tables end at 3 mA per emitter. A cascode of one emitter is pruned by it, while a point between 3 mA and the row's 3.5 mA stops the tables and fails (design review finding 6). The stack's peaks are taken without wiring, because wiring on the cascode bases shrinks the dip. The first opposite bit is judged on the whole-tail bound, which lies 60 to 140 mV above the stress bench at every corner of the committed point. `amp.edge_vce2` meets the bench within 30 mV at slow_cold_high but reads up to 0.1 V low at tt and slow_hot, and design review case 23 allows the screen to prune only on a figure that lies above the bench.
+The mirror-only figure for current per emitter comes first because the HBT tables end at 3 mA per emitter. A cascode of one emitter is pruned by it, while a point between 3 mA and the row's 3.5 mA stops the tables and fails (design review finding 6). The stack's peaks are taken without wiring, because wiring on the cascode bases shrinks the dip. The edge row is judged on the whole-tail bound, which lies 122 to 227 mV above the edge bench at every corner of the committed point with the floor resistors. `amp.edge_vce` meets the edge bench within 30 mV at slow_cold_high but reads 3 to 6 mV below it at tt and the three cold corners, and design review case 23 allows the screen to prune only on a figure that lies above the bench, so the screen never asks for it (Hand equations and device tables, section "The edge after a settled run").
 
 ## Re-check
 
 A survivor is netlisted with the 10 fF wiring allowance and run with the benches of `signoff/rx_amp.toml` on its schematic at every corner, through the same deck text, corner libraries, temperature and `{vdd}` that signoff uses. The rows are every row of `signoff/rx_amp.limits.toml` and of `signoff/rx_amp.toml` that is not a stretch row: gain, bandwidth, peaking, boost, supply current, PSRR, the four stress rows, the three edge rows and the three power rows.
 
 - The boost bench runs on rx_amp and rx_amp_c0, both with the allowance.
-- The stress bench runs twice, with and without the allowance, and the worse figure is kept. At the committed point the allowance alone reads `vce_edge` 0.10 V low at slow_cold_high.
+- The stress and edge benches run twice, with and without the allowance, and the worse figure is kept. At the first signed-off point the allowance alone read the stress bench's `vce_edge` 0.10 V low at slow_cold_high.
 - The stress bench's post script (`benches/stress_post.py`) reads the current per emitter from the run and the candidate's schematic.
 - The psrr bench runs twice, on schematics with RLP and CCP moved by 3 sigma of their own spread and with Q1P's area set to 1.3 and 0.7 in the bench's control block, and the worse figure is kept. A symmetric schematic has no finite PSRR (design review finding 7). At tt this skew reads 43.29 dB against 43.34 dB from the equation.
 
@@ -125,10 +125,11 @@ We have not written trial 172 into `designs/rx_amp.toml`. It saves 1.1 mA and 7 
 
 ## Weaknesses
 
-- The screen's bound for the first opposite bit lies 60 to 140 mV above the stress bench, so it prunes some points that the bench would pass. Four trials were pruned on it.
+- The screen's bound for the edge row lies 122 to 227 mV above the edge bench at the committed point, so it prunes some points that the bench would pass. In the study above, four trials were pruned on the same bound, then held against the stress bench.
 - Points between 3 mA per emitter and the row's 3.5 mA fail in the equations instead of being judged, because the tables end at 3 mA. The sampler learns nothing from a failed trial.
-- The screen has no figure for power-up and power-down, which the power bench judges in the re-check only (design review cases 17 to 19).
-- The power bench's fast ramp fails to converge at a few points near the committed one, which then count as failed.
+- The screen has no figure for power-up and power-down, which the power bench judges in the re-check only (design review cases 17 to 19 and 21).
+- The power bench's fast ramp failed to converge at three points near the committed one in the study above, which then counted as failed. The bench now tightens `trtol` to 1, which mended the fast ramp down with a live flip on every netlist it was tried on. The three points have not been rerun.
+- The power bench now runs 20 transients a corner instead of 4 (the source at rest and live in both signs, design review case 21), about five times the time, so a re-check costs more than in the study above. The study has not been rerun since the floor resistors, the live input and the edge bench came in (design review cases 20 to 22), so its trial figures are those of the earlier benches and design space.
 - The wiring allowance also sits on B2P and B2N of rx_amp_c0, so the schematic boost reads 22 to 25 % against 48 to 53 % after extraction. It never binds.
 - The costs only rank points that hold every row with 3 %, and the rule of fatcasc architecture (section "The C = 0 baseline") that takes the smallest C within 2 % of the plateau bandwidth is not built.
 - The benchmark against unscreened TPE and random search is not built.

@@ -2,11 +2,12 @@
 
 rx_amp is a differential npn13G2 cascode with capacitive cross-coupling between the common-base emitters (gm-boosted cascode paper, Section II). Q1P and Q1N form the input pair on the tail mirror MT. Q2P and Q2N are the cascode, and CCP and CCN couple each cascode emitter (XP, XN) to the opposite cascode base (B2N, B2P), which hangs from VB2 through RB. The loads RL pull the outputs towards VCC. VB2 and the string tap VCMS are taken from one string referred to VCC, in which the diode QD sets VB2 - VCMS to one VBE plus an IR drop. The terminations hang from VCMI, which is fed from VCMS through RI, and VB2 and VCMI are decoupled to VCC on MIM banks.
 
-Three groups of devices carry the cell through supply events and the first bit after a long run (design review cases 17 to 19). They are off in normal operation.
+Four groups of devices carry the cell through supply events and long runs of equal bits (design review cases 17 to 21).
 
-- The tail catchers QKP and QKN sit beside Q1P and Q1N with their bases on VK, a divider (RK1, RK2) at 0.635 of VB2. While the input couplings are still uncharged and hold the pins low, they carry the tail through the cascode and hold TAIL about 1.2 V below XP.
-- RI keeps the couplings from pulling the string down at power-up. Its current while they charge lowers VB2 by about 0.25 V, which lowers XP with it.
-- The clamps DQD, DQ2P, DQ2N and DQK are npn13G2 devices used as base-collector diodes, each across the emitter-base junction of QD, Q2P, Q2N and the catchers. When VCC falls while the couplings hold the pins high, they limit the reverse emitter-base voltage to one forward drop.
+- The tail catchers QKP and QKN sit beside Q1P and Q1N with their bases on VK, a divider (RK1, RK2) at 0.607 of VB2. While the input couplings are still uncharged and hold the pins low, they carry the tail through the cascode and hold TAIL about 1.2 V below XP. They are off in normal operation.
+- RI keeps the couplings from pulling the string down at power-up. Its current while they charge lowers VB2 by about 0.38 V at slow_cold_high, which lowers XP and TAIL with it.
+- The clamps DQD, DQ2P, DQ2N and DQK are npn13G2 devices used as base-collector diodes, each across the emitter-base junction of QD, Q2P, Q2N and the catchers. When VCC falls while the couplings hold the pins high, they limit the reverse emitter-base voltage to one forward drop. They are off in normal operation.
+- The floor resistors RFP and RFN, from XP and XN to TAIL, keep about 70 uA in each cascode whatever the input, so the emitter node of the off side cannot creep up through a long run. They take that current from the tail, so the pair carries about 2 % less.
 
 ## Ports
 
@@ -49,6 +50,8 @@ Nodes are given in the kit cell's terminal order: collector, base, emitter and s
 | QKN | npn13G2 | XN VK TAIL VSS |
 | RK1 | rppd | VB2 VK VSS |
 | RK2 | rppd | VK VSS VSS |
+| RFP | rppd | XP TAIL VSS |
+| RFN | rppd | XN TAIL VSS |
 | DQD | npn13G2 | VB2 VDE VDE VSS |
 | DQ2P | npn13G2 | B2P XP XP VSS |
 | DQ2N | npn13G2 | B2N XN XN VSS |
@@ -71,8 +74,9 @@ The design point is `designs/rx_amp.toml`. `fatcasc netlist rx_amp` writes it to
 | RTP, RTN | rppd | w = 8 um, l = 1.27 um | 50.0 ohm |
 | RREF | rppd | w = 1 um, l = 26 um | 6.8 kohm |
 | RS1, RS2, RS3 | rppd | w = 1 um, l = 0.8, 0.7 and 19.5 um | 0.28, 0.25 and 5.1 kohm |
-| RI | rppd | w = 0.5 um, l = 3 um | 1.66 kohm |
-| RK1, RK2 | rppd | w = 0.5 um, l = 16 and 28 um | 8.3 and 14.4 kohm |
+| RI | rppd | w = 0.5 um, l = 1.5 um | 0.90 kohm |
+| RK1, RK2 | rppd | w = 0.5 um, l = 17.25 and 26.75 um | 8.9 and 13.7 kohm |
+| RFP, RFN | rppd | w = 0.5 um, l = 24 um | 12.3 kohm |
 | MT | sg13_hv_nmos | w = 280 um, l = 0.5 um, 40 fingers | |
 | MR | sg13_hv_nmos | w = 14 um, l = 0.5 um, 2 fingers | mirror ratio 20 |
 | CB2, CCM | cap_cmim | two 20 um x 20 um units each | 1.2 pF each |
@@ -81,22 +85,22 @@ The design point is `designs/rx_amp.toml`. `fatcasc netlist rx_amp` writes it to
 
 The operating points and device capacitances quoted below are printed by `studies/op_points_rx_amp.py` (`make studies`), from two ngspice operating points of the schematic at each corner, one with no signal and one with the largest input held as DC (0.2 V across the pins, so that Q2P carries the whole tail). VBE2 is taken at the terminals of Q2P (B2P minus XP). The operating-point value of the inner VBIC transistor lies behind its emitter and base resistances and reads 30 to 45 mV lower, so it is not used for the stack.
 
-| corner | tail | VCC - VB2 | VBE2 | VBE2, whole tail | RL |
+| corner | pair | VCC - VB2 | VBE2 | VBE2, whole tail | RL |
 |---|---|---|---|---|---|
-| tt | 6.81 mA | 0.163 V | 0.884 V | 0.937 V | 60.7 ohm |
-| slow_hot | 5.45 mA | 0.158 V | 0.809 V | 0.866 V | 66.2 ohm |
-| fast_cold | 8.46 mA | 0.174 V | 0.929 V | 0.976 V | 55.6 ohm |
-| slow_cold | 5.52 mA | 0.148 V | 0.937 V | 0.988 V | 65.9 ohm |
-| slow_cold_high | 6.58 mA | 0.169 V | 0.947 V | 1.005 V | 65.9 ohm |
+| tt | 6.68 mA | 0.163 V | 0.884 V | 0.936 V | 60.7 ohm |
+| slow_hot | 5.36 mA | 0.158 V | 0.809 V | 0.865 V | 66.2 ohm |
+| fast_cold | 8.29 mA | 0.174 V | 0.929 V | 0.975 V | 55.6 ohm |
+| slow_cold | 5.43 mA | 0.148 V | 0.937 V | 0.987 V | 65.9 ohm |
+| slow_cold_high | 6.44 mA | 0.168 V | 0.947 V | 1.003 V | 65.9 ohm |
 
 ### Gain and bandwidth at slow_hot (review finding 8)
 
-With 50 fF per side the output node dominates, so RL sets the bandwidth and must stay near 60 ohm. The gain then has to come from the transconductance of Q1. For one side at slow_hot (Ic = 2.74 mA, VT = 34.3 mV) we take the high-injection knee of npn13G2 as IKF = 9 mA x Nx/4 and the emitter resistance as 7.13 ohm x 4/Nx:
+With 50 fF per side the output node dominates, so RL sets the bandwidth and must stay near 60 ohm. The gain then has to come from the transconductance of Q1. For one side at slow_hot (Ic = 2.68 mA, VT = 34.3 mV) we take the high-injection knee of npn13G2 as IKF = 9 mA x Nx/4 and the emitter resistance as 7.13 ohm x 4/Nx:
 
-- 1/Gm = VT/Ic x (1 + Ic/IKF) + re = 12.5 x 1.15 + 3.6 = 18.0 ohm with Nx = 8;
-- gain = Gm x RL = 66.2/18.0 = 3.67, which is 11.3 dB (ngspice 11.1 dB on the schematic).
+- 1/Gm = VT/Ic x (1 + Ic/IKF) + re = 12.8 x 1.15 + 3.6 = 18.3 ohm with Nx = 8;
+- gain = Gm x RL = 66.2/18.3 = 3.62, which is 11.2 dB (ngspice 11.0 dB on the schematic).
 
-With Nx = 2 the same current gives 1/Gm = 12.5 x 1.61 + 14.3 = 34.4 ohm and only 5.7 dB, which is why Q1 is large. Summing the open-circuit time constants of one side gives the bandwidth:
+With Nx = 2 the same current gives 1/Gm = 12.8 x 1.60 + 14.3 = 34.8 ohm and only 5.6 dB, which is why Q1 is large. Summing the open-circuit time constants of one side gives the bandwidth:
 
 - input node: (25 ohm of source and termination + 10 ohm of base resistance) x (44 fF of base-emitter capacitance + 2 x 12 fF of base-collector capacitance) = 2.4 ps;
 - cascode emitter: 27 ohm x 45 fF = 1.2 ps, before any help from the cross-coupling;
@@ -106,77 +110,106 @@ The capacitances are ngspice's operating-point values of the VBIC model at slow_
 
 ### Current per emitter (review finding 6)
 
-A long run of equal bits puts the whole tail on one side. At fast_cold the tail is 8.47 mA, so each emitter of Q2 carries 8.47/3 = 2.82 mA and each emitter of Q1 carries 1.06 mA, against 3.5 mA of ICMAX. The stress bench reads 2.81 mA after extraction. With one emitter in Q1 (the fault `single_emitter`) the same case gives about 8 mA, because the tail falls a little with the higher VBE.
+A long run of equal bits puts the whole tail on one side. At fast_cold the pair carries 8.29 mA, so each emitter of Q1 carries 1.04 mA, and Q2 carries that and its side's floor current, about 2.79 mA per emitter, against 3.5 mA of ICMAX. The stress bench reads 2.78 mA after extraction. With one emitter in Q1 (the fault `single_emitter`) the same case gives about 8 mA, because the tail falls a little with the higher VBE.
 
 ### Stack at the signal peak (review finding 5, second review case 1)
 
-Q2 of the side that turns off sees the largest collector-emitter voltage. Its collector rises to VCC while its emitter node XP or XN stays near the level that it had with the whole tail flowing, and the coupling capacitor pulls its base down by the coupled swing. After a long run the on side's base has also settled lower by the base current of the whole tail through RB. At slow_cold_high:
+Q2 of the side that turns off sees the largest collector-emitter voltage of the held and sine cases. Its collector rises to VCC while its emitter node XP or XN stays near the level that it had with the whole tail flowing, and the coupling capacitor pulls its base down by the coupled swing. The first design point (R = 4.9 kohm, C = 51 fF, in the project's first commit) read 1.49 V at the edge after a 30 ns run and 1.29 V in the sine and held cases on its schematic at slow_cold_high. RB went down to 2.56 kohm, C to 38 fF and VB2 up to 0.15 to 0.18 V below VCC. The held and sine cases alone never show the edge, so it has its own rows and its own bench (next section).
 
-| term | value |
-|---|---|
-| VCC - VB2 | 0.169 V |
-| base current of the tail through RB (10 uA x 2.56 kohm) | 0.03 V |
-| coupled dip of the base | 0.14 V |
-| VBE2 with the whole tail, at the terminals | 1.005 V |
-| VCE2 at the first opposite bit | 1.35 V |
+The collector-base junctions of the on side are forward biased at the signal peak. The stress bench reads -0.25 V at slow_cold after extraction, inside the -0.3 V that fatcasc architecture (section "Bias and voltage stack") allows there, -0.29 V at slow_cold_high and -0.33 V at fast_cold. At -40 degC such a junction does not conduct until about 0.8 V, so we have left it, and the figure is printed by the stress bench (`vcb_min_v`) without a row.
 
-The stress bench's edge figure, which now also holds the uncentred cases below, reads 1.30 V on the schematic and 1.26 V after extraction at that corner, against 1.4 V of BVCEO. The first design point (R = 4.9 kohm, C = 51 fF, in the project's first commit) reads 1.49 V at this edge and 1.29 V in the sine and held cases, from `benches/stress.sp` on its schematic at slow_cold_high. RB went down to 2.56 kohm, C to 38 fF and VB2 up to 0.15 to 0.18 V below VCC. The held and sine cases alone never show this peak, so it has its own row, `vce_edge`, in `signoff/rx_amp.toml`.
+### The edge after a long run (design review cases 18, 20 and 22)
 
-The collector-base junctions of the on side are forward biased at the signal peak. The stress bench reads -0.26 V at slow_cold after extraction, inside the -0.3 V that fatcasc architecture (section "Bias and voltage stack") allows there, but -0.31 V at slow_cold_high and -0.34 V at fast_cold. At -40 degC such a junction does not conduct until about 0.8 V, so we have left it, and the figure is printed by the stress bench (`vcb_min_v`) without a row.
+The input coupling leaves the pins anywhere from 0 to +400 mV before a falling edge and from -400 to 0 mV before a rising one, and every edge moves them by 400 mV. The hardest edge is the return after a long opposite run, because the off side's emitter node creeps up during the run.
 
-### First opposite bit from an uncentred baseline (design review case 18)
+`studies/long_run_rx_amp.py` shows the creep. It drives the cell from 50 ohm sources through 100 nF couplings at slow_cold_high, with a long run as the operating point, an opposite run of 0.7 or 2.2 us and then the return edge. On the schematic as it landed before the floor resistors (`cells/rx_amp.spice` of commit 4d8a4f4) the off side's emitter node XP and the off cascode's current moved like this during the 2.2 us run:
 
-After a run longer than the input coupling's time constant the pins sit at 0 V differential, and the first opposite bit steps them by the whole 0.4 V in one sign. The stress bench starts this step from the operating point, which is the limit of an infinitely long run, holds it for 1 ns and steps back to 0 V (cases 5 and 6 of `benches/stress.sp`). The coupling's decay over the 1 ns bit is left out, so the step stays whole. On the way out the tail rises by 0.2 V and the side that turns on charges it, and on the way back both Q1 devices are nearly off until MT has pulled the tail 0.2 V down. Both then turn on together, XP and XN fall together, and the cross-coupling takes both cascode bases down with them. Probe runs of the stress bench with each edge case alone (not committed) show which case sets `vce_edge_v` on the schematic:
-
-| corner | centred, cases 3 and 4 | uncentred, cases 5 and 6 | set by |
+| time after the opposite edge | XP | Q2P | Q1P |
 |---|---|---|---|
-| tt | 1.204 V | 1.281 V | Q2, on the way back |
-| slow_hot | 1.133 V | 1.304 V | Q2, on the way back |
-| fast_cold | 1.257 V | 1.271 V | Q2, on the way back |
-| slow_cold | 1.245 V | 1.243 V | Q2, centred |
-| slow_cold_high | 1.299 V | 1.270 V | Q2P, centred |
+| 0.5 ns | 2.537 V | 5.0 uA | 170 nA |
+| 9 ns | 2.598 V | 148 nA | 5.7 nA |
+| 99 ns | 2.640 V | 15 nA | 0.60 nA |
+| 999 ns | 2.686 V | 1.6 nA | 0.28 nA |
+| 1999 ns | 2.692 V | 1.2 nA | 1.5 nA |
 
-At slow_cold_high the way back peaks at 1.256 V on Q2 and 1.270 V on Q1, so the centred case sets the figure there. Its peak follows just after the 20 ps edge. XN falls 0.52 V from the level that it crept up to while off, B2P dips 0.34 V through CCN, and Q2P, nearly off, holds 0.82 V of VBE:
+The node is charged by the off cascode's own emitter current, and that current falls e-fold for every VT that the node rises. So the node rises by VT for every e-fold of time and has no single time constant. The study reads 40 to 42 mV a decade against VT ln 10 = 46.3 mV at -40 degC, and the current over the slope gives 77 to 93 fF on the node (CCP and the junctions of Q1P, Q2P, QKP and DQ2P). The creep ends only where the cascode's current meets the off pair's and the catcher's currents, which are below a nanoampere, so it was still going at 2.2 us. The same run with `selft=0` on every HBT creeps alike (2.524 V at 0.5 ns, 2.689 V at 2 us), so self-heating, with its 5 ns from the card's rth and cth, is not the slow node. This is the reading of design review case 20.
 
-| term | value at slow_cold_high |
-|---|---|
-| VCC - VB2 | 0.17 V |
-| dip of B2P | 0.34 V |
-| VBE2P at the peak | 0.82 V |
-| OUTN still below VCC | -0.04 V |
-| VCE2 | 1.30 V |
+At the return edge the crept node falls as its side turns on (about 0.85 V in design review case 20), the coupling capacitor takes the other cascode's base down with it, and Q2 of the side that turns off peaks 35 to 40 ps after the edge. The long runs read, as the largest collector-emitter voltage at the return edge in each sign:
 
-`amp.edge_vce2` estimates both cases from the stack and the tables (Hand equations and device tables, section "Limits of the equations"). With the 10 fF wiring allowance on every signal net the bench reads 1.20 V at slow_cold_high, and Q1 on the way back sets the figure at every corner, because wiring on the bases shrinks the dip.
+| netlist at slow_cold_high | 0.7 us run | 2.2 us run | edge bench |
+|---|---|---|---|
+| as landed, schematic | 1.606 V | 1.585 V | 1.699 V |
+| as landed, extracted | 1.496 V and 1.478 V | 1.485 V and 1.476 V | 1.559 V |
+| mended, extracted | 1.166 V and 1.170 V | 1.126 V and 1.130 V | 1.201 V |
 
-The stress bench reads 1.30 V on the schematic at slow_cold_high and 1.26 V after extraction, through the own row `vce_edge`. Design review case 18 quotes 1.42 V after extraction and 1.55 V on the schematic for the same case on the previous design point. Probe runs of the same step on that design point, which are not committed (5 ps edges and 100 pF couplings at slow_cold_high), read 1.29 V after extraction and 1.35 V on the schematic, and 1.28 V after extraction with 1 ps edges. So we did not reproduce those figures, and the conditions of the probe may have differed from ours.
+The floor resistors RFP and RFN (rppd, 0.5 um by 24 um, 12.3 kohm) from XP and XN to TAIL are the mend. They keep about 70 uA in each cascode whatever the input, so the off side's emitter node settles one VBE of that current below its base within picoseconds (2.468 V at slow_cold_high on the schematic, flat from 0.5 ns to 2 us). By hand the return edge then moves it by VT ln(6.6 mA / 70 uA), about 90 mV, instead of 0.85 V, and the coupled dip nearly vanishes. After the mend the off Q1 sets the edge figure at every corner but slow_hot, at the end of the 15 ps step, while the tail follows the falling pin.
 
-### Power-up with uncharged input couplings (design review case 17)
+The floor current comes out of the tail, so the pair carries about 2 % less, and the layout lifts the cascode row by 0.77 um to fit the resistors between the rows, which adds 0.37 fF on XP. Together with the power-up mend below, the whole change costs, after extraction (the run of the results table against the run before the change):
 
-When VCC comes up, the input couplings are uncharged and hold INP and INN within tens of millivolts of 0 V for a time set by their size. Q1 stays off until the pins have charged to about 1.9 V through RI. During that time the catchers carry the tail through Q2 and RL, and the stack follows VB2 and the divider rather than the pins. With α = RK2/(RK1 + RK2) = 0.635:
+| figure | slow_hot | fast_cold |
+|---|---|---|
+| gain | 11.48 to 11.36 dB | 16.09 to 15.98 dB |
+| bandwidth | 22.80 to 22.90 GHz | 31.74 to 31.84 GHz |
+| supply current | 6.20 to 6.21 mA | 9.44 to 9.44 mA |
+
+The cell grew from 6459.6 to 6540.3 um2.
+
+`benches/edge.sp` judges the rows `vce_edge`, `vcb_edge` and `veb_edge`. It holds the pins at each baseline (0, 100, 200, 300, 325, 350, 375 and 400 mV, both signs) as an operating point, which is the settled end of a run of any length and so bounds the creep from above, and then steps them by 400 mV towards the other sign in 15 ps and runs for 2 ns. The baselines and the step are set in the source's EMF, so the pins see the same share of both at a corner whose termination is not 50 ohm. In every row of the long-run table the bench lies at or above the long runs, which the study checks on every run. A transient to 2.2 us takes about 3 minutes a sign on the extracted cell on one thread, so the bench's 16 cases as transients would take hours a corner, while the bench takes about 50 s a corner.
+
+| corner | as landed, extracted | mended, schematic | mended, extracted | set by (mended, extracted) |
+|---|---|---|---|---|
+| tt | 1.451 V | 1.127 V | 1.125 V | Q1, 400 mV baseline |
+| slow_hot | 1.414 V | 1.108 V | 1.087 V | Q2, 350 mV baseline |
+| fast_cold | 1.469 V | 1.154 V | 1.155 V | Q1, 400 mV baseline |
+| slow_cold | 1.410 V | 1.182 V | 1.174 V | Q1, 400 mV baseline |
+| slow_cold_high | 1.559 V | 1.207 V | 1.201 V | Q1, 400 mV baseline |
+
+The cell as landed missed the row at every corner, by up to 0.16 V. `amp.edge_vce` estimates the bench from the hand stack (Hand equations and device tables, section "The edge after a settled run").
+
+The stress bench's earlier edge cases, a 30 ns run followed by a centred edge and a 1 ns step from 0 V and back, are gone. Both started from runs too short to creep to the settled level, and the return after 1 ns went exactly to 0 V, so they read 1.26 V after extraction where the long runs read 1.50 V. Design review case 18's figure of 1.42 V was the same return edge after a long run, which our 1 ns probe did not reproduce at the time.
+
+### Power-up with uncharged input couplings (design review cases 17 and 21)
+
+When VCC comes up, the input couplings are uncharged and hold INP and INN within tens of millivolts of 0 V for a time set by their size. Q1 stays off until the pins have charged to about 1.9 V through RI. During that time the catchers carry the tail through Q2 and RL, and the stack follows VB2 and the divider rather than the pins. With α = RK2/(RK1 + RK2) = 0.607:
 
 - VCE1 = XP - TAIL = (VB2 - VBE2) - (α VB2 - VBE of the catchers), which is about (1 - α) VB2 = 1.2 V;
-- the reverse VEB1 = TAIL - pins = α VB2 - VBE - pins, which is largest with the pins at 0 V;
-- VB2 falls by RS1 times the current of RI, VCMS/RI = 1.76 V/1.66 kohm = 1.06 mA, or 0.29 V, which lowers XP and TAIL while the pins are low.
+- the reverse VEB1 = TAIL - pin = α VB2 - VBE - pin, which is largest with the pin low;
+- VB2 falls by RS1 times the current of RI, which charges the couplings, and that lowers XP and TAIL while the pins are low.
 
-The schematic's power-up waveform at slow_cold_high (power bench case 1) gives these levels:
+A source that drives the largest input makes it harder (design review case 21). If it flips against the level that the coupling holds, one pin moves 0.2 V lower, and the reverse VEB1 grows by the same 0.2 V. The three junctions from OUTN down to that pin, VCE of Q2, VCE of Q1 and the reverse VEB of Q1, then share OUTN less the pin, about 3.45 V at slow_cold_high, against 1.4 + 1.4 + 1.0 = 3.8 V of limits. The cell as landed put too much of it on Q1's emitter junction (1.07 V at slow_cold_high and 1.10 V at fast_cold in the power bench on the schematic). The mend moves stress between the three:
 
-| node | pins at 0.05 V | pins at 1.8 V |
+- RI went from 3 um to 1.5 um (1.66 to 0.90 kohm), so its current while the couplings charge (1.6 mA at slow_cold_high) sags VB2 by 0.38 V instead of 0.25 V, which takes XP and TAIL down while the pins are low;
+- the catcher divider went from 16/28 um to 17.25/26.75 um (α from 0.635 to 0.607), which lowers TAIL further.
+
+VCE1 is largest at the end of the charge, just before Q1 takes the tail over, when RI no longer sags VB2. Lowering α raises it there, so α is the balance between VCE1 late and the reverse VEB1 early, and RI widens the window between them. Operating points of the schematic at slow_cold_high with the couplings as shorts (pins low) and with the pins held at 1.8 V give these levels:
+
+| node | pins at 0.04 V | pins at 1.8 V |
 |---|---|---|
-| VB2 | 3.05 V | 3.25 V |
-| VK | 1.87 V | 1.99 V |
-| TAIL | 0.90 V | 1.03 V |
-| XP | 2.10 V | 2.29 V |
-| VCE1 | 1.19 V | 1.26 V |
-| VCE2 | 1.16 V | 0.97 V |
-| reverse VEB1 | 0.85 V | below zero |
+| VB2 | 2.92 V | 3.22 V |
+| VK | 1.71 V | 1.90 V |
+| TAIL | 0.74 V | 0.95 V |
+| XP | 1.97 V | 2.26 V |
+| VCE1 | 1.22 V | 1.31 V |
+| VCE2 | 1.30 V | 1.00 V |
+| reverse VEB1 | 0.71 V, 0.91 V with the source flipped | below zero |
 
-VB2 falls 0.25 V against 0.29 V by hand, because the string's own current falls with VB2. VK is 67 mV below α VB2, the catchers' base current through the divider. VCE1 is largest at the end, just before Q1 takes the tail over, and (1 - α) VB2 + 20 mV of VBE difference gives 1.21 V there against 1.26 V. At fast_cold the higher VBE of Q1 leaves the largest reverse VEB1, 0.91 V on the schematic.
+The schematic read the same with the cell as landed as 1.19 V, 1.17 V and 1.08 V with the source flipped, for VCE1, VCE2 and the reverse VEB1 with the pins low. QD carries 1.7 mA while the pins are low (2.0 mA at fast_cold), under the 3.5 mA of ICMAX on its one emitter.
 
-Without the catchers the pins held Q1 off with TAIL near 0 V, and without RI the couplings pulled VCMI down and drove 4 mA through QD, so VB2 sagged to 2.1 V. The previous design point read 1.82 V of VCE1 and 1.94 V of VCE2 at slow_cold_high in a power-up probe run on its schematic (100 ns ramp, 1 nF couplings, not committed, since the power bench reads nets that the previous design point lacks). After extraction the power bench reads up to 1.26 V of VCE at slow_cold_high and 0.91 V of reverse VEB at fast_cold.
+`benches/power.sp` ramps VCC up from 0 in 100 ns with 1 nF couplings and in 10 us with 100 nF couplings, and down to 0 in the same times with charged 10 nF and 100 nF couplings. Each ramp runs with the source at rest and with the source live in both signs. A live source holds ±0.2 V of EMF per side through the operating point, so the coupling starts charged to it, and flips in 15 ps at the ramp's start or at its end, so each matched pin moves by 0.2 V. For ramps up the flip at the end is the worst, because the pin is lowest when VCC reaches the top. Each corner runs 20 transients to 30 us, about 3 minutes on the extracted cell on one thread. The fast ramp down with a live flip stopped with a time step too small at fast_cold on every netlist tried, so the bench tightens `trtol` to 1, which moves the figures that converged without it by at most 1.2 mV.
+
+| figure, schematic | as landed | mended | set by (mended) |
+|---|---|---|---|
+| VCE, slow_cold_high | 1.264 V | 1.332 V | Q1, 100 ns ramp up |
+| reverse VEB, fast_cold | 1.102 V | 0.935 V | QD, 100 ns ramp down |
+| reverse VEB, slow_cold_high | 1.069 V | 0.947 V | QD, 100 ns ramp down |
+
+On the mended schematic the reverse VEB of Q1 itself stays under 0.94 V at every corner in the live runs. After extraction the cell as landed reads 1.032, 1.106 and 1.073 V of reverse VEB at tt, fast_cold and slow_cold_high in the same bench (`signoff run --only spec` on a scratch copy of that commit with the new benches), against 0.882, 0.934 and 0.942 V mended (results table).
+
+Without the catchers the pins held Q1 off with TAIL near 0 V, and without RI the couplings pulled VCMI down and drove 4 mA through QD, so VB2 sagged to 2.1 V. The previous design point read 1.82 V of VCE1 and 1.94 V of VCE2 at slow_cold_high in a power-up probe run on its schematic (100 ns ramp, 1 nF couplings, not committed, since the power bench reads nets that the previous design point lacks).
 
 ### Power-down with charged input couplings (design review case 19)
 
-When VCC falls, the charged couplings hold the pins near VCMI (2.25 V at slow_cold_high). Q1's base-emitter and base-collector junctions then carry TAIL and XP up to one forward drop below the pins, while VB2, the cascode bases and VK fall with VCC. The clamps take the reverse bias instead: DQ2P and DQ2N from XP and XN to the cascode bases, DQD from VDE to VB2 and DQK from TAIL to VK, each at one forward drop of a base-collector junction, 0.7 V at 125 degC to 0.9 V at -40 degC. Their current flows through RB, RS1, RL and RK2 into the supply at 0 V and VSS and discharges the couplings. The power bench reads up to 0.90 V of reverse VEB on the schematic and 0.91 V after extraction, on QD at fast_cold, where DQD conducts at its coldest. The previous design point read 1.43 V on Q2 and 2.19 V on QD at slow_cold_high in a power-down probe run of the same kind on its schematic (not committed).
+When VCC falls, the charged couplings hold the pins near VCMI (2.25 V at slow_cold_high). Q1's base-emitter and base-collector junctions then carry TAIL and XP up to one forward drop below the pins, while VB2, the cascode bases and VK fall with VCC. The clamps take the reverse bias instead: DQ2P and DQ2N from XP and XN to the cascode bases, DQD from VDE to VB2 and DQK from TAIL to VK, each at one forward drop of a base-collector junction, 0.7 V at 125 degC to 0.9 V at -40 degC. Their current flows through RB, RS1, RL and RK2 into the supply at 0 V and VSS and discharges the couplings. The power bench reads up to 0.947 V of reverse VEB on the schematic, on QD at slow_cold_high, where DQD conducts at its coldest. It read 0.91 V with RI at 3 um. The shorter RI lets the couplings discharge through DQD with more current, so DQD's drop grows. The previous design point read 1.43 V on Q2 and 2.19 V on QD at slow_cold_high in a power-down probe run of the same kind on its schematic (not committed).
 
 ### Self-heating
 
@@ -184,13 +217,13 @@ When VCC falls, the charged couplings hold the pins near VCMI (2.25 V at slow_co
 
 | corner | Q1, no signal | Q2, no signal | Q1, whole tail | Q2, whole tail |
 |---|---|---|---|---|
-| tt | 5.4 K | 12.3 K | 9.1 K | 21.0 K |
-| slow_hot | 3.9 K | 9.5 K | 6.1 K | 17.5 K |
-| fast_cold | 7.2 K | 15.6 K | 12.6 K | 24.9 K |
-| slow_cold | 4.6 K | 10.7 K | 8.0 K | 18.9 K |
-| slow_cold_high | 5.6 K | 12.7 K | 9.5 K | 21.7 K |
+| tt | 5.2 K | 12.3 K | 8.9 K | 20.8 K |
+| slow_hot | 3.7 K | 9.5 K | 5.8 K | 17.4 K |
+| fast_cold | 7.0 K | 15.6 K | 12.3 K | 24.8 K |
+| slow_cold | 4.5 K | 10.7 K | 7.7 K | 18.8 K |
+| slow_cold_high | 5.4 K | 12.7 K | 9.2 K | 21.6 K |
 
-So at slow_hot the junctions sit 4 to 18 K above 125 degC, beyond the specification's range, which is pessimistic for gain and bandwidth. At the cold corners Q2 sits at -29 to -15 degC and Q1 at -35 to -27 degC rather than -40 degC. VBE grows as the junction cools, so the stack figures at -40 degC of ambient read slightly low. The same study therefore runs the stress and power benches again at -56 degC of ambient, which brings Q2 to about -40 degC with no signal. On the schematic the breakdown figures rose there by at most 11 mV (at slow_cold_high, vce_edge from 1.299 to 1.309 V and the power bench's reverse VEB from 0.910 to 0.921 V), well inside the margins. We therefore keep the locked ambient corners and add no colder one.
+So at slow_hot the junctions sit 4 to 18 K above 125 degC, beyond the specification's range, which is pessimistic for gain and bandwidth. At the cold corners Q2 sits at -29 to -15 degC and Q1 at -35 to -27 degC rather than -40 degC. VBE grows as the junction cools, so the stack figures at -40 degC of ambient read slightly low. The same study therefore runs the stress and power benches again at -56 degC of ambient, which brings Q2 to about -40 degC with no signal. On the schematic the breakdown figures rose there by at most 11 mV (at slow_cold_high, vce_edge from 1.207 to 1.216 V and the power bench's reverse VEB from 0.947 to 0.957 V), inside the margins. We therefore keep the locked ambient corners and add no colder one.
 
 ## Layout
 
@@ -209,34 +242,34 @@ So at slow_hot the junctions sit 4 to 18 K above 125 degC, beyond the specificat
 
 ## Results
 
-The figures below are from `signoff run signoff/rx_amp.toml` (signoff 1.6c) on the commit that adds the PSRR, noise and input-match benches. DRC, LVS and extraction passed for rx_amp and rx_amp_c0, and the verdict was SIGNOFF OPEN, with the fault `coupling_tenth` pending. The fault `single_emitter` was caught at 7.75 mA per emitter at fast_cold, `catcher_divider_low` at 2.46 V of collector-emitter voltage in the power bench at slow_cold_high, and `coupling_same_side` at a boost of -28.9 % at slow_hot. Every figure is from the extracted netlist (241 fF of wiring in all, and 231 fF in rx_amp_c0). The psrr row gives the least of 30 mismatch samples at each corner, and the other rows the corner without mismatch.
+The figures below are from a whole `signoff run signoff/rx_amp.toml` (signoff 1.6c, 26.6 minutes on eight cores) on the commit that adds the floor resistors, the edge bench and the live power bench. DRC, LVS and extraction passed for rx_amp and rx_amp_c0, and the verdict was SIGNOFF OPEN, with the fault `coupling_tenth` pending. The fault `single_emitter` was caught at 7.72 mA per emitter at fast_cold, `catcher_divider_low` at 2.16 V of collector-emitter voltage in the power bench at slow_cold_high, `floor_resistors_left_out` at 1.595 V in the edge bench at slow_cold_high and `power_up_feed_as_landed` at 1.112 V of reverse VEB in the power bench at fast_cold. In that run `coupling_same_side` was caught only because its patched layout shorted XP to XN: the row lift moved the X wire into the pad that the patch draws. Its patch now draws the pad above the plate's centre, the planted copy passes DRC and LVS, and `signoff sim` of its boost bench reads -27.7 % at slow_hot. Every figure is from the extracted netlist (251 fF of wiring in all, and 241 fF in rx_amp_c0). The psrr row gives the least of 30 mismatch samples at each corner, and the other rows the corner without mismatch.
 
 | row | limit | tt | slow_hot | fast_cold | slow_cold | slow_cold_high |
 |---|---|---|---|---|---|---|
-| gain | at least 10 dB | 13.94 | 11.48 | 16.09 | 14.39 | 15.23 |
-| bandwidth | at least 20 GHz | 27.22 | 22.80 | 31.74 | 24.83 | 24.71 |
-| peaking | at most 1 dB | 0.059 | 0.024 | 0.109 | 0.056 | 0.062 |
-| boost | at least 15 % | 53.9 | 56.2 | 53.0 | 55.9 | 57.5 |
-| supply_current | at most 10 mA | 7.65 | 6.20 | 9.44 | 6.28 | 7.38 |
-| vce | at most 1.4 V | 1.069 | 0.991 | 1.135 | 1.104 | 1.132 |
-| vce_edge (own row) | at most 1.4 V | 1.209 | 1.227 | 1.231 | 1.233 | 1.262 |
-| power_vce (own row) | at most 1.4 V | 1.200 | 1.215 | 1.221 | 1.154 | 1.261 |
-| vcb | at most 3.8 V | 0.957 | 0.887 | 0.994 | 1.012 | 1.028 |
-| vcb_edge (own row) | at most 3.8 V | 0.976 | 0.913 | 1.011 | 1.037 | 1.052 |
-| power_vcb (own row) | at most 3.8 V | 1.964 | 1.879 | 2.059 | 1.792 | 2.052 |
-| veb | at most 1.0 V | -0.602 | -0.520 | -0.644 | -0.711 | -0.668 |
-| veb_edge (own row) | at most 1.0 V | -0.463 | -0.369 | -0.526 | -0.502 | -0.510 |
-| power_veb (own row) | at most 1.0 V | 0.846 | 0.766 | 0.908 | 0.895 | 0.907 |
-| ic_density | at most 3.5 mA | 2.26 | 1.80 | 2.81 | 1.85 | 2.18 |
-| psrr, least of 30 samples | at least 30 dB | 46.88 | 46.21 | 47.83 | 45.06 | 47.73 |
-| cm_psr (stretch) | at least 30 dB | 13.97 | 11.56 | 15.78 | 14.42 | 15.21 |
-| input_noise (stretch) | at most 7 dB | 6.34 | 7.99 | 5.08 | 5.76 | 5.66 |
-| s11 (stretch) | at most -10 dB | -11.96 | -11.56 | -12.35 | -11.53 | -11.29 |
-| gd_ripple (stretch) | at most 3 ps | 1.86 | 2.15 | 1.75 | 2.22 | 2.28 |
+| gain | at least 10 dB | 13.82 | 11.36 | 15.98 | 14.32 | 15.12 |
+| bandwidth | at least 20 GHz | 27.33 | 22.90 | 31.84 | 24.89 | 24.79 |
+| peaking | at most 1 dB | 0.059 | 0.024 | 0.107 | 0.056 | 0.061 |
+| boost | at least 15 % | 56.4 | 59.1 | 55.3 | 58.3 | 59.8 |
+| supply_current | at most 10 mA | 7.66 | 6.21 | 9.44 | 6.28 | 7.39 |
+| vce | at most 1.4 V | 1.048 | 0.939 | 1.116 | 1.088 | 1.113 |
+| vce_edge (own row) | at most 1.4 V | 1.125 | 1.087 | 1.155 | 1.174 | 1.201 |
+| power_vce (own row) | at most 1.4 V | 1.262 | 1.264 | 1.292 | 1.273 | 1.328 |
+| vcb | at most 3.8 V | 0.956 | 0.887 | 0.993 | 1.011 | 1.027 |
+| vcb_edge (own row) | at most 3.8 V | 0.986 | 0.920 | 1.022 | 1.047 | 1.062 |
+| power_vcb (own row) | at most 3.8 V | 2.036 | 1.965 | 2.117 | 1.884 | 2.127 |
+| veb | at most 1.0 V | -0.504 | -0.415 | -0.547 | -0.656 | -0.565 |
+| veb_edge (own row) | at most 1.0 V | -0.398 | -0.306 | -0.448 | -0.499 | -0.456 |
+| power_veb (own row) | at most 1.0 V | 0.882 | 0.808 | 0.934 | 0.926 | 0.942 |
+| ic_density | at most 3.5 mA | 2.23 | 1.78 | 2.78 | 1.83 | 2.16 |
+| psrr, least of 30 samples | at least 30 dB | 41.71 | 40.35 | 42.82 | 42.36 | 42.75 |
+| cm_psr (stretch) | at least 30 dB | 13.86 | 11.45 | 15.68 | 14.36 | 15.12 |
+| input_noise (stretch) | at most 7 dB | 6.36 | 8.01 | 5.09 | 5.76 | 5.67 |
+| s11 (stretch) | at most -10 dB | -11.97 | -11.56 | -12.37 | -11.53 | -11.30 |
+| gd_ripple (stretch) | at most 3 ps | 1.85 | 2.17 | 1.73 | 2.23 | 2.28 |
 
-The clamps DQ2P and DQ2N carry VBE2 from collector to base, so `vcb` now reads about 1 V where it read 0.4 V before them. The catchers and the clamps cost 0.5 GHz of bandwidth at slow_hot (23.33 GHz before), mostly through the 2.2 fF of wiring and the collector capacitance that they add on XP and XN. At slow_cold, where the tail has the least room above the catchers' level, each catcher carries 39 uA with the input held.
+The clamps DQ2P and DQ2N carry VBE2 from collector to base, so `vcb` now reads about 1 V where it read 0.4 V before them. The catchers and the clamps cost 0.5 GHz of bandwidth at slow_hot (23.33 GHz before), mostly through the 2.2 fF of wiring and the collector capacitance that they add on XP and XN. With the input held each catcher carries at most 0.48 uA (slow_cold, slow_hot), where it carried 39 uA at slow_cold with the divider at 0.635 of VB2.
 
-With 30 mismatch samples at tt the input-referred offset spreads from -13.5 mV to +13.4 mV (mean plus and minus 3 sigma), against 5 mV for the stretch rows `offset` and `offset_low`. The own row `offset_low` bounds the lower end, which the specification's row leaves open.
+With 30 mismatch samples at tt the input-referred offset spreads from -14.5 mV to +16.4 mV (mean plus and minus 3 sigma), against 5 mV for the stretch rows `offset` and `offset_low`. The own row `offset_low` bounds the lower end, which the specification's row leaves open.
 
 ## Offset
 
@@ -244,14 +277,14 @@ The offset is missed, and the input pair is the whole of it. `make studies` runs
 
 | devices with mismatch | sigma |
 |---|---|
-| all | 5.10 mV |
-| Q1P and Q1N only | 5.09 mV |
-| the thirteen rppd only | 0.23 mV |
+| all | 5.07 mV |
+| Q1P and Q1N only | 5.07 mV |
+| the fifteen rppd only | 0.23 mV |
 | Q2P and Q2N only | 0.05 mV |
-| the catchers and clamps only | 0.002 mV |
+| the catchers and clamps only | under 0.001 mV |
 | MT, MR, QD and the capacitors | none |
 
-The kit gives every npn13G2 instance the same spread of its area factor (10 % sigma) whatever its Nx, and the area factor divides the emitter resistance as well as scaling the saturation current. The offset per unit of ln(area ratio) is therefore VT + Ic x re = 25.9 mV + 3.41 mA x 3.57 ohm = 38 mV. The study fitted -38.5 mV against ln(area_n/area_p), since a larger Q1P gives a positive offset. With sqrt(2) x 10 % this gives 5.4 mV of sigma. A larger Nx does not help, but parallel unit devices do. Q1P and Q1N drawn as eight Nx = 1 devices each gave 6.0 mV at 3 sigma over 200 seeds and cost 0.5 GHz of bandwidth on the schematic, because eight small HBTs carry more collector-substrate capacitance than one large one. About twelve units a side would be needed for 5 mV, which we leave to the optimiser together with the wiring it costs.
+The kit gives every npn13G2 instance the same spread of its area factor (10 % sigma) whatever its Nx, and the area factor divides the emitter resistance as well as scaling the saturation current. The offset per unit of ln(area ratio) is therefore VT + Ic x re = 25.9 mV + 3.41 mA x 3.57 ohm = 38 mV. The study fitted -38.3 mV against ln(area_n/area_p), since a larger Q1P gives a positive offset. With sqrt(2) x 10 % this gives 5.4 mV of sigma. A larger Nx does not help, but parallel unit devices do. Q1P and Q1N drawn as eight Nx = 1 devices each gave 5.95 mV at 3 sigma over 200 seeds and cost 0.5 GHz of bandwidth on the schematic, because eight small HBTs carry more collector-substrate capacitance than one large one. About twelve units a side would be needed for 5 mV, which we leave to the optimiser together with the wiring it costs.
 
 `op.sp` refers the offset through the signed DC gain of a second operating point with 10 uA pushed into INP and out of INN. The offset includes the base currents of the pair flowing through the terminations, which is the right reference for an AC-coupled input. A first version divided by the AC gain at 100 MHz (4.77, the 13.56 dB of `ac.sp` at tt) and read 11 % high, because with the kit's self-heating ngspice gives 5.33 for the DC gain and 4.40 for the AC gain at 1 Hz (4.87 for both with `selft=0`). The AC gain at low frequency should equal the DC gain, so this looks like a fault in ngspice's small-signal treatment of VBIC self-heating, which we have not pursued further.
 
@@ -259,7 +292,7 @@ The kit gives every npn13G2 instance the same spread of its area factor (10 % si
 
 `benches/psrr.sp` drives rx_amp from the ac bench's source and load at the same operating point and runs two AC sweeps from 1 MHz to 1 GHz, one with the signal alone and one with 1 V of ripple on VCC alone. `psrr_db` is the least ratio of the differential gain (as `ac.gain_db` defines it) to the gain from VCC to the differential output, and `cm_psr_db` the same with the output common mode. A symmetric cell gives no differential output at all, so `db()` of zero stops the run with an error rather than printing infinity, and a stand-in test holds it to that. The schematic without mismatch reads 270 dB, and the extracted cell without mismatch 51.8 to 52.0 dB at 1 GHz, which is the layout's own asymmetry.
 
-The row `psrr` is judged on 30 mismatch samples at each of the five corners. It is met with 15 dB to spare, least at slow_cold (45.06 dB, sample 26), and the 150 samples spread from 45.1 to 56.6 dB. In the run of the table above the 150 samples and the five corners without mismatch took 90 s of ngspice time, 14 s from the first to the last on eight cores, and the whole run 8 min 9 s.
+The row `psrr` is judged on 30 mismatch samples at each of the five corners. It is met with 10 dB to spare, least at slow_hot (40.35 dB, sample 16), and the 150 samples spread from 40.4 to 61.0 dB. Sample 16 is the least at every corner and also carries the largest offset at tt (17.0 mV), so it draws the largest area mismatch of Q1. The least sample read 45.06 dB before the floor resistors came in. The two new resistors come before Q1P and Q1N in the extracted netlist, so each seed now gives Q1 other mismatch draws, and sample 16 read -0.7 mV of offset at tt before them. In the whole run before the floor resistors the 150 samples and the five corners without mismatch took 90 s of ngspice time, 14 s from the first to the last on eight cores.
 
 ![PSRR against frequency at tt, 30 mismatch samples](rx_amp_psrr.png)
 
@@ -281,7 +314,7 @@ So the loads and the coupling hardly matter. `amp.psrr_db` skews Q1P and RLP tog
 
 Above about 100 MHz the gate capacitance of MT and MR filters the reference's ripple (GREF moves by 0.087 V per volt of VCC at 1 MHz and by 0.021 V at 1 GHz on the schematic at tt), so the pair's share falls, while CB2 and CCM carry more of the ripple onto VB2 and VCMI. Without mismatch the extracted cell reads 79.8 to 81.7 dB at 1 MHz and 51.8 to 52.0 dB at 1 GHz, so the layout's own asymmetry sets the top of the band. With mismatch the samples gather between 45.7 and 59.6 dB at 1 GHz, and 21 to 26 of each corner's 30 have their least there. The least sample of each corner has it at 1 MHz, where the pair's mismatch dominates, except at slow_cold_high, where it lies at 1 GHz (47.73 dB, against 47.78 dB for the least at 1 MHz). `amp.psrr_db` holds the low end only. We have not traced which extracted capacitances carry the ripple at 1 GHz.
 
-The common mode follows VCC through RL, because the cascode holds its collector current. Only the tail's slope pulls it back, so the common-mode supply gain is 1 - RL S / 2 = 0.90 at tt, and `cm_psr` reads 20 log10(4.78 / 0.90) = 14.5 dB by hand against 14.0 dB after extraction. The stretch row `cm_psr` is missed at every corner (11.6 to 15.8 dB). Meeting it needs the loads fed from a filtered supply, the replica-biased supply filter that fatcasc architecture (section "Later") puts after the first release.
+The common mode follows VCC through RL, because the cascode holds its collector current. Only the tail's slope pulls it back, so the common-mode supply gain is 1 - RL S / 2 = 0.90 at tt, and `cm_psr` reads 20 log10(4.78 / 0.90) = 14.5 dB by hand against 13.9 dB after extraction. The stretch row `cm_psr` is missed at every corner (11.4 to 15.7 dB). Meeting it needs the loads fed from a filtered supply, the replica-biased supply filter that fatcasc architecture (section "Later") puts after the first release.
 
 ## Noise
 
@@ -291,7 +324,7 @@ The common mode follows VCC through RL, because the cascode holds its collector 
 
 so the source's noise enters only as the reference, at T0, while the DUT's noise is at the corner's temperature. `nf_db` is the mean of NF in dB over 191 equally spaced points from 1 GHz to 20 GHz, and a cell without gain divides by zero and fails, as does a cell whose output noise is zero or negative anywhere in the band. A stand-in with a matched 50 ohm termination and a noiseless gain reads 1 + T/T0, 3.09 dB at tt and 3.75 dB at slow_hot, to 0.01 dB (`tests/test_noise_bench.py`).
 
-The noise figure is nearly flat over the band (6.29 dB at 1 GHz and 6.34 dB mean at tt after extraction). `studies/noise_rx_amp.py` (`make studies`) splits ngspice's noise of the schematic from 1 GHz to 2 GHz by device, as parts of the noise factor. Its run on the committed design point:
+The noise figure is nearly flat over the band (6.30 dB at 1 GHz and 6.36 dB mean at tt after extraction). `studies/noise_rx_amp.py` (`make studies`) splits ngspice's noise of the schematic from 1 GHz to 2 GHz by device, as parts of the noise factor. Its run on the committed design point:
 
 | source | tt | slow_hot |
 |---|---|---|
@@ -299,13 +332,13 @@ The noise figure is nearly flat over the band (6.29 dB at 1 GHz and 6.34 dB mean
 | terminations RTP and RTN | 1.04 | 1.27 |
 | base resistances of Q1 (rbx, rbi and rbp) | 1.38 | 2.12 |
 | emitter resistance of Q1 | 0.29 | 0.41 |
-| collector shot noise of Q1 | 0.45 | 0.91 |
+| collector shot noise of Q1 | 0.46 | 0.92 |
 | base shot noise of Q1 | 0.01 | 0.03 |
-| RLP and RLN | 0.22 | 0.57 |
-| cascodes, RB, tail and bias | 0.02 | 0.06 |
-| noise factor | 4.41 (6.44 dB) | 6.38 (8.05 dB) |
+| RLP and RLN | 0.23 | 0.59 |
+| cascodes, RB, tail, floor resistors and bias | 0.02 | 0.07 |
+| noise factor | 4.43 (6.46 dB) | 6.41 (8.07 dB) |
 
-`amp.noise_figure_db` sums the same terms for one side, with the termination and the base shot noise as noise currents at the input node and the rest in series with the base. It reads 6.27 dB at 1 GHz at tt and 7.75 dB at slow_hot, against the bench's 6.43 dB and 8.03 dB on the schematic (`tests/test_amp_psrr_noise.py`, within 1 dB). Its base resistances come out 11 % low against ngspice's, because the card's rbp adds more noise than its 2.75 ohm in series would. The stretch row `input_noise` is met at four corners and missed at slow_hot (7.99 dB), where every thermal term grows by T/T0 = 1.37. The termination alone sets a floor of 3.75 dB there. Meeting 7 dB needs less base resistance in Q1, that is a larger Q1, which costs bandwidth and input match (review finding 11). We leave that to the optimiser, and the row stays printed as unmet.
+`amp.noise_figure_db` sums the same terms for one side, with the termination and the base shot noise as noise currents at the input node and the rest in series with the base. It reads 6.28 dB at 1 GHz at tt and 7.77 dB at slow_hot, against the bench's 6.45 dB and 8.05 dB on the schematic (`tests/test_amp_psrr_noise.py`, within 1 dB). Its base resistances come out 11 % low against ngspice's, because the card's rbp adds more noise than its 2.75 ohm in series would. The stretch row `input_noise` is met at four corners and missed at slow_hot (8.01 dB), where every thermal term grows by T/T0 = 1.37. The termination alone sets a floor of 3.75 dB there. Meeting 7 dB needs less base resistance in Q1, that is a larger Q1, which costs bandwidth and input match (review finding 11). We leave that to the optimiser, and the row stays printed as unmet.
 
 ## Input match
 
@@ -323,9 +356,11 @@ So the message touches no figure of these benches. The trigger is the four clamp
 
 ## Open items
 
-- The fault `coupling_tenth` is not caught. A tenth of C still gives 16.8 % to 18.6 % of boost after extraction, because the wiring slows rx_amp_c0 (boost study, Faults).
+- The fault `coupling_tenth` is not caught. A tenth of C still gives 17.9 % to 19.5 % of boost after extraction, because the wiring slows rx_amp_c0 (boost study, Faults). It gave 16.8 % to 18.6 % before the floor resistors.
 - At equal current a plain cascode with its bases on VB2 is 12.8 % (tt) and 14.9 % (slow_hot) faster than rx_amp on the schematic (boost study). The sized rival and the stretch row `lead_over_cascode` are not built yet.
 - The stretch rows `offset` and `offset_low` are missed, as above.
-- The stretch rows `cm_psr` (11.6 to 15.8 dB) and `input_noise` at slow_hot (7.99 dB) are missed, as above.
+- The stretch rows `cm_psr` (11.4 to 15.7 dB) and `input_noise` at slow_hot (8.01 dB) are missed, as above.
 - In a power-down the outputs follow VCC to 0 V while XP and XN stay one drop below the pins, so Q2 runs in reverse with about 1.24 V from emitter to collector (schematic, slow_cold_high, 10 us ramp). No row bounds a reverse collector-emitter voltage and the process specification's table gives none, so it is printed nowhere.
-- The power bench runs the two ends of the ramp range (100 ns and 10 us) with the source at rest. Ramps in between and supply events with a signal present are not run.
+- The power bench runs the two ends of the ramp range (100 ns and 10 us), with the source at rest and with one flip of the largest input at the ramp's start or end. Ramps in between, a flip at other times, a toggling input and a ramp up with charged couplings (a short power dip) are not run.
+- The power-up stack leaves about 70 mV of margin on VCE1 and 50 mV on the reverse VEB of QD at slow_cold_high, on the schematic. The three junctions from OUTN to a low pin share about 3.45 V against 3.8 V of limits, so the margins cannot all grow with this bias scheme.
+- The edge bench steps from each baseline once. A second edge soon after the first, before the nodes settle, is not run.
