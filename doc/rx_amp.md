@@ -242,7 +242,7 @@ So at slow_hot the junctions sit 4 to 18 K above 125 degC, beyond the specificat
 
 ## Results
 
-The figures below are from a whole `signoff run signoff/rx_amp.toml` (signoff 1.6c, 26.6 minutes on eight cores) on the commit that adds the floor resistors, the edge bench and the live power bench. DRC, LVS and extraction passed for rx_amp and rx_amp_c0, and the verdict was SIGNOFF OPEN, with the fault `coupling_tenth` pending. The fault `single_emitter` was caught at 7.72 mA per emitter at fast_cold, `catcher_divider_low` at 2.16 V of collector-emitter voltage in the power bench at slow_cold_high, `floor_resistors_left_out` at 1.595 V in the edge bench at slow_cold_high and `power_up_feed_as_landed` at 1.112 V of reverse VEB in the power bench at fast_cold. In that run `coupling_same_side` was caught only because its patched layout shorted XP to XN: the row lift moved the X wire into the pad that the patch draws. Its patch now draws the pad above the plate's centre, the planted copy passes DRC and LVS, and `signoff sim` of its boost bench reads -27.7 % at slow_hot. Every figure is from the extracted netlist (251 fF of wiring in all, and 241 fF in rx_amp_c0). The psrr row gives the least of 30 mismatch samples at each corner, and the other rows the corner without mismatch.
+The figures below are from the whole `signoff run signoff/rx_amp.toml` (signoff 1.6c) in a clean-clone `.ci/run` of the commit that adds the floor resistors, the edge bench and the live power bench, which took 30.6 minutes on eight cores. DRC, LVS and extraction passed for rx_amp and rx_amp_c0, and the verdict was SIGNOFF OPEN, with the fault `coupling_tenth` pending. The fault `single_emitter` was caught at 7.72 mA per emitter at fast_cold, `catcher_divider_low` at 2.16 V of collector-emitter voltage in the power bench at slow_cold_high, `coupling_same_side` at a boost of -27.7 % at slow_hot, `floor_resistors_left_out` at 1.595 V in the edge bench at slow_cold_high and `power_up_feed_as_landed` at 1.112 V of reverse VEB in the power bench at fast_cold. An earlier whole run caught `coupling_same_side` only because its patched layout shorted XP to XN, since the row lift had moved the X wire into the pad that the patch draws. Its patch now draws the pad above the plate's centre, and its planted copy passes DRC and LVS. Every figure is from the extracted netlist (251 fF of wiring in all, and 241 fF in rx_amp_c0). The psrr row gives the least of 30 mismatch samples at each corner, and the other rows the corner without mismatch.
 
 | row | limit | tt | slow_hot | fast_cold | slow_cold | slow_cold_high |
 |---|---|---|---|---|---|---|
