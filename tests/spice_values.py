@@ -53,3 +53,16 @@ def broken_run_log(folder, corner, bench, case, target, old, new):
     except spice.SpiceError:
         return (folder / "run" / "run.log").read_text()
     raise AssertionError(f"the {target} with {new!r} for {old!r} ran without an error")
+
+
+def stand_in_runs(folders, corner, bench, case, settings):
+    """A function from a setting's name to the Result of the bench on its stand-in with that setting's parameters,
+    each run once in a folder of its own from folders (pytest's tmp_path_factory)."""
+    found = {}
+
+    def result(setting):
+        if setting not in found:
+            found[setting] = spice.run(corner, spice.deck_body(bench), [case], folders.mktemp(setting),
+                                       params=settings[setting])
+        return found[setting]
+    return result

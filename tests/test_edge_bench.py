@@ -3,7 +3,7 @@ import re
 import pytest
 
 import spice_values
-from fatcasc import kit, spice
+from fatcasc import kit
 
 pytestmark = pytest.mark.slow
 
@@ -115,14 +115,7 @@ MISTAKES = {
 
 @pytest.fixture(scope="module")
 def ran(tmp_path_factory, tt):
-    found = {}
-
-    def result(setting):
-        if setting not in found:
-            folder = tmp_path_factory.mktemp(setting)
-            found[setting] = spice.run(tt, spice.deck_body(BENCH), [CASE], folder, params=SETTINGS[setting])
-        return found[setting]
-    return result
+    return spice_values.stand_in_runs(tmp_path_factory, tt, BENCH, CASE, SETTINGS)
 
 
 def echoed(log):

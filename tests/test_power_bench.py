@@ -4,7 +4,7 @@ import numpy as np
 import pytest
 
 import spice_values
-from fatcasc import kit, spice
+from fatcasc import kit
 
 pytestmark = pytest.mark.slow
 
@@ -109,14 +109,7 @@ LEADING_CASE = {"p_leads": (2, -1, 1), "n_leads": (2, 1, 1), "charge": (3, -1, 0
 
 @pytest.fixture(scope="module")
 def ran(tmp_path_factory, tt):
-    found = {}
-
-    def result(setting):
-        if setting not in found:
-            folder = tmp_path_factory.mktemp(setting)
-            found[setting] = spice.run(tt, spice.deck_body(BENCH), [CASE], folder, params=SETTINGS[setting]).figures
-        return found[setting]
-    return result
+    return spice_values.stand_in_runs(tmp_path_factory, tt, BENCH, CASE, SETTINGS)
 
 
 def test_stand_in_holds_the_shares_of_the_hand_figures():
@@ -145,7 +138,7 @@ def test_hand_ramp_up_leads_after_the_late_flip(tt):
 @pytest.mark.parametrize("setting", sorted(SETTINGS))
 def test_power_figures_on_the_stand_in(ran, tt, setting):
     figures = hand_figures(tt.vdd, **SETTINGS[setting])
-    assert ran(setting) == {name: pytest.approx(value, abs=1e-3) for name, value in figures.items()}
+    assert ran(setting).figures == {name: pytest.approx(value, abs=1e-3) for name, value in figures.items()}
 
 
 def test_power_long_ramp_down_is_read_to_the_end(tt):
