@@ -300,6 +300,13 @@ Cases from probing the mended rx_amp
        ``floor_resistors_left_out`` (spec:vce_edge); stand-in tests ``tests/test_edge_bench.py`` with faults
        ``edge_falling_edges_only``, ``edge_settled_end_left_out`` and ``edge_step_from_zero``
      - yes
+   * - 25
+     - Two crossings inside the ranges miss breakdown rows at 3.465 V, 125 degC: VCE of Q1 while the
+       couplings charge after power-up (ss), reverse VEB of Q1 with a flipped live input (ff).
+     - high
+     - Not mended.
+     - ``fatcasc:crossings``
+     - no
 
 Review of the change for case 20
 --------------------------------

@@ -15,7 +15,7 @@ Four groups of devices carry the cell through supply events and long runs of equ
 |---|---|---|
 | VCC | supply | 3.135 V to 3.465 V |
 | VSS | supply | ground and substrate |
-| INP, INN | input | AC-coupled differential input, 50 ohm to VCMI on each side |
+| INP, INN | input | AC-coupled differential input, 50 ohm to VCMI on each side, at most 400 mV peak-to-peak differential |
 | OUTP, OUTN | output | differential output, DC level about 0.2 V below VCC |
 
 ## Connections
@@ -362,5 +362,5 @@ So the message touches no figure of these benches. The trigger is the four clamp
 - The stretch rows `cm_psr` (11.4 to 15.7 dB) and `input_noise` at slow_hot (8.01 dB) are missed, as above.
 - In a power-down the outputs follow VCC to 0 V while XP and XN stay one drop below the pins, so Q2 runs in reverse with about 1.24 V from emitter to collector (schematic, slow_cold_high, 10 us ramp). No row bounds a reverse collector-emitter voltage and the process specification's table gives none, so it is printed nowhere.
 - The power bench runs the two ends of the ramp range (100 ns and 10 us), with the source at rest and with one flip of the largest input at the ramp's start or end. Ramps in between, a flip at other times, a toggling input and a ramp up with charged couplings (a short power dip) are not run.
-- The power-up stack leaves about 70 mV of margin on VCE1 and 50 mV on the reverse VEB of QD at slow_cold_high, on the schematic. The three junctions from OUTN to a low pin share about 3.45 V against 3.8 V of limits, so the margins cannot all grow with this bias scheme.
+- The power-up stack leaves about 70 mV of margin on VCE1 and 50 mV on the reverse VEB of QD at slow_cold_high, on the schematic. The three junctions from OUTN to a low pin share about 3.45 V there against 3.8 V of limits, so the margins cannot all grow with this bias scheme. At 3.465 V and 125 degC it leaves none: VCE of Q1 exceeds the specification's 1.4 V while the input couplings charge after power-up at ss, 3.465 V, 125 degC, also with fast passives, and the reverse VEB of Q1 exceeds the specification's 1.0 V with the largest input flipped against an uncharged coupling at ff, 3.465 V, 125 degC.
 - The edge bench steps from each baseline once. A second edge soon after the first, before the nodes settle, is not run.
